@@ -1,0 +1,88 @@
+# ----------------------------------------------------------------------
+# Makefile
+# Builds every layout and view, then signs off
+# ----------------------------------------------------------------------
+
+PDK_ROOT   ?= /opt/pdk
+PYTHON_EXE ?= /opt/eda/bin/python3
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC      := magic -dnull -noconsole -rcfile $(MAGICRC)
+export PDK_ROOT PYTHON_EXE
+
+CELLS      := mirror_pair mirror_pair_p guard_ring
+MATCHED    := mirror_pair mirror_pair_p
+CONFIGS    := primitives clamped_mirror weight_column
+MAG        := build/mag
+
+.PHONY: all layouts checks check-dummies check-rings unit signoff test studies clean
+
+all: layouts checks signoff
+
+# ----------------------------------------------------------------------
+# Layouts
+# ----------------------------------------------------------------------
+
+layouts: $(CELLS:%=$(MAG)/%.mag) $(CELLS:%=$(MAG)/%.gds)
+
+$(MAG)/%.mag: cells/build.tcl cells/instances.tcl cells/draw.tcl cells/mirror_pair.tcl cells/guard_ring.tcl
+	@mkdir -p $(MAG)
+	CELL=$* FOLDER=$(MAG) $(MAGIC) cells/build.tcl </dev/null >$(MAG)/$*.build.log 2>&1 \
+	    || { cat $(MAG)/$*.build.log; exit 1; }
+	@test -s $@
+
+$(MAG)/%.gds: $(MAG)/%.mag cells/gds.tcl
+	CELL=$* FOLDER=$(MAG) $(MAGIC) cells/gds.tcl </dev/null >$(MAG)/$*.gds.log 2>&1 \
+	    || { cat $(MAG)/$*.gds.log; exit 1; }
+	@test -s $@
+
+# ----------------------------------------------------------------------
+# Own layout checks
+# ----------------------------------------------------------------------
+
+checks: check-dummies check-rings
+
+check-dummies: layouts
+	@for cell in $(MATCHED); do \
+	    $(PYTHON_EXE) checks/dummies.py $(MAG)/$$cell.gds --cell $$cell || exit 1; \
+	done
+
+check-rings: layouts
+	@for cell in $(MATCHED); do \
+	    $(PYTHON_EXE) checks/rings.py $(MAG)/$$cell.gds --cell $$cell || exit 1; \
+	done
+	$(PYTHON_EXE) checks/rings.py $(MAG)/guard_ring.gds --cell guard_ring --lone B
+
+# ----------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------
+
+unit:
+	tclsh tests/all.tcl
+
+signoff: layouts
+	@status=0; \
+	for config in $(CONFIGS); do \
+	    signoff run signoff/$$config.toml | tee build/signoff-$$config.txt; \
+	    tail -n 1 build/signoff-$$config.txt | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
+	done; \
+	exit $$status
+
+test: unit checks signoff
+
+clean:
+	rm -rf build
+
+# ----------------------------------------------------------------------
+# Studies (outside CI)
+# ----------------------------------------------------------------------
+
+STUDIES := gain_law
+
+studies: $(STUDIES:%=build/studies/%/run.txt)
+
+build/studies/%/run.txt: benches/studies/%.sp cells/mirror_pair.spice
+	@mkdir -p $(@D)
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(@D)/
+	cd $(@D) && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b $(CURDIR)/$< >run.log 2>&1 || { cat run.log; exit 1; }
+	grep -E '^iin = ' $(@D)/run.log > $@
+	cat $@

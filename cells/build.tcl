@@ -1,0 +1,41 @@
+# ----------------------------------------------------------------------
+# build.tcl
+# Draws one default instance in Magic
+# ----------------------------------------------------------------------
+
+set here [file dirname [info script]]
+source [file join $here mirror_pair.tcl]
+source [file join $here guard_ring.tcl]
+source [file join $here instances.tcl]
+
+# ----------------------------------------------------------------------
+# Build
+# ----------------------------------------------------------------------
+
+proc build {cell folder {params {}}} {
+    global instances
+    set found 0
+    foreach {name generator overrides} $instances {
+        if {$name eq $cell} {
+            set found 1
+            break
+        }
+    }
+    if {!$found} {
+        error "build: no default instance '$cell'"
+    }
+    set values [dict merge [arnix::${generator}::defaults] $overrides $params]
+    arnix::${generator}::draw $cell $values $folder
+}
+
+# Called as: CELL=name FOLDER=dir [PARAMS="key value ..."] magic ... build.tcl
+if {[info exists env(CELL)]} {
+    set params [expr {[info exists env(PARAMS)] ? $env(PARAMS) : {}}]
+    set folder [expr {[info exists env(FOLDER)] ? $env(FOLDER) : "build/mag"}]
+    if {[catch {build $env(CELL) $folder $params} message]} {
+        puts stderr "error: $message\n$::errorInfo"
+        exit 1
+    }
+    puts "wrote [file join $folder $env(CELL)].mag"
+    quit -noprompt
+}

@@ -1,0 +1,150 @@
+Design review table
+===================
+
+1 Findings of the plan review
+-----------------------------
+
+The plan review (*Design review of the architecture*) gave nine findings,
+R1 to R9. The following table gives for each the failing case, its
+severity, the fix and the test or run that covers it in this repository.
+A row whose test is not built yet says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 27 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its state
+   * - R1
+     - Step from 10 uA to 20 uA at ss 125 C with VG1 = 2.0 V: SRC would
+       have to sit at or below 0 V, MS enters triode and M1 stalls near
+       15 uA to 17 uA.
+     - serious
+     - Headroom set at 2Ic = 20 uA with MS sinking 2 x 20 uA + I_floor
+       and the body effect (VG1 about 2.55 V, VCLAMP about 2.35 V).
+     - Sizing script headroom table and the step bench at every corner.
+       Not built yet (arnix:sizing rows and clamped_mirror:spec rows of
+       the pending list).
+   * - R2
+     - A mirror that stalls below its target shows 0 % overshoot and a
+       short settling time against its own final value.
+     - serious
+     - Binding row final_error against the ideal 2Ic, and the step bench
+       prints the largest excursion of IN.
+     - spec:final_error of clamped_mirror and the fault ota_bias_starved.
+       Not built yet (clamped_mirror:spec:final_error,
+       arnix:fault:ota_bias_starved).
+   * - R3
+     - M1 and M2 as four parallel 3/12 units (W/L = 1, 144 um2) give
+       about 2.8 % at three sigma.
+     - serious
+     - Each device is three strings of three 2.5/10 units (W/L = 0.25,
+       225 um2).
+     - primitives spec:pair_mismatch on the extracted default mirror_pair
+       passes, -1.542 % to 1.480 % at mean minus and plus three sigma
+       (sigma 0.504 %), run of `signoff run signoff/primitives.toml`.
+       spec:gain_mismatch of the block is not built yet.
+   * - R4
+     - A gate longer than 10 um lies outside the model's valid range.
+     - serious
+     - Every drawn unit stays in range, and a longer device is built of
+       units in series.
+     - tests/generators.test refuses W of 0.295 um and 10.005 um and L of
+       0.445 um and 10.005 um, and accepts the range edges. Built.
+   * - R5
+     - Damping budgeted at 10 uA and tt. At 2Ic and ss 125 C with wcs,
+       or ff -40 C with bcs, zeta is about 0.6 (10 % to 14 % overshoot).
+     - serious
+     - Damping evaluated at 2Ic and at every corner for both cases, target
+       zeta of 0.75, C_A of 2.5 pF to 3 pF, first-stage bias rising with
+       temperature.
+     - Sizing script zeta table and spec:overshoot at 19 points a corner.
+       Not built yet.
+   * - R6
+     - At 125 C with I_floor = 4.5 uA, the MS pole reaches only about 1.6
+       times the crossover.
+     - minor
+     - I_floor of about 6 uA, p_2 of at least 4 w_t at 125 C.
+     - spec:overshoot at the low end and spec:supply_current. Not built
+       yet.
+   * - R7
+     - The guard ring of the M1/M2 pair removed inside the block: the
+       block's outer ring keeps LVS and LU.b clean.
+     - serious
+     - The primitive fault is planted on the default mirror_pair, whose
+       ring is its only tie, and the block gets an own ring check.
+     - Fault guard_ring_removed of primitives.toml is caught by
+       lvs:mirror_pair (the port B is left with no drawn shape). The own
+       ring check checks/rings.py and its tests exist. The block's fault
+       is not built yet (arnix:fault:guard_ring_removed).
+   * - R8
+     - A dummy check that compares the layout with the generator's own
+       dummy count passes when that count is set to zero.
+     - serious
+     - The dummy check applies a fixed rule: every diffusion row ends in a
+       device whose gate and both sides are on one net.
+     - checks/dummies.py with tests/dummies.test, and the fault
+       dummies_removed of primitives.toml (caught, the check prints
+       dummies: FAIL). Built.
+   * - R9
+     - With the 7.43 nm oxide, Cgs of M1 and M2 is about 1.4 pF, so C_SRC
+       is about 1.8 pF, not 1.7 pF.
+     - minor
+     - The budget uses 1.8 pF and the sizing script reads capacitances
+       from operating points.
+     - Sizing script against the step bench. Not built yet.
+
+2 Cases of the second plan review
+---------------------------------
+
+A second reading of the plan gave three cases, C1 to C3. The following
+table gives what was run for each, whether it held, and its state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - No.
+     - Case
+     - What was run
+     - Result and state
+   * - C1
+     - The 5 mV clamp error is never checked with amplifier mismatch. An
+       input pair of 20 um2 a device alone gives 3 x 1.41 x 7 mV /
+       sqrt(20) = 6.6 mV at three sigma, while every gain row still
+       passes.
+     - Hand calculation only, because the amplifier is not built. The
+       default diff_pair of at least 141 um2 a device gives 2.5 mV, which
+       leaves about 4.3 mV in quadrature for the fold sources and the load
+       mirror.
+     - Held for the plan. The own row clamp_offset (signed V(IN) - VCLAMP,
+       40 samples, within 5 mV at mean plus and minus three sigma) is
+       added to clamped_mirror.toml and listed as pending. The sizing
+       script must set the amplifier's offset budget.
+   * - C2
+     - After a sum of zero, one 500 nA cell must recharge C_A by about
+       0.3 V, which takes 2.7 pF x 0.3 V / 500 nA = 1.6 us against the
+       1 us read. After a long idle, SRC can rise to VDD and recovery
+       takes over 10 us.
+     - Hand calculation only, because the column and the block are not
+       built.
+     - Held for the plan. The column will feed a standing current of
+       about one unit into IN and subtract its copy at OUT. The own row
+       idle_settle (one cell read after 100 us at a sum of zero, within
+       1000 ns) is added to weight_column.toml and listed as pending.
+   * - C3
+     - The exponential gain law is wrong at the column's currents, because
+       M1 and M2 at W/L = 0.25 leave weak inversion.
+     - benches/studies/gain_law.sp (`make studies`) on the mirror_pair
+       schematic at tt 27 C, VG1 = 2.55 V, VG2 - VG1 = 60 mV, IN and OUT
+       at 2.35 V. The gain is 4.04 at 10 nA, 1.42 at 1 uA and 1.16 at
+       8 uA, against 5.97 from the exponential law with n = 1.3. At 1 uA
+       a hand calculation with g_m/I_D = 6.3 /V gives between 1.38
+       (linear) and 1.46 (exponential in g_m/I_D).
+     - Held. The Verilog-A model is not built yet, and its pending row
+       states that its law must hold from weak to strong inversion. It
+       must be compared with the transistors at 10 nA and 8 uA with VG2
+       above VG1.

@@ -1,0 +1,202 @@
+# ----------------------------------------------------------------------
+# generators.test
+# Parameter checks of the primitive generators
+# ----------------------------------------------------------------------
+
+package require tcltest 2
+namespace import ::tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root cells mirror_pair.tcl]
+source [file join $root cells guard_ring.tcl]
+
+proc pair {args} {
+    return [dict merge [arnix::mirror_pair::defaults] $args]
+}
+
+proc without {params key} {
+    return [dict remove $params $key]
+}
+
+proc ring {args} {
+    return [dict merge [arnix::guard_ring::defaults] $args]
+}
+
+# ----------------------------------------------------------------------
+# mirror_pair: accepted calls
+# ----------------------------------------------------------------------
+
+test pair-default {the default instance passes} -body {
+    arnix::mirror_pair::check [pair]
+} -result {}
+
+test pair-pmos {the PMOS instance passes} -body {
+    arnix::mirror_pair::check [pair type p w 2 l 4 series 2 strings 2 pattern {AB BA}]
+} -result {}
+
+test pair-edges {units at the edges of the valid range pass} -body {
+    arnix::mirror_pair::check [pair w 0.3 l 0.45]
+    arnix::mirror_pair::check [pair w 10 l 10]
+} -result {}
+
+test pair-even {an exact common centroid of four strings passes} -body {
+    arnix::mirror_pair::check [pair strings 4 pattern {ABBA BAAB}]
+} -result {}
+
+# ----------------------------------------------------------------------
+# mirror_pair: refused calls
+# ----------------------------------------------------------------------
+
+foreach key {type w l series strings pattern dummies ring} {
+    test pair-missing-$key "a call without $key is refused" -body {
+        arnix::mirror_pair::check [without [pair] $key]
+    } -returnCodes error -match glob -result "*missing parameter '$key'*"
+}
+
+test pair-unknown-key {an unknown parameter is refused} -body {
+    arnix::mirror_pair::check [pair fingers 2]
+} -returnCodes error -match glob -result "*unknown parameter 'fingers'*"
+
+test pair-type {an unknown device type is refused} -body {
+    arnix::mirror_pair::check [pair type q]
+} -returnCodes error -match glob -result "*unknown device type 'q'*"
+
+test pair-w-low {a unit W just under 0.3 um is refused} -body {
+    arnix::mirror_pair::check [pair w 0.295]
+} -returnCodes error -match glob -result "*unit W 0.295 um outside*"
+
+test pair-w-high {a unit W just over 10 um is refused} -body {
+    arnix::mirror_pair::check [pair w 10.005]
+} -returnCodes error -match glob -result "*unit W 10.005 um outside*"
+
+test pair-l-low {a unit L just under 0.45 um is refused} -body {
+    arnix::mirror_pair::check [pair l 0.445]
+} -returnCodes error -match glob -result "*unit L 0.445 um outside*"
+
+test pair-l-high {a unit L just over 10 um is refused} -body {
+    arnix::mirror_pair::check [pair l 10.005]
+} -returnCodes error -match glob -result "*unit L 10.005 um outside*"
+
+test pair-l-word {a unit L that is no number is refused} -body {
+    arnix::mirror_pair::check [pair l ten]
+} -returnCodes error -match glob -result "*unit L 'ten' is not a number*"
+
+test pair-grid {a unit off the 5 nm grid is refused} -body {
+    arnix::mirror_pair::check [pair w 2.501]
+} -returnCodes error -match glob -result "*off the 0.005 um grid*"
+
+test pair-dummies {three dummies at a row end are refused} -body {
+    arnix::mirror_pair::check [pair dummies 3]
+} -returnCodes error -match glob -result "*dummies '3' must be*"
+
+test pair-series {zero units in series are refused} -body {
+    arnix::mirror_pair::check [pair series 0]
+} -returnCodes error -match glob -result "*units in series '0'*"
+
+test pair-ring {a ring flag other than 0 or 1 is refused} -body {
+    arnix::mirror_pair::check [pair ring yes]
+} -returnCodes error -match glob -result "*ring 'yes' must be 0 or 1*"
+
+test pair-count {a pattern with the wrong string count is refused} -body {
+    arnix::mirror_pair::check [pair pattern {AB BA}]
+} -returnCodes error -match glob -result "*holds 2 strings of A, not 3*"
+
+test pair-letters {a pattern with other letters is refused} -body {
+    arnix::mirror_pair::check [pair pattern {AB BC AB}]
+} -returnCodes error -match glob -result "*only the letters A and B*"
+
+test pair-aba {rows of ABA and BAB cannot share their drains} -body {
+    arnix::mirror_pair::check [pair pattern {ABA BAB}]
+} -returnCodes error -match glob -result "*cannot share its drains*"
+
+test pair-length {pattern rows that differ in length are refused} -body {
+    arnix::mirror_pair::check [pair strings 3 pattern {AB BABA}]
+} -returnCodes error -match glob -result "*differ in length*"
+
+test pair-drains {a row where A and B meet at a drain is refused} -body {
+    arnix::mirror_pair::check [pair strings 2 pattern {ABAB}]
+} -returnCodes error -match glob -result "*row 'ABAB' cannot share its drains*"
+
+test pair-centroid-x {centroids one string apart across the rows are refused} -body {
+    arnix::mirror_pair::check [pair pattern {AB AB AB}]
+} -returnCodes error -match glob -result "*centroids 1.00 strings and 0.00 rows apart*"
+
+test pair-centroid-y {centroids one row apart are refused} -body {
+    arnix::mirror_pair::check [pair strings 2 pattern {AA BB}]
+} -returnCodes error -match glob -result "*centroids 0.00 strings and 1.00 rows apart*"
+
+test pair-single {a single string each cannot share one centre} -body {
+    arnix::mirror_pair::check [pair strings 1 pattern {AB}]
+} -returnCodes error -match glob -result "*cannot place A and B about one centre*"
+
+test pair-empty {an empty pattern is refused} -body {
+    arnix::mirror_pair::check [pair pattern {}]
+} -returnCodes error -match glob -result "*pattern is empty*"
+
+# ----------------------------------------------------------------------
+# guard_ring
+# ----------------------------------------------------------------------
+
+test ring-default {the default ring passes} -body {
+    arnix::guard_ring::check [ring]
+} -result {}
+
+test ring-width-edge {a ring of 0.3 um passes} -body {
+    arnix::guard_ring::check [ring width 0.3]
+} -result {}
+
+test ring-width-low {a ring just under 0.3 um is refused} -body {
+    arnix::guard_ring::check [ring width 0.295]
+} -returnCodes error -match glob -result "*ring width '0.295'*"
+
+test ring-type {an unknown ring type is refused} -body {
+    arnix::guard_ring::check [ring type deep]
+} -returnCodes error -match glob -result "*unknown ring type 'deep'*"
+
+test ring-box {a box of three numbers is refused} -body {
+    arnix::guard_ring::check [ring box {0 0 5}]
+} -returnCodes error -match glob -result "*must be four numbers*"
+
+test ring-small {an inner box under 1 um is refused} -body {
+    arnix::guard_ring::check [ring box {0 0 0.995 5}]
+} -returnCodes error -match glob -result "*at least 1 um*"
+
+foreach key {type box width port} {
+    test ring-missing-$key "a ring without $key is refused" -body {
+        arnix::guard_ring::check [without [ring] $key]
+    } -returnCodes error -match glob -result "*missing parameter '$key'*"
+}
+
+# ----------------------------------------------------------------------
+# Magic runs: a refused call writes no layout
+# ----------------------------------------------------------------------
+
+set folder [file join $root build tests generators]
+set pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
+set magicrc [file join $pdk ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+
+proc magic_build {cell params} {
+    global folder magicrc root
+    file delete -force $folder
+    file mkdir $folder
+    set code [catch {
+        exec env CELL=$cell FOLDER=$folder PARAMS=$params \
+            magic -dnull -noconsole -rcfile $magicrc [file join $root cells build.tcl] \
+            << "" 2>@1
+    } output]
+    return [list $code [file exists [file join $folder $cell.mag]]]
+}
+
+test magic-good {a good call writes its layout} -body {
+    magic_build mirror_pair_p {}
+} -result {0 1}
+
+test magic-bad {a refused call exits non-zero and writes no layout} -body {
+    magic_build mirror_pair_p {w 0.2}
+} -result {1 0}
+
+test magic-unknown {an unknown instance exits non-zero} -body {
+    magic_build nokit_cell {}
+} -result {1 0}
+
+cleanupTests

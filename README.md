@@ -1,0 +1,57 @@
+# Arnix
+
+Arnix is a set of Magic Tcl layout generators for the 3.3 V thick-oxide
+devices of IHP SG13G2 (sg13_hv_nmos and sg13_hv_pmos), and the analog
+blocks built from them for current-mode compute-in-memory tiles. The first
+block is a voltage-clamped current read-out (the source-driven
+active-input current mirror), and the second a 16-cell weight column that
+feeds it. This release holds the first primitives: the common-centroid
+mirror pair and the guard ring.
+
+## Set-up
+
+Two commands are used. Both run from the repository root.
+
+| Command | What it does |
+|---|---|
+| `make` | builds every layout, netlist and view from source, runs the own layout checks, then `signoff run` on every configuration |
+| `make test` | runs the unit tests, the own layout checks, then the same sign-off (this is what CI runs) |
+
+Built files go to `build/`, which is never committed.
+
+## Sign-off
+
+The project needs the command `signoff`, which is installed on the
+machine. It runs the kit's KLayout DRC, LVS by Magic and Netgen,
+extraction, and the project's benches on the extracted netlists at every
+corner, and holds every figure against the locked specification in
+`signoff/*.limits.toml`. Only a last line of `SIGNOFF PASS` means signed
+off. `SIGNOFF OPEN` means that every failure is a row of `signoff/pending`,
+the list of figures not yet met and parts not yet built, which CI prints on
+every run. No release is cut while that list holds a row.
+
+## Tools
+
+The following tools are used, all of them on the machine.
+
+| Tool | Use |
+|---|---|
+| Magic 8.3 | layout generators, GDS writing, extraction (through signoff) |
+| Netgen | LVS (through signoff) |
+| KLayout and its Python module | the kit's DRC, the own layout checks |
+| ngspice 45 with the kit's OSDI models | benches |
+| tclsh 8.6 with tcltest | unit tests |
+| signoff | sign-off |
+
+The IHP SG13G2 kit is read from `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`).
+
+## Layout
+
+| Path | Contents |
+|---|---|
+| cells/ | primitive generators, drawing helpers, default instances and their schematics |
+| benches/ | ngspice decks of the sign-off benches |
+| checks/ | own layout checks (KLayout Python) |
+| signoff/ | configurations, locked limits, pending list |
+| tests/ | unit tests, test inputs in tests/cases/, fault patches in tests/faults/ |
+| doc/ | design review table and reports |
