@@ -316,7 +316,8 @@ def judge_lone(shapes, port):
     faults = []
     if arrays:
         boxes = " ".join(shapes.box_text(polygon.bbox()) for polygon, count in arrays)
-        faults.append(f"holds {len(arrays)} arrays {boxes} um, a lone ring holds none")
+        noun  = "array" if len(arrays) == 1 else "arrays"
+        faults.append(f"holds {len(arrays)} {noun} {boxes} um, a lone ring holds none")
 
     closed = [tie for tie in ties if tie.closed() and tie.kind in ("substrate", "well")]
     wrong  = [tie for tie in ties if tie.closed() and tie.kind not in ("substrate", "well")]

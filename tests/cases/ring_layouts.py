@@ -78,7 +78,7 @@ def row_box():
     return db.DBox(0.0, 0.0, LENGTH, WIDTH)
 
 
-def draw_row(drawing, device="n", well=True):
+def draw_row(drawing, device="n", well=True, contacts=True):
     box = row_box()
     drawing.box("activ", box.left, box.bottom, box.right, box.top)
     implant = box.enlarged(IMPLANT, IMPLANT)
@@ -92,7 +92,7 @@ def draw_row(drawing, device="n", well=True):
     for index in range(FINGERS):
         left = index * PITCH + GAP
         drawing.box("gatpoly", left, -ENDCAP, left + GATE_LENGTH, WIDTH + ENDCAP)
-    for index in range(FINGERS + 1):
+    for index in range(FINGERS + 1 if contacts else 0):
         x = index * PITCH + GAP / 2
         drawing.square("cont", x, WIDTH / 2, CONT)
 
@@ -172,12 +172,13 @@ def new_layout(name):
 
 
 def nmos(name, ring=None, beside=False):
+    ring = ring or {}
     layout, cell = new_layout(name)
-    draw_row(Drawing(layout, cell))
+    draw_row(Drawing(layout, cell), contacts=ring.get("contacts", True))
     around = row_box()
     if beside:
         around = around.moved(LENGTH + 2 * (RING_SPACE + RING_WIDTH) + 1.0, 0.0)
-    draw_ring(Drawing(layout, cell), around, tie="p", well=None, **(ring or {}))
+    draw_ring(Drawing(layout, cell), around, tie="p", well=None, **ring)
     return layout
 
 
