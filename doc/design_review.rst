@@ -148,3 +148,68 @@ table gives what was run for each, whether it held, and its state.
        states that its law must hold from weak to strong inversion. It
        must be compared with the transistors at 10 nA and 8 uA with VG2
        above VG1.
+
+3 Findings of the review of the changed plan
+--------------------------------------------
+
+The changes of *Changes to the plan* were reviewed against the
+specification and the plan, by reading and hand calculation only. The
+following table gives each finding, its severity and what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 49
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix and state
+   * - P1
+     - If the 500 nA nominal were the sum of 16 cells, a unit would be
+       31.25 nA, and one standing unit would settle the first read after
+       an idle in about 1.8 us at ss 125 C, against the 1000 ns of the
+       idle_settle row.
+     - serious
+     - The unit current is stated as the current of one cell (500 nA, 16
+       cells carry 8 uA), and the standing current is sized by the
+       idle_settle row at ss 125 C with wcs, within the 10 uA of the
+       mirror rows. Not built yet (weight_column:spec:idle_settle).
+   * - P2
+     - The offset budget spent all 5 mV on the random part, so 1 mV of
+       systematic clamp error plus the budgeted mismatch gives 6 mV. The
+       row did not say at which corners it runs.
+     - minor
+     - The mean gets 1 mV, added linearly, and the fold sources and load
+       mirror get about 3.1 mV. The row runs at the typical corner, like
+       every mismatch row. Not built yet (clamped_mirror:spec:clamp_offset).
+   * - P3
+     - The model comparison named no gate step and no tolerance. At
+       VG2 - VG1 = 1 mV the exponential law and the transistors differ by
+       only 2.8 %, so a loose tolerance would pass the law that the change
+       rules out.
+     - minor
+     - The comparison is fixed at 10 nA and 8 uA input current, at 0 mV
+       and 60 mV, within 2 % of the transistors. Not built yet
+       (arnix:view:verilog_a).
+   * - P4
+     - The dummies have their bulk on the ring, so they are not shorted
+       on all four terminals, and LVS might report six extra devices.
+       Their capacitance also lands on IN.
+     - minor
+     - The LVS part did not hold: the run of `signoff run
+       signoff/primitives.toml` matched the 18 devices of the default
+       mirror_pair with its six dummies drawn. The capacitance part holds,
+       so the sizing script takes the capacitance of IN from the extracted
+       netlist. Not built yet (arnix:sizing rows).
+   * - P5
+     - The routing section never placed the gate lines, so two engineers
+       could route GA and GB differently.
+     - minor
+     - The channel table now places S, DA and DB below each row and GA and
+       GB above it, counted from the row. This is what the generator
+       draws.
+
+The review found no fault in the proof that three strings a device cannot
+share one centroid on a full grid, in the default pattern's drain rule and
+its centroid offset of one third of a string pitch, in the dummy count of
+0 to 2, and in the arithmetic of the offset budget.

@@ -48,18 +48,35 @@ Each row ends in one dummy gate at both ends (the count is a parameter,
 0 to 2). A dummy's gate and both of its diffusion sides are strapped in
 Metal1 to the net of the terminal beside it, so the dummy is a shorted
 device with zero gate-source voltage. It is left out of the schematic, and
-LVS drops it as a shorted device.
+the LVS of the sign-off command drops it as a shorted device (the run of
+the primitives matched 18 devices of the default mirror_pair with its six
+dummies drawn). The dummies on DA add their junction and gate-to-bulk
+capacitance to IN in the clamped mirror, so the sizing script must take
+the capacitance of IN from the extracted netlist.
 
 2.3 Routing
 ~~~~~~~~~~~
 
-Below each row run three Metal2 lines (S, DA and DB), reached by Metal1
-columns from the diffusion contacts. Above each row the poly of each
-string is joined in one strip with a poly contact, and its Metal1 bar
-reaches the Metal2 line of its gate (GA or GB). Metal3 trunks join the
-lines of each net, the gates on the left and the diffusion nets on the
-right. The ports are labelled on the Metal3 trunks, and the bulk B on the
-guard ring.
+Every row has a channel below it and a channel above it, and the channel
+between two rows holds both. The Metal2 lines of a channel are given in the
+following table, counted from the row outwards.
+
+=======  ============  ==================================================
+Side     Lines         Reached by
+=======  ============  ==================================================
+below    S, DA, DB     Metal1 columns from the diffusion contacts
+above    GA, GB        Metal1 bars over the poly contact of each string
+=======  ============  ==================================================
+
+The poly of the units of a string is joined above the row in one strip
+with one poly contact. The columns reach down and the bars reach up, so
+the two never share a stretch of a channel. Metal3 trunks join the lines of
+each net, the gates on the left and the diffusion nets on the right. The
+ports are labelled on the Metal3 trunks, and the bulk B on the guard ring.
+
+The plan's primitive table and its sizing section call the pair
+common-centroid. For three strings a device this holds across the rows
+only, as given above.
 
 3 Clamped mirror
 ----------------
@@ -71,11 +88,13 @@ The clamp error row runs without mismatch, but the mismatch of the input
 pair, the fold sources and the load mirror moves IN away from VCLAMP. An
 own row, clamp_offset, therefore holds the signed V(IN) - VCLAMP within
 5 mV at the mean plus and minus three sigma of 40 mismatch samples, at
-Iin of 1 nA, 1 uA and 10 uA. The sizing script must give the whole
-amplifier an offset budget. The default diff_pair (at least 141 um2 a
-device, 2.5 mV at three sigma alone) leaves about 4.3 mV, added in
-quadrature, for the fold sources and the load mirror, referred to the
-input.
+Iin of 1 nA, 1 uA and 10 uA. Like every mismatch row, it runs at the
+typical corner (120 runs). The sizing script must give the whole
+amplifier an offset budget in two parts, added linearly. The mean takes
+at most 1 mV, the worst corner of the clamp error row. The random part
+takes the remaining 4 mV at three sigma, of which the default diff_pair
+(at least 141 um2 a device) spends 2.5 mV, so the fold sources and the
+load mirror, referred to the input, get about 3.1 mV in quadrature.
 
 3.2 Gain law of the model
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -83,16 +102,24 @@ input.
 The exponential law A_i = exp((VG2 - VG1)/(n U_T)) holds only in weak
 inversion, and M1 and M2 (W/L = 0.25) leave it above a few tens of
 nanoamperes. The Verilog-A model must therefore use a current law valid
-from weak to strong inversion, be compared with the transistors at 10 nA
-and 8 uA with VG2 above VG1, and the datasheet must state the range of the
-exponential law.
+from weak to strong inversion. It is compared with the transistor bench at
+tt 27 C at an input current of 10 nA and of 8 uA, each at VG2 - VG1 of
+0 mV and 60 mV, and its gain must agree with the transistors' within 2 %
+at all four points. At 60 mV the transistors give 4.04 at 10 nA and 1.16
+at 8 uA (benches/studies/gain_law.sp), so a pure exponential law (5.97)
+fails at both. The datasheet states the range of the exponential law.
 
 4 Weight column
 ---------------
 
-After a sum of zero, M1 carries only leakage, and only the first selected
-cell can recharge C_A when SRC must fall. The column will feed a standing
-current of about one unit into IN and subtract its copy at OUT, so that
-the mirror never idles. An own row, idle_settle, holds the settling of a
-single-cell read after 100 us at a sum of zero to the same 1000 ns as the
-back-to-back read.
+The unit current is the current of one cell, 500 nA nominal, so that 16
+cells carry 8 uA. After a sum of zero, M1 carries only leakage, and only
+the first selected cell can recharge C_A when SRC must fall. The column
+will feed a standing current into IN and subtract its copy at OUT, so
+that the mirror never idles. An own row, idle_settle, holds the settling
+of a single-cell read after 100 us at a sum of zero within 1000 ns. The
+standing current is sized by that row at ss 125 C with wcs capacitors,
+and 16 units plus the standing current must stay within the 10 uA of the
+mirror rows. At the first-order estimate ln(3) C_A U_T / (2 I_u) of the
+low-current response, one standing unit of 500 nA settles in about 0.11 us
+at ss 125 C (C_A = 2.97 pF), and 17 units draw 8.5 uA.
