@@ -9,8 +9,8 @@ MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC      := magic -dnull -noconsole -rcfile $(MAGICRC)
 export PDK_ROOT PYTHON_EXE
 
-CELLS      := mirror_pair mirror_pair_p guard_ring
-MATCHED    := mirror_pair mirror_pair_p
+CELLS      := mirror_pair mirror_pair_p guard_ring diff_pair diff_pair_p unit_array
+MATCHED    := mirror_pair mirror_pair_p diff_pair diff_pair_p unit_array
 CONFIGS    := primitives clamped_mirror weight_column
 MAG        := build/mag
 
@@ -24,7 +24,7 @@ all: layouts checks signoff
 
 layouts: $(CELLS:%=$(MAG)/%.mag) $(CELLS:%=$(MAG)/%.gds)
 
-$(MAG)/%.mag: cells/build.tcl cells/instances.tcl cells/draw.tcl cells/mirror_pair.tcl cells/guard_ring.tcl
+$(MAG)/%.mag: $(wildcard cells/*.tcl)
 	@mkdir -p $(MAG)
 	CELL=$* FOLDER=$(MAG) $(MAGIC) cells/build.tcl </dev/null >$(MAG)/$*.build.log 2>&1 \
 	    || { cat $(MAG)/$*.build.log; exit 1; }

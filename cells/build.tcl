@@ -6,6 +6,8 @@
 set here [file dirname [info script]]
 source [file join $here mirror_pair.tcl]
 source [file join $here guard_ring.tcl]
+source [file join $here diff_pair.tcl]
+source [file join $here unit_array.tcl]
 source [file join $here instances.tcl]
 
 # ----------------------------------------------------------------------

@@ -1,0 +1,29 @@
+* ----------------------------------------------------------------------
+* diff_pair_p.spice
+* PMOS differential pair instance, schematic
+* ----------------------------------------------------------------------
+
+* Each device is eight fingers of 5/2 in parallel.
+.subckt diff_pair_p DA DB GA GB S B
+
+* device A
+xa1 DA GA S B sg13_hv_pmos w=5u l=2u ng=1
+xa2 DA GA S B sg13_hv_pmos w=5u l=2u ng=1
+xa3 DA GA S B sg13_hv_pmos w=5u l=2u ng=1
+xa4 DA GA S B sg13_hv_pmos w=5u l=2u ng=1
+xa5 DA GA S B sg13_hv_pmos w=5u l=2u ng=1
+xa6 DA GA S B sg13_hv_pmos w=5u l=2u ng=1
+xa7 DA GA S B sg13_hv_pmos w=5u l=2u ng=1
+xa8 DA GA S B sg13_hv_pmos w=5u l=2u ng=1
+
+* device B
+xb1 DB GB S B sg13_hv_pmos w=5u l=2u ng=1
+xb2 DB GB S B sg13_hv_pmos w=5u l=2u ng=1
+xb3 DB GB S B sg13_hv_pmos w=5u l=2u ng=1
+xb4 DB GB S B sg13_hv_pmos w=5u l=2u ng=1
+xb5 DB GB S B sg13_hv_pmos w=5u l=2u ng=1
+xb6 DB GB S B sg13_hv_pmos w=5u l=2u ng=1
+xb7 DB GB S B sg13_hv_pmos w=5u l=2u ng=1
+xb8 DB GB S B sg13_hv_pmos w=5u l=2u ng=1
+
+.ends diff_pair_p
