@@ -14,7 +14,7 @@ MATCHED    := mirror_pair mirror_pair_p diff_pair diff_pair_p unit_array
 CONFIGS    := primitives clamped_mirror weight_column
 MAG        := build/mag
 
-.PHONY: all layouts checks check-dummies check-rings unit signoff test studies clean
+.PHONY: all layouts checks check-dummies check-rings check-latchup check-wide-metal unit signoff test studies clean
 
 all: layouts checks signoff
 
@@ -39,7 +39,7 @@ $(MAG)/%.gds: $(MAG)/%.mag cells/gds.tcl
 # Own layout checks
 # ----------------------------------------------------------------------
 
-checks: check-dummies check-rings
+checks: check-dummies check-rings check-latchup check-wide-metal
 
 check-dummies: layouts
 	@for cell in $(MATCHED); do \
@@ -51,6 +51,16 @@ check-rings: layouts
 	    $(PYTHON_EXE) checks/rings.py $(MAG)/$$cell.gds --cell $$cell || exit 1; \
 	done
 	$(PYTHON_EXE) checks/rings.py $(MAG)/guard_ring.gds --cell guard_ring --lone B
+
+check-latchup: layouts
+	@for cell in $(CELLS); do \
+	    $(PYTHON_EXE) checks/latchup.py $(MAG)/$$cell.gds --cell $$cell || exit 1; \
+	done
+
+check-wide-metal: layouts
+	@for cell in $(CELLS); do \
+	    $(PYTHON_EXE) checks/wide_metal.py $(MAG)/$$cell.gds --cell $$cell || exit 1; \
+	done
 
 # ----------------------------------------------------------------------
 # Tests and sign-off

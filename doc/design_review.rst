@@ -86,9 +86,10 @@ A row whose test is not built yet says so.
      - serious
      - The dummy check applies a fixed rule: every diffusion row ends in a
        device whose gate and both sides are on one net.
-     - checks/dummies.py with tests/dummies.test, and the fault
-       dummies_removed of primitives.toml (caught, the check prints
-       dummies: FAIL). Built.
+     - checks/dummies.py with tests/dummies.test, tests/layouts.test
+       (every matched default instance passes, and each drawn with no
+       dummies fails), and the fault dummies_removed of primitives.toml
+       (caught, the check prints dummies: FAIL). Built.
    * - R9
      - With the 7.43 nm oxide, Cgs of M1 and M2 is about 1.4 pF, so C_SRC
        is about 1.8 pF, not 1.7 pF.

@@ -9,6 +9,8 @@ namespace import ::tcltest::*
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root cells mirror_pair.tcl]
 source [file join $root cells guard_ring.tcl]
+source [file join $root cells diff_pair.tcl]
+source [file join $root cells unit_array.tcl]
 
 proc pair {args} {
     return [dict merge [arnix::mirror_pair::defaults] $args]
@@ -20,6 +22,14 @@ proc without {params key} {
 
 proc ring {args} {
     return [dict merge [arnix::guard_ring::defaults] $args]
+}
+
+proc diff {args} {
+    return [dict merge [arnix::diff_pair::defaults] $args]
+}
+
+proc units {args} {
+    return [dict merge [arnix::unit_array::defaults] $args]
 }
 
 # ----------------------------------------------------------------------
@@ -168,6 +178,91 @@ foreach key {type box width port} {
 }
 
 # ----------------------------------------------------------------------
+# diff_pair
+# ----------------------------------------------------------------------
+
+test diff-default {the default diff_pair passes} -body {
+    arnix::diff_pair::check [diff]
+} -result {}
+
+test diff-pattern {fingers pair up about the drains in the order A B B A} -body {
+    list [arnix::diff_pair::pattern 4] [arnix::rows::contacts [arnix::diff_pair::pattern 4]]
+} -result {AABBBBAA {S DA S DB S DB S DA S}}
+
+test diff-fingers-edge {four fingers pass} -body {
+    arnix::diff_pair::check [diff fingers 4]
+} -result {}
+
+test diff-fingers-six {six fingers cannot keep the source at both row ends} -body {
+    arnix::diff_pair::check [diff fingers 6]
+} -returnCodes error -match glob -result "*fingers 6 cannot form*"
+
+test diff-fingers-two {two fingers are refused} -body {
+    arnix::diff_pair::check [diff fingers 2]
+} -returnCodes error -match glob -result "*fingers '2' must be*"
+
+test diff-w-high {a finger W just over 10 um is refused} -body {
+    arnix::diff_pair::check [diff w 10.005]
+} -returnCodes error -match glob -result "*unit W 10.005 um outside*"
+
+test diff-l-low {a finger L just under 0.45 um is refused} -body {
+    arnix::diff_pair::check [diff l 0.445]
+} -returnCodes error -match glob -result "*unit L 0.445 um outside*"
+
+test diff-type {an unknown device type is refused} -body {
+    arnix::diff_pair::check [diff type nokit]
+} -returnCodes error -match glob -result "*unknown device type 'nokit'*"
+
+foreach key {type w l fingers dummies ring} {
+    test diff-missing-$key "a diff_pair without $key is refused" -body {
+        arnix::diff_pair::check [without [diff] $key]
+    } -returnCodes error -match glob -result "*missing parameter '$key'*"
+}
+
+# ----------------------------------------------------------------------
+# unit_array
+# ----------------------------------------------------------------------
+
+test units-default {the default unit_array passes} -body {
+    arnix::unit_array::check [units]
+} -result {}
+
+test units-pattern {each unit has its own drain between two fingers} -body {
+    arnix::rows::contacts [arnix::unit_array::row_pattern 3]
+} -result {S Da S Db S Dc S}
+
+test units-w-edges {units of 0.6 um and 20 um pass} -body {
+    arnix::unit_array::check [units w 0.6]
+    arnix::unit_array::check [units w 20]
+} -result {}
+
+test units-w-low {a unit W just under 0.6 um leaves fingers under 0.3 um} -body {
+    arnix::unit_array::check [units w 0.595]
+} -returnCodes error -match glob -result "*unit W 0.595 um outside*"
+
+test units-w-high {a unit W just over 20 um leaves fingers over 10 um} -body {
+    arnix::unit_array::check [units w 20.005]
+} -returnCodes error -match glob -result "*unit W 20.005 um outside*"
+
+test units-w-split {a unit W that does not halve on the grid is refused} -body {
+    arnix::unit_array::check [units w 1.005]
+} -returnCodes error -match glob -result "*does not split into two fingers*"
+
+test units-columns {seventeen columns are refused} -body {
+    arnix::unit_array::check [units columns 17]
+} -returnCodes error -match glob -result "*columns '17' must be*"
+
+test units-rows {zero rows are refused} -body {
+    arnix::unit_array::check [units rows 0]
+} -returnCodes error -match glob -result "*rows '0' must be*"
+
+foreach key {type w l rows columns dummies ring} {
+    test units-missing-$key "a unit_array without $key is refused" -body {
+        arnix::unit_array::check [without [units] $key]
+    } -returnCodes error -match glob -result "*missing parameter '$key'*"
+}
+
+# ----------------------------------------------------------------------
 # Magic runs: a refused call writes no layout
 # ----------------------------------------------------------------------
 
@@ -193,6 +288,14 @@ test magic-good {a good call writes its layout} -body {
 
 test magic-bad {a refused call exits non-zero and writes no layout} -body {
     magic_build mirror_pair_p {w 0.2}
+} -result {1 0}
+
+test magic-bad-diff {a refused diff_pair call writes no layout} -body {
+    magic_build diff_pair {fingers 6}
+} -result {1 0}
+
+test magic-bad-units {a refused unit_array call writes no layout} -body {
+    magic_build unit_array {w 0.5}
 } -result {1 0}
 
 test magic-unknown {an unknown instance exits non-zero} -body {

@@ -22,7 +22,7 @@ xdut  da db ga gb s 0 diff_pair
 dc vgb 2.32 2.38 0.00002
 let difference = i(vda) - i(vdb)
 meas dc crossing when difference=0
-let offset_mv = (crossing - 2.35) * 1000
+let offset_mv = (crossing - v(ga)[0]) * 1000
 print offset_mv
 .endc
 .end

@@ -1,0 +1,244 @@
+# ----------------------------------------------------------------------
+# latchup.py
+# Every N+ area near a substrate tie
+# ----------------------------------------------------------------------
+
+import argparse
+import math
+import os
+import sys
+
+import klayout.db as db
+
+# ----------------------------------------------------------------------
+# Layers
+# ----------------------------------------------------------------------
+
+# N+ is Activ outside pSD. nSD is never read, because the kit's
+# generators leave it undrawn.
+LAYERS = {
+    "activ": ("Activ", 1,  0),
+    "cont":  ("Cont",  6,  0),
+    "psd":   ("pSD",   14, 0),
+    "nwell": ("NWell", 31, 0),
+}
+
+# ----------------------------------------------------------------------
+# Rule
+# ----------------------------------------------------------------------
+
+LIMIT = 20.0
+
+# The disk is a circumscribed polygon of this many sides, so its radius
+# is off by less than 0.1 nm at the limit.
+DISK_SIDES = 1024
+
+
+class CheckError(Exception):
+    pass
+
+
+class Arguments(argparse.ArgumentParser):
+    def error(self, message):
+        raise CheckError(message)
+
+
+# ----------------------------------------------------------------------
+# Layout input
+# ----------------------------------------------------------------------
+
+def load(path, name):
+    if not os.path.isfile(path):
+        raise CheckError(f"no such file: {path}")
+
+    layout = db.Layout()
+    try:
+        layout.read(path)
+    except RuntimeError as error:
+        raise CheckError(f"cannot read {path}: {error}")
+
+    if name is not None:
+        cell = layout.cell(name)
+        if cell is None:
+            raise CheckError(f"no cell {name} in {path}")
+        return layout, cell
+
+    tops = layout.top_cells()
+    if not tops:
+        raise CheckError(f"no top cell in {path}")
+    if len(tops) > 1:
+        names = " ".join(sorted(cell.name for cell in tops))
+        raise CheckError(f"more than one top cell in {path} ({names}), choose one with --cell")
+    return layout, tops[0]
+
+
+class Shapes:
+    def __init__(self, layout, cell):
+        self.dbu    = layout.dbu
+        self.absent = []
+        self.region = {}
+        for key, (title, number, datatype) in LAYERS.items():
+            index = layout.find_layer(number, datatype)
+            if index is None:
+                self.absent.append(f"{title} {number}/{datatype}")
+                self.region[key] = db.Region()
+            else:
+                self.region[key] = db.Region(cell.begin_shapes_rec(index)).merged()
+
+    def __getitem__(self, key):
+        return self.region[key]
+
+    def box_text(self, box):
+        dbu = self.dbu
+        return (f"({box.left * dbu:.3f},{box.bottom * dbu:.3f};"
+                f"{box.right * dbu:.3f},{box.top * dbu:.3f})")
+
+
+# ----------------------------------------------------------------------
+# Areas and ties
+# ----------------------------------------------------------------------
+
+def survey(shapes):
+    activ   = shapes["activ"]
+    outside = activ - shapes["nwell"]
+    n_plus  = (outside - shapes["psd"]).merged()
+    p_plus  = (outside & shapes["psd"]).merged()
+
+    ties = p_plus.interacting(shapes["cont"])
+    bare = p_plus.not_interacting(shapes["cont"])
+    return list(n_plus.each()), ties, list(bare.each())
+
+
+# ----------------------------------------------------------------------
+# Distance
+# ----------------------------------------------------------------------
+
+def disk(radius):
+    outer  = radius / math.cos(math.pi / DISK_SIDES)
+    points = []
+    for index in range(DISK_SIDES):
+        angle = 2 * math.pi * index / DISK_SIDES
+        points.append(db.Point(round(outer * math.cos(angle)), round(outer * math.sin(angle))))
+    return db.Polygon(points)
+
+
+def grown(ties, radius):
+    # The sum is built from a band along every edge and a disk at every
+    # corner, because the Minkowski sum of the region is slow with
+    # disks of many sides.
+    circle = disk(radius)
+    pieces = db.Region()
+    pieces.insert(ties)
+    for polygon in ties.each():
+        for edge in polygon.each_edge():
+            length = math.hypot(edge.dx(), edge.dy())
+            normal = db.Vector(round(-edge.dy() * radius / length),
+                               round(edge.dx() * radius / length))
+            pieces.insert(db.Polygon([edge.p1 + normal, edge.p2 + normal,
+                                      edge.p2 - normal, edge.p1 - normal]))
+            pieces.insert(circle.moved(edge.p1.x, edge.p1.y))
+    return pieces.merged()
+
+
+def covered(area, ties, radius):
+    return (area - grown(ties, radius)).is_empty()
+
+
+def upper_bound(polygon, ties):
+    bounds = []
+    for tie in ties.each():
+        reach = polygon.bbox() + tie.bbox()
+        bounds.append(math.ceil(math.hypot(reach.width(), reach.height())) + 1)
+    return min(bounds)
+
+
+def worst_distance(polygon, ties):
+    area  = db.Region(polygon)
+    lower = 0
+    upper = upper_bound(polygon, ties)
+
+    # Ties beyond the bound are never the nearest one
+    near = ties.interacting(db.Region(polygon.bbox().enlarged(upper, upper)))
+
+    # Smallest whole database unit that covers the area
+    while upper - lower > 1:
+        middle = (lower + upper) // 2
+        if covered(area, near, middle):
+            upper = middle
+        else:
+            lower = middle
+    return upper
+
+
+# ----------------------------------------------------------------------
+# Report
+# ----------------------------------------------------------------------
+
+def judge(shapes):
+    areas, ties, bare = survey(shapes)
+    dbu   = shapes.dbu
+    limit = round(LIMIT / dbu)
+
+    for polygon in bare:
+        print(f"P+ Activ {shapes.box_text(polygon.bbox())} um without Cont, no tie")
+    if not areas:
+        print("latchup: PASS (no N+ area outside NWell)")
+        return 0
+
+    if ties.is_empty():
+        boxes = [shapes.box_text(polygon.bbox()) for polygon in areas]
+        for box in boxes:
+            print(f"N+ area {box} um: no substrate tie")
+        print(f"latchup: FAIL no substrate tie for N+ area at {', '.join(boxes)} um")
+        return 1
+
+    # Worst first, then by place
+    results = []
+    for polygon in areas:
+        results.append((worst_distance(polygon, ties), polygon.bbox()))
+    results.sort(key=lambda item: (-item[0], item[1].left, item[1].bottom))
+
+    for distance, box in results:
+        status = "ok" if distance <= limit else "too far"
+        print(f"N+ area {shapes.box_text(box)} um: {distance * dbu:.2f} um from a substrate tie, {status}")
+
+    failing = [(distance, box) for distance, box in results if distance > limit]
+    if not failing:
+        print(f"latchup: PASS (worst {results[0][0] * dbu:.2f} um of {LIMIT:g} um)")
+        return 0
+
+    listed = [f"{distance * dbu:.2f} um at {shapes.box_text(box)} um" for distance, box in failing]
+    print(f"latchup: FAIL worst {', '.join(listed)}")
+    return 1
+
+
+# ----------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------
+
+def run(argv):
+    parser = Arguments(prog="latchup.py", add_help=False)
+    parser.add_argument("layout")
+    parser.add_argument("--cell")
+    options = parser.parse_args(argv)
+
+    layout, cell = load(options.layout, options.cell)
+    shapes = Shapes(layout, cell)
+    print(f"judging cell {cell.name} flattened, N+ within {LIMIT:g} um of a substrate tie")
+    if shapes.absent:
+        print(f"layers absent: {', '.join(shapes.absent)}")
+    return judge(shapes)
+
+
+def main():
+    try:
+        return run(sys.argv[1:])
+    except CheckError as error:
+        print(f"latchup: ERROR {error}")
+    except Exception as error:
+        print(f"latchup: ERROR {type(error).__name__}: {error}")
+    return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

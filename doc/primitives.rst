@@ -1,0 +1,136 @@
+Layout primitives
+=================
+
+1 Design
+--------
+
+The primitives are Magic Tcl generators for the 3.3 V thick-oxide devices
+of IHP SG13G2 (sg13_hv_nmos and sg13_hv_pmos). Each generator takes a
+dictionary of parameters, refuses a bad call with a message and without
+writing a layout, and draws one flat Magic cell with its ports labelled on
+metal. Every drawn gate lies inside the model's valid range (L from 0.45 um
+to 10 um, W from 0.3 um to 10 um), and a longer device is drawn as units in
+series.
+
+All devices of a primitive sit in horizontal diffusion rows. Neighbouring
+elements of a row share a contact, and the contacts alternate between a
+drain and the common source. Each row ends in dummy gates (one by default)
+whose gate and both diffusion sides are strapped to the terminal beside
+them. Gate poly is joined above or below the row in one strip a group with
+one poly contact. Metal2 lines run along the rows, and Metal3 trunks join
+them at the cell's sides. A device primitive is wrapped in a guard ring by
+default, which is then its only substrate or well tie.
+
+2 Cells
+-------
+
+The following table lists the generators and their parameters.
+
+============  ==========================================  ====================================
+Cell          Parameters                                  Drawn
+============  ==========================================  ====================================
+mirror_pair   type, w, l, series, strings, pattern,       devices A and B of strings of units
+              dummies, ring                               in series, in rows of a pattern
+diff_pair     type, w, l, fingers, dummies, ring          one row of fingers in the order
+                                                          AABBBBAA, source at both ends
+unit_array    type, w, l, rows, columns, dummies, ring    rows of units of two fingers around
+                                                          their own drain, dummy rows above
+                                                          and below
+guard_ring    type, box, width, port                      closed tie ring of diffusion and
+                                                          Metal1 around an inner box
+============  ==========================================  ====================================
+
+The pattern of mirror_pair is a list of rows of the letters A and B, one
+letter a string, first row at the bottom. A drain contact may only join two
+strings of one device, and the centroids of A and B must lie at most half a
+string pitch and half a row pitch apart. The fingers of diff_pair must be a
+multiple of 4. The unit W of unit_array is split into two fingers of W/2.
+
+3 Ports
+-------
+
+The ports of the device primitives are given in the following table.
+
+============  ===========================================  ===============
+Cell          Ports                                         Layer
+============  ===========================================  ===============
+mirror_pair   DA, DB (drains), GA, GB (gates), S (source)  Metal3 trunks
+diff_pair     DA, DB, GA, GB                               Metal2 lines
+              S                                            Metal3 trunk
+unit_array    D<row>_<column> (one drain a unit)           Metal2 pads
+              G, S                                         Metal3 trunks
+all           B (bulk)                                     Metal1 of the ring
+============  ===========================================  ===============
+
+4 Default instances
+-------------------
+
+The default instances are signed off in signoff/primitives.toml. The
+following table gives their sizes and areas. The areas and wiring
+capacitances are those of the run of `signoff run signoff/primitives.toml`
+that closed with SIGNOFF OPEN, with only the lone ring's LVS open.
+
+==============  =====  ====================================  =========  =========
+Instance        Type   Devices                               Area um2   Wiring fF
+==============  =====  ====================================  =========  =========
+mirror_pair     n      A and B each 3 strings of 3 units     1926.1     292.2
+                       of 2.5/10, pattern AB BA AB
+mirror_pair_p   p      A and B each 2 strings of 2 units     518.3      66.6
+                       of 2/4, pattern AB BA
+diff_pair       n      A and B each 8 fingers of 10/5        1802.8     198.2
+diff_pair_p     p      A and B each 8 fingers of 5/2         655.1      78.2
+unit_array      p      4 by 4 units of 4/4 (2 fingers of     1656.4     156.3
+                       2/4)
+guard_ring      p+     ring of 0.4 um around 12 by 6 um      97.9       0
+==============  =====  ====================================  =========  =========
+
+5 Matching
+----------
+
+The following table gives the two figures of the specification, each over
+40 fixed-seed mismatch samples at tt 27 C on the extracted netlist, from the
+same run.
+
+==============  ==========================================  =========================  ===========
+Row             Condition                                   Mean -3 sigma to +3 sigma  Limit
+==============  ==========================================  =========================  ===========
+pair_mismatch   mirror_pair, 1 uA, equal terminal voltages  -1.542 % to 1.480 %        -2 % to 2 %
+pair_offset     diff_pair, 4 uA tail, drains at 3 V,        -1.526 mV to 1.503 mV      +-2.5 mV
+                common mode 2.35 V
+==============  ==========================================  =========================  ===========
+
+The sigma of the mirror pair's ratio (0.504 %) lies above the 0.42 % that
+the plan's figures (A_VT of 7 mV um, g_m/I_D of 6.3 /V) give for 225 um2 a
+device, while the sigma of the diff pair's offset (0.505 mV at 400 um2 a
+device) lies close to the 0.49 mV of 7 mV um. A first diff_pair of 200 um2
+a device missed the offset row at -2.81 mV in a run of `signoff sim
+signoff/primitives.toml diff`, so the default was doubled.
+
+The default mirror_pair cannot put both centroids at one point, because
+each device holds three strings. Both centroids lie on the middle row, one
+third of a string pitch (about 10.3 um) apart along the rows, so a linear
+gradient along the rows is not cancelled.
+
+6 Own layout checks
+-------------------
+
+Four layout checks of the project's own run on every built layout in
+`make checks`. The following table gives each rule and its result on the
+default instances, from that target.
+
+==========  =========================================================  ==========================================
+Check       Rule                                                       Result
+==========  =========================================================  ==========================================
+dummies     every diffusion row of a matched array ends in a dummy     all rows pass
+            (gate and both sides on one net) at both ends
+rings       every NMOS array in a closed p+ ring, every PMOS array     all arrays pass, the lone ring passes
+            in a closed n+ ring in its NWell
+latchup     every part of N+ outside NWell within 20 um of a           worst 10.00 um (mirror_pair), 8.10 um
+            contacted substrate tie (LU.b)                             (diff_pair), no N+ outside NWell in the
+                                                                       PMOS cells
+wide_metal  the wide-metal spacing rules of Metal1 to Metal5 and       no violation
+            TopMetal2
+==========  =========================================================  ==========================================
+
+The kit's LVS cannot judge the lone guard_ring, because its schematic holds
+no device, so the ring check in its lone form stands in for it.

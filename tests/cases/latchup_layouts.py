@@ -1,0 +1,274 @@
+# ----------------------------------------------------------------------
+# latchup_layouts.py
+# Test input layouts of the latch-up check
+# ----------------------------------------------------------------------
+
+import os
+import sys
+
+import klayout.db as db
+
+# ----------------------------------------------------------------------
+# Layers
+# ----------------------------------------------------------------------
+
+LAYERS = {
+    "activ":       (1,  0),
+    "gatpoly":     (5,  0),
+    "cont":        (6,  0),
+    "nsd":         (7,  0),
+    "metal1":      (8,  0),
+    "psd":         (14, 0),
+    "nwell":       (31, 0),
+    "thickgateox": (44, 0),
+}
+
+# ----------------------------------------------------------------------
+# Dimensions (um)
+# ----------------------------------------------------------------------
+
+GATE_LENGTH = 0.50
+GAP         = 0.48
+WIDTH       = 1.00
+ENDCAP      = 0.18
+CONT        = 0.16
+CONT_PITCH  = 0.50
+IMPLANT     = 0.18
+THICK_OXIDE = 0.27
+
+PITCH       = GAP + GATE_LENGTH
+
+TIE_WIDTH   = 0.60
+TIE_SPACE   = 1.00
+
+# Rows of the two far strip cases
+BOTTOM_ROW  = 0.00
+TOP_ROW     = 6.00
+
+
+# ----------------------------------------------------------------------
+# Drawing
+# ----------------------------------------------------------------------
+
+class Drawing:
+    def __init__(self, layout, cell, x=0.0, y=0.0):
+        self.layout = layout
+        self.cell   = cell
+        self.trans  = db.DTrans(x, y)
+
+    def box(self, layer, left, bottom, right, top):
+        index = self.layout.layer(*LAYERS[layer])
+        self.cell.shapes(index).insert(db.DBox(left, bottom, right, top).transformed(self.trans))
+
+    def square(self, layer, x, y, side):
+        self.box(layer, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
+
+
+def steps(first, last):
+    count = max(1, int((last - first) / CONT_PITCH))
+    pitch = (last - first) / count
+    return [first + index * pitch for index in range(count + 1)]
+
+
+def draw_strip(drawing, left, right, bottom=0.0, device="n", nsd=True):
+    top = bottom + WIDTH
+    drawing.box("activ", left, bottom, right, top)
+    drawing.box("thickgateox", left - THICK_OXIDE, bottom - THICK_OXIDE,
+                right + THICK_OXIDE, top + THICK_OXIDE)
+    if device == "p":
+        drawing.box("psd", left - IMPLANT, bottom - IMPLANT, right + IMPLANT, top + IMPLANT)
+    elif nsd:
+        drawing.box("nsd", left - IMPLANT, bottom - IMPLANT, right + IMPLANT, top + IMPLANT)
+
+    # Gates between contacted diffusion gaps
+    fingers = int((right - left - GAP) / PITCH)
+    for index in range(fingers):
+        x = left + index * PITCH + GAP
+        drawing.box("gatpoly", x, bottom - ENDCAP, x + GATE_LENGTH, top + ENDCAP)
+    for index in range(fingers + 1):
+        x = left + index * PITCH + GAP / 2
+        drawing.square("cont", x, bottom + WIDTH / 2, CONT)
+        drawing.square("metal1", x, bottom + WIDTH / 2, CONT + 0.10)
+
+
+def draw_tie(drawing, left, bottom, right, top, tie="p", contacts=True):
+    drawing.box("activ", left, bottom, right, top)
+    drawing.box("metal1", left, bottom, right, top)
+    implant = "psd" if tie == "p" else "nsd"
+    drawing.box(implant, left - IMPLANT, bottom - IMPLANT, right + IMPLANT, top + IMPLANT)
+    if not contacts:
+        return
+
+    # Contacts along the longer side
+    middle_x = (left + right) / 2
+    middle_y = (bottom + top) / 2
+    if top - bottom >= right - left:
+        for y in steps(bottom + CONT, top - CONT):
+            drawing.square("cont", middle_x, y, CONT)
+    else:
+        for x in steps(left + CONT, right - CONT):
+            drawing.square("cont", x, middle_y, CONT)
+
+
+def left_tie(drawing, bottom=-1.0, top=WIDTH + 1.0, **tie):
+    draw_tie(drawing, -TIE_WIDTH, bottom, 0.0, top, **tie)
+
+
+def draw_well(drawing, left, bottom, right, top):
+    drawing.box("nwell", left, bottom, right, top)
+
+
+# ----------------------------------------------------------------------
+# Cases
+# ----------------------------------------------------------------------
+
+def new_layout(name):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    return layout, layout.create_cell(name)
+
+
+def reach(name, far):
+    layout, cell = new_layout(name)
+    drawing = Drawing(layout, cell)
+    left_tie(drawing)
+    draw_strip(drawing, TIE_SPACE, far)
+    return layout
+
+
+def two_far(name, far_first):
+    layout, cell = new_layout(name)
+    drawing = Drawing(layout, cell)
+    if far_first:
+        rows = [(27.0, BOTTOM_ROW), (23.0, TOP_ROW)]
+    else:
+        rows = [(23.0, BOTTOM_ROW), (27.0, TOP_ROW)]
+    for far, row in rows:
+        draw_strip(drawing, TIE_SPACE, far, bottom=row)
+    left_tie(drawing, bottom=-1.0, top=TOP_ROW + WIDTH + 1.0)
+    return layout
+
+
+def bare_tie(name):
+    layout, cell = new_layout(name)
+    drawing = Drawing(layout, cell)
+    left_tie(drawing, contacts=False)
+    draw_strip(drawing, TIE_SPACE, 5.0)
+    return layout
+
+
+def strip_only(name):
+    layout, cell = new_layout(name)
+    draw_strip(Drawing(layout, cell), 0.0, 5.0, nsd=False)
+    return layout
+
+
+def well_tie_only(name):
+    layout, cell = new_layout(name)
+    drawing = Drawing(layout, cell)
+    left_tie(drawing)
+    draw_strip(drawing, TIE_SPACE, 5.0)
+    draw_well(drawing, -1.5, -2.0, 0.5, WIDTH + 2.0)
+    return layout
+
+
+def well_only(name):
+    layout, cell = new_layout(name)
+    drawing = Drawing(layout, cell)
+    draw_strip(drawing, 0.0, 5.0, device="p")
+    draw_tie(drawing, -2.0, -1.0, -1.4, WIDTH + 1.0, tie="n")
+    draw_well(drawing, -3.0, -2.0, 6.0, WIDTH + 2.0)
+    return layout
+
+
+def well_far(name):
+    layout, cell = new_layout(name)
+    drawing = Drawing(layout, cell)
+    left_tie(drawing)
+    draw_strip(drawing, TIE_SPACE, 5.0)
+
+    # PMOS row and well tie far beyond the limit
+    draw_strip(drawing, 40.0, 45.0, device="p")
+    draw_tie(drawing, 46.0, -1.0, 46.6, WIDTH + 1.0, tie="n")
+    draw_well(drawing, 39.0, -2.0, 48.0, WIDTH + 2.0)
+    return layout
+
+
+def straddling(name):
+    layout, cell = new_layout(name)
+    drawing = Drawing(layout, cell)
+    left_tie(drawing)
+    draw_strip(drawing, TIE_SPACE, 30.0)
+    draw_well(drawing, 15.0, -2.0, 32.0, WIDTH + 2.0)
+    return layout
+
+
+def corner(name):
+    layout, cell = new_layout(name)
+    drawing = Drawing(layout, cell)
+    draw_tie(drawing, -0.6, -0.6, 0.0, 0.0)
+    draw_strip(drawing, 4.0, 17.0, bottom=3.0)
+    return layout
+
+
+def between(name):
+    layout, cell = new_layout(name)
+    drawing = Drawing(layout, cell)
+    left_tie(drawing)
+    draw_tie(drawing, 44.0, -1.0, 44.6, WIDTH + 1.0)
+    draw_strip(drawing, TIE_SPACE, 43.0)
+    return layout
+
+
+def placed(name):
+    layout, top = new_layout(name)
+    strip = layout.create_cell("STRIP")
+    draw_strip(Drawing(layout, strip), 0.0, 10.0)
+    left_tie(Drawing(layout, top), bottom=2.0, top=5.0)
+    top.insert(db.DCellInstArray(strip.cell_index(), db.DTrans(1.0, 3.0)))
+
+    # Second top cell, so the top is chosen by name
+    other = layout.create_cell("OTHER")
+    draw_strip(Drawing(layout, other), 0.0, 5.0)
+    return layout
+
+
+def cases():
+    return {
+        "inside_limit":  reach("INSIDE_LIMIT", 19.9),
+        "past_limit":    reach("PAST_LIMIT", 20.1),
+        "far_first":     two_far("FAR_FIRST", True),
+        "far_second":    two_far("FAR_SECOND", False),
+        "bare_tie":      bare_tie("BARE_TIE"),
+        "strip_only":    strip_only("STRIP_ONLY"),
+        "well_tie_only": well_tie_only("WELL_TIE_ONLY"),
+        "well_only":     well_only("WELL_ONLY"),
+        "well_far":      well_far("WELL_FAR"),
+        "straddling":    straddling("STRADDLING"),
+        "corner":        corner("CORNER"),
+        "between":       between("BETWEEN"),
+        "placed":        placed("PLACED"),
+        "no_cell":       db.Layout(),
+    }
+
+
+# ----------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------
+
+def main(argv):
+    if len(argv) != 1:
+        print("usage: latchup_layouts.py FOLDER")
+        return 2
+
+    folder = argv[0]
+    os.makedirs(folder, exist_ok=True)
+    for name, layout in cases().items():
+        path = os.path.join(folder, name + ".gds")
+        layout.write(path)
+        print(f"wrote {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
