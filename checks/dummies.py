@@ -3,11 +3,16 @@
 # Dummy devices at both ends of every row
 # ----------------------------------------------------------------------
 
-import argparse
 import os
 import sys
 
 import klayout.db as db
+
+# The bytecode cache is not written, because git does not ignore it
+sys.dont_write_bytecode = True
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+from layout_input import CheckError, arguments, box_text, load, main
 
 # ----------------------------------------------------------------------
 # Layers
@@ -34,38 +39,14 @@ ENDS = {
     "y": ("bottom", "top"),
 }
 
-
-class CheckError(Exception):
-    pass
-
-
-class Arguments(argparse.ArgumentParser):
-    def error(self, message):
-        raise CheckError(message)
+# Its --cell picks placements inside the single top cell, so the message
+# offers no choice of top cell.
+SEVERAL_TOPS = "more than one top cell in {path}: {names}"
 
 
 # ----------------------------------------------------------------------
 # Layout input
 # ----------------------------------------------------------------------
-
-def load(path):
-    if not os.path.isfile(path):
-        raise CheckError(f"no such file: {path}")
-
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise CheckError(f"cannot read {path}: {error}")
-
-    tops = layout.top_cells()
-    if not tops:
-        raise CheckError(f"no top cell in {path}")
-    if len(tops) > 1:
-        names = " ".join(sorted(cell.name for cell in tops))
-        raise CheckError(f"more than one top cell in {path}: {names}")
-    return layout, tops[0]
-
 
 def layer_index(layout, name):
     number, datatype = LAYERS[name]
@@ -167,11 +148,6 @@ def row_axis(row, centers):
     return "x" if box.width() >= box.height() else "y"
 
 
-def box_text(box, dbu):
-    return (f"({box.left * dbu:.3f},{box.bottom * dbu:.3f};"
-            f"{box.right * dbu:.3f},{box.top * dbu:.3f})")
-
-
 def judge(flat, cell, selection):
     dbu    = flat.dbu
     activ  = db.Region(cell.begin_shapes_rec(layer_index(flat, "activ"))).merged()
@@ -249,12 +225,9 @@ def report(results):
 # ----------------------------------------------------------------------
 
 def run(argv):
-    parser = Arguments(prog="dummies.py", add_help=False)
-    parser.add_argument("layout")
-    parser.add_argument("--cell")
-    options = parser.parse_args(argv)
+    options = arguments("dummies.py").parse_args(argv)
 
-    layout, top = load(options.layout)
+    layout, top = load(options.layout, several=SEVERAL_TOPS)
     selection = None
     if options.cell is not None:
         count, selection = placements(layout, top, options.cell)
@@ -267,15 +240,5 @@ def run(argv):
     return report(judge(flat, cell, selection))
 
 
-def main():
-    try:
-        return run(sys.argv[1:])
-    except CheckError as error:
-        print(f"dummies: ERROR {error}")
-    except Exception as error:
-        print(f"dummies: ERROR {type(error).__name__}: {error}")
-    return 2
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main("dummies", run))

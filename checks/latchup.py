@@ -3,12 +3,17 @@
 # Every N+ area near a substrate tie
 # ----------------------------------------------------------------------
 
-import argparse
 import math
 import os
 import sys
 
 import klayout.db as db
+
+# The bytecode cache is not written, because git does not ignore it
+sys.dont_write_bytecode = True
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+from layout_input import Shapes, arguments, load, main
 
 # ----------------------------------------------------------------------
 # Layers
@@ -32,66 +37,6 @@ LIMIT = 20.0
 # The disk is a circumscribed polygon of this many sides, so its radius
 # is off by less than 0.1 nm at the limit.
 DISK_SIDES = 1024
-
-
-class CheckError(Exception):
-    pass
-
-
-class Arguments(argparse.ArgumentParser):
-    def error(self, message):
-        raise CheckError(message)
-
-
-# ----------------------------------------------------------------------
-# Layout input
-# ----------------------------------------------------------------------
-
-def load(path, name):
-    if not os.path.isfile(path):
-        raise CheckError(f"no such file: {path}")
-
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise CheckError(f"cannot read {path}: {error}")
-
-    if name is not None:
-        cell = layout.cell(name)
-        if cell is None:
-            raise CheckError(f"no cell {name} in {path}")
-        return layout, cell
-
-    tops = layout.top_cells()
-    if not tops:
-        raise CheckError(f"no top cell in {path}")
-    if len(tops) > 1:
-        names = " ".join(sorted(cell.name for cell in tops))
-        raise CheckError(f"more than one top cell in {path} ({names}), choose one with --cell")
-    return layout, tops[0]
-
-
-class Shapes:
-    def __init__(self, layout, cell):
-        self.dbu    = layout.dbu
-        self.absent = []
-        self.region = {}
-        for key, (title, number, datatype) in LAYERS.items():
-            index = layout.find_layer(number, datatype)
-            if index is None:
-                self.absent.append(f"{title} {number}/{datatype}")
-                self.region[key] = db.Region()
-            else:
-                self.region[key] = db.Region(cell.begin_shapes_rec(index)).merged()
-
-    def __getitem__(self, key):
-        return self.region[key]
-
-    def box_text(self, box):
-        dbu = self.dbu
-        return (f"({box.left * dbu:.3f},{box.bottom * dbu:.3f};"
-                f"{box.right * dbu:.3f},{box.top * dbu:.3f})")
 
 
 # ----------------------------------------------------------------------
@@ -217,28 +162,15 @@ def judge(shapes):
 # ----------------------------------------------------------------------
 
 def run(argv):
-    parser = Arguments(prog="latchup.py", add_help=False)
-    parser.add_argument("layout")
-    parser.add_argument("--cell")
-    options = parser.parse_args(argv)
+    options = arguments("latchup.py").parse_args(argv)
 
     layout, cell = load(options.layout, options.cell)
-    shapes = Shapes(layout, cell)
+    shapes = Shapes(layout, cell, LAYERS)
     print(f"judging cell {cell.name} flattened, N+ within {LIMIT:g} um of a substrate tie")
     if shapes.absent:
         print(f"layers absent: {', '.join(shapes.absent)}")
     return judge(shapes)
 
 
-def main():
-    try:
-        return run(sys.argv[1:])
-    except CheckError as error:
-        print(f"latchup: ERROR {error}")
-    except Exception as error:
-        print(f"latchup: ERROR {type(error).__name__}: {error}")
-    return 2
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main("latchup", run))

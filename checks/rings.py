@@ -3,11 +3,16 @@
 # Closed tie rings around every matched array
 # ----------------------------------------------------------------------
 
-import argparse
 import os
 import sys
 
 import klayout.db as db
+
+# The bytecode cache is not written, because git does not ignore it
+sys.dont_write_bytecode = True
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+from layout_input import CheckError, Shapes, arguments, load, main
 
 # ----------------------------------------------------------------------
 # Layers
@@ -46,69 +51,18 @@ NEEDS = {
 }
 
 
-class CheckError(Exception):
-    pass
-
-
-class Arguments(argparse.ArgumentParser):
-    def error(self, message):
-        raise CheckError(message)
-
-
 # ----------------------------------------------------------------------
 # Layout input
 # ----------------------------------------------------------------------
 
-def load(path, name):
-    if not os.path.isfile(path):
-        raise CheckError(f"no such file: {path}")
-
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise CheckError(f"cannot read {path}: {error}")
-
-    if name is not None:
-        cell = layout.cell(name)
-        if cell is None:
-            raise CheckError(f"no cell {name} in {path}")
-        return layout, cell
-
-    tops = layout.top_cells()
-    if not tops:
-        raise CheckError(f"no top cell in {path}")
-    if len(tops) > 1:
-        names = " ".join(sorted(cell.name for cell in tops))
-        raise CheckError(f"more than one top cell in {path} ({names}), choose one with --cell")
-    return layout, tops[0]
-
-
-class Shapes:
+# Shapes and Metal1 labels
+class LabelledShapes(Shapes):
     def __init__(self, layout, cell):
-        self.dbu    = layout.dbu
-        self.absent = []
-        self.region = {}
-        for key, (title, number, datatype) in LAYERS.items():
-            index = layout.find_layer(number, datatype)
-            if index is None:
-                self.absent.append(f"{title} {number}/{datatype}")
-                self.region[key] = db.Region()
-            else:
-                self.region[key] = db.Region(cell.begin_shapes_rec(index)).merged()
-
+        super().__init__(layout, cell, LAYERS)
         self.labels = db.Texts()
         for index in layout.layer_indexes():
             if layout.get_info(index).layer == METAL1_NUMBER:
                 self.labels += db.Texts(cell.begin_shapes_rec(index))
-
-    def __getitem__(self, key):
-        return self.region[key]
-
-    def box_text(self, box):
-        dbu = self.dbu
-        return (f"({box.left * dbu:.3f},{box.bottom * dbu:.3f};"
-                f"{box.right * dbu:.3f},{box.top * dbu:.3f})")
 
 
 # ----------------------------------------------------------------------
@@ -353,16 +307,14 @@ def judge_lone(shapes, port):
 # ----------------------------------------------------------------------
 
 def run(argv):
-    parser = Arguments(prog="rings.py", add_help=False)
-    parser.add_argument("layout")
-    parser.add_argument("--cell")
+    parser = arguments("rings.py")
     parser.add_argument("--lone", metavar="PORT")
     options = parser.parse_args(argv)
     if options.lone is not None and not options.lone:
         raise CheckError("--lone needs a port name")
 
     layout, cell = load(options.layout, options.cell)
-    shapes = Shapes(layout, cell)
+    shapes = LabelledShapes(layout, cell)
     print(f"judging cell {cell.name} flattened")
     if shapes.absent:
         print(f"layers absent: {', '.join(shapes.absent)}")
@@ -372,15 +324,5 @@ def run(argv):
     return judge(shapes)
 
 
-def main():
-    try:
-        return run(sys.argv[1:])
-    except CheckError as error:
-        print(f"rings: ERROR {error}")
-    except Exception as error:
-        print(f"rings: ERROR {type(error).__name__}: {error}")
-    return 2
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main("rings", run))

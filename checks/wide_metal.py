@@ -3,13 +3,18 @@
 # Metal space beside wide lines over long runs
 # ----------------------------------------------------------------------
 
-import argparse
 import collections
 import math
 import os
 import sys
 
 import klayout.db as db
+
+# The bytecode cache is not written, because git does not ignore it
+sys.dont_write_bytecode = True
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+from layout_input import CheckError, Shapes, arguments, box_text, load, main
 
 # ----------------------------------------------------------------------
 # Layers
@@ -46,55 +51,6 @@ RULES = [
 ]
 
 
-class CheckError(Exception):
-    pass
-
-
-class Arguments(argparse.ArgumentParser):
-    def error(self, message):
-        raise CheckError(message)
-
-
-# ----------------------------------------------------------------------
-# Layout input
-# ----------------------------------------------------------------------
-
-def load(path, name):
-    if not os.path.isfile(path):
-        raise CheckError(f"no such file: {path}")
-
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise CheckError(f"cannot read {path}: {error}")
-
-    if name is not None:
-        cell = layout.cell(name)
-        if cell is None:
-            raise CheckError(f"no cell {name} in {path}")
-        return layout, cell
-
-    tops = layout.top_cells()
-    if not tops:
-        raise CheckError(f"no top cell in {path}")
-    if len(tops) > 1:
-        names = " ".join(sorted(cell.name for cell in tops))
-        raise CheckError(f"more than one top cell in {path} ({names}), choose one with --cell")
-    return layout, tops[0]
-
-
-def metal_regions(layout, cell):
-    regions = {}
-    for key, (title, number, datatype) in LAYERS.items():
-        index = layout.find_layer(number, datatype)
-        if index is None:
-            regions[key] = db.Region()
-        else:
-            regions[key] = db.Region(cell.begin_shapes_rec(index)).merged()
-    return regions
-
-
 def units(value, dbu):
     return int(round(value / dbu))
 
@@ -123,11 +79,6 @@ def facing(piece, other):
         return db.Point(int(round(other.p1.x + ux * t)), int(round(other.p1.y + uy * t)))
 
     return db.Edge(point(low), point(high)), high - low
-
-
-def box_text(box, dbu):
-    return (f"({box.left * dbu:.3f},{box.bottom * dbu:.3f};"
-            f"{box.right * dbu:.3f},{box.top * dbu:.3f})")
 
 
 # ----------------------------------------------------------------------
@@ -251,25 +202,12 @@ def report(regions, dbu):
 # ----------------------------------------------------------------------
 
 def run(argv):
-    parser = Arguments(prog="wide_metal.py", add_help=False)
-    parser.add_argument("layout")
-    parser.add_argument("--cell")
-    options = parser.parse_args(argv)
+    options = arguments("wide_metal.py").parse_args(argv)
 
     layout, cell = load(options.layout, options.cell)
     print(f"judging cell {cell.name}")
-    return report(metal_regions(layout, cell), layout.dbu)
-
-
-def main():
-    try:
-        return run(sys.argv[1:])
-    except CheckError as error:
-        print(f"wide_metal: ERROR {error}")
-    except Exception as error:
-        print(f"wide_metal: ERROR {type(error).__name__}: {error}")
-    return 2
+    return report(Shapes(layout, cell, LAYERS).region, layout.dbu)
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main("wide_metal", run))

@@ -8,25 +8,11 @@ import sys
 
 import klayout.db as db
 
-# ----------------------------------------------------------------------
-# Layers
-# ----------------------------------------------------------------------
+# The bytecode cache is not written, because git does not ignore it
+sys.dont_write_bytecode = True
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-LAYERS = {
-    "activ":   (1,  0),
-    "gatpoly": (5,  0),
-    "cont":    (6,  0),
-    "nsd":     (7,  0),
-    "metal1":  (8,  0),
-    "metal2":  (10, 0),
-    "psd":     (14, 0),
-    "via1":    (19, 0),
-    "via2":    (29, 0),
-    "metal3":  (30, 0),
-    "nwell":   (31, 0),
-    "via3":    (49, 0),
-    "metal4":  (50, 0),
-}
+from drawing import Drawing, new_layout, write_cases
 
 # ----------------------------------------------------------------------
 # Dimensions (um)
@@ -68,20 +54,6 @@ RING  = db.DBox(-1.5, -1.5, 10.0, 6.0)
 # ----------------------------------------------------------------------
 # Drawing
 # ----------------------------------------------------------------------
-
-class Drawing:
-    def __init__(self, layout, cell, trans):
-        self.layout = layout
-        self.cell   = cell
-        self.trans  = trans
-
-    def box(self, layer, left, bottom, right, top):
-        index = self.layout.layer(*LAYERS[layer])
-        self.cell.shapes(index).insert(db.DBox(left, bottom, right, top).transformed(self.trans))
-
-    def square(self, layer, x, y, side):
-        self.box(layer, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
-
 
 def gate_centre(index):
     return index * PITCH + GAP + GATE_LENGTH / 2
@@ -185,30 +157,24 @@ def draw_ring(drawing, box):
 # Cases
 # ----------------------------------------------------------------------
 
-def new_layout(name):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    return layout, layout.create_cell(name)
-
-
 def two_rows(name, x_row=None, y_row=None, ring=False):
     layout, cell = new_layout(name)
-    draw_row(Drawing(layout, cell, X_ROW), **(x_row or {}))
-    draw_row(Drawing(layout, cell, Y_ROW), implant="psd", **(y_row or {}))
+    draw_row(Drawing(layout, cell, trans=X_ROW), **(x_row or {}))
+    draw_row(Drawing(layout, cell, trans=Y_ROW), implant="psd", **(y_row or {}))
     if ring:
-        draw_ring(Drawing(layout, cell, X_ROW), RING)
+        draw_ring(Drawing(layout, cell, trans=X_ROW), RING)
     return layout
 
 
 def one_row(name, **row):
     layout, cell = new_layout(name)
-    draw_row(Drawing(layout, cell, X_ROW), **row)
+    draw_row(Drawing(layout, cell, trans=X_ROW), **row)
     return layout
 
 
 def ring_only(name):
     layout, cell = new_layout(name)
-    draw_ring(Drawing(layout, cell, X_ROW), RING)
+    draw_ring(Drawing(layout, cell, trans=X_ROW), RING)
     return layout
 
 
@@ -216,8 +182,8 @@ def placed(name):
     layout, top = new_layout(name)
     good = layout.create_cell("GOOD")
     bad  = layout.create_cell("BAD")
-    draw_row(Drawing(layout, good, X_ROW))
-    draw_row(Drawing(layout, bad, X_ROW), gates=["x"] + GATES[1:])
+    draw_row(Drawing(layout, good, trans=X_ROW))
+    draw_row(Drawing(layout, bad, trans=X_ROW), gates=["x"] + GATES[1:])
 
     top.insert(db.DCellInstArray(good.cell_index(), db.DTrans(0.0, 0.0)))
     top.insert(db.DCellInstArray(good.cell_index(), db.DTrans(db.DTrans.M0, 0.0, 4.0)))
@@ -247,19 +213,5 @@ def cases():
 # Main
 # ----------------------------------------------------------------------
 
-def main(argv):
-    if len(argv) != 1:
-        print("usage: dummy_rows.py FOLDER")
-        return 2
-
-    folder = argv[0]
-    os.makedirs(folder, exist_ok=True)
-    for name, layout in cases().items():
-        path = os.path.join(folder, name + ".gds")
-        layout.write(path)
-        print(f"wrote {path}")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    sys.exit(write_cases("dummy_rows.py", cases, sys.argv[1:]))

@@ -8,20 +8,11 @@ import sys
 
 import klayout.db as db
 
-# ----------------------------------------------------------------------
-# Layers
-# ----------------------------------------------------------------------
+# The bytecode cache is not written, because git does not ignore it
+sys.dont_write_bytecode = True
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-LAYERS = {
-    "activ":       (1,  0),
-    "gatpoly":     (5,  0),
-    "cont":        (6,  0),
-    "nsd":         (7,  0),
-    "metal1":      (8,  0),
-    "psd":         (14, 0),
-    "nwell":       (31, 0),
-    "thickgateox": (44, 0),
-}
+from drawing import Drawing, new_layout, write_cases
 
 # ----------------------------------------------------------------------
 # Dimensions (um)
@@ -49,20 +40,6 @@ TOP_ROW     = 6.00
 # ----------------------------------------------------------------------
 # Drawing
 # ----------------------------------------------------------------------
-
-class Drawing:
-    def __init__(self, layout, cell, x=0.0, y=0.0):
-        self.layout = layout
-        self.cell   = cell
-        self.trans  = db.DTrans(x, y)
-
-    def box(self, layer, left, bottom, right, top):
-        index = self.layout.layer(*LAYERS[layer])
-        self.cell.shapes(index).insert(db.DBox(left, bottom, right, top).transformed(self.trans))
-
-    def square(self, layer, x, y, side):
-        self.box(layer, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
-
 
 def steps(first, last):
     count = max(1, int((last - first) / CONT_PITCH))
@@ -121,12 +98,6 @@ def draw_well(drawing, left, bottom, right, top):
 # ----------------------------------------------------------------------
 # Cases
 # ----------------------------------------------------------------------
-
-def new_layout(name):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    return layout, layout.create_cell(name)
-
 
 def reach(name, far):
     layout, cell = new_layout(name)
@@ -256,19 +227,5 @@ def cases():
 # Main
 # ----------------------------------------------------------------------
 
-def main(argv):
-    if len(argv) != 1:
-        print("usage: latchup_layouts.py FOLDER")
-        return 2
-
-    folder = argv[0]
-    os.makedirs(folder, exist_ok=True)
-    for name, layout in cases().items():
-        path = os.path.join(folder, name + ".gds")
-        layout.write(path)
-        print(f"wrote {path}")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    sys.exit(write_cases("latchup_layouts.py", cases, sys.argv[1:]))

@@ -8,19 +8,11 @@ import sys
 
 import klayout.db as db
 
-# ----------------------------------------------------------------------
-# Layers
-# ----------------------------------------------------------------------
+# The bytecode cache is not written, because git does not ignore it
+sys.dont_write_bytecode = True
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-LAYERS = {
-    "activ":     (1,   0),
-    "metal1":    (8,   0),
-    "metal2":    (10,  0),
-    "metal3":    (30,  0),
-    "metal4":    (50,  0),
-    "metal5":    (67,  0),
-    "topmetal2": (134, 0),
-}
+from drawing import Drawing, new_layout, write_cases
 
 # ----------------------------------------------------------------------
 # Dimensions (um)
@@ -42,23 +34,6 @@ PLACE_Y       = 10.00
 # ----------------------------------------------------------------------
 # Drawing
 # ----------------------------------------------------------------------
-
-class Drawing:
-    def __init__(self, layout, cell, x=0.0, y=0.0):
-        self.layout = layout
-        self.cell   = cell
-        self.trans  = db.DTrans(x, y)
-
-    def box(self, layer, left, bottom, right, top):
-        index = self.layout.layer(*LAYERS[layer])
-        self.cell.shapes(index).insert(db.DBox(left, bottom, right, top).transformed(self.trans))
-
-
-def new_layout(name):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    return layout, layout.create_cell(name)
-
 
 # Line and neighbour to its right
 def draw_pair(drawing, layer, width, gap, run=LENGTH, length=None, neighbour=NEIGHBOUR):
@@ -203,19 +178,5 @@ def cases():
 # Main
 # ----------------------------------------------------------------------
 
-def main(argv):
-    if len(argv) != 1:
-        print("usage: wide_metal_layouts.py FOLDER")
-        return 2
-
-    folder = argv[0]
-    os.makedirs(folder, exist_ok=True)
-    for name, layout in cases().items():
-        path = os.path.join(folder, name + ".gds")
-        layout.write(path)
-        print(f"wrote {path}")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    sys.exit(write_cases("wide_metal_layouts.py", cases, sys.argv[1:]))

@@ -5,8 +5,10 @@ devices of IHP SG13G2 (sg13_hv_nmos and sg13_hv_pmos), and the analog
 blocks built from them for current-mode compute-in-memory tiles. The first
 block is a voltage-clamped current read-out (the source-driven
 active-input current mirror), and the second a 16-cell weight column that
-feeds it. This release holds the first primitives: the common-centroid
-mirror pair and the guard ring.
+feeds it. The repository now holds the four layout primitives (mirror
+pair, differential pair, unit array and guard ring), described in
+doc/primitives.rst. The two blocks are not designed yet, and their
+sign-off configurations list every row of their specification as pending.
 
 ## Set-up
 
