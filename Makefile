@@ -3,6 +3,7 @@
 # Builds every layout and view, then signs off
 # ----------------------------------------------------------------------
 
+SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
 PYTHON_EXE ?= /opt/eda/bin/python3
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -14,9 +15,9 @@ MATCHED    := mirror_pair mirror_pair_p diff_pair diff_pair_p unit_array
 CONFIGS    := primitives clamped_mirror weight_column
 MAG        := build/mag
 
-.PHONY: all layouts checks check-dummies check-rings check-latchup check-wide-metal unit signoff test studies clean
+.PHONY: all layouts checks check-dummies check-rings check-latchup check-wide-metal unit sizing signoff test studies clean
 
-all: layouts checks signoff
+all: layouts checks sizing signoff
 
 # ----------------------------------------------------------------------
 # Layouts
@@ -69,6 +70,10 @@ check-wide-metal: layouts
 unit:
 	tclsh tests/all.tcl
 
+sizing:
+	@mkdir -p build/sizing
+	tclsh sizing/run.tcl | tee build/sizing/report.txt; exit $${PIPESTATUS[0]}
+
 signoff: layouts
 	@status=0; \
 	for config in $(CONFIGS); do \
@@ -77,7 +82,7 @@ signoff: layouts
 	done; \
 	exit $$status
 
-test: unit checks signoff
+test: unit checks sizing signoff
 
 clean:
 	rm -rf build

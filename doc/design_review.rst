@@ -25,9 +25,10 @@ A row whose test is not built yet says so.
      - serious
      - Headroom set at 2Ic = 20 uA with MS sinking 2 x 20 uA + I_floor
        and the body effect (VG1 about 2.55 V, VCLAMP about 2.35 V).
-     - Sizing script headroom table and the step bench at every corner.
-       Not built yet (arnix:sizing rows and clamped_mirror:spec rows of
-       the pending list).
+     - The headroom table of `make sizing` (*Sizing of the clamped
+       mirror*, Section 3): VG1 = 2.54 V keeps SRC at 0.303 V or more at
+       20 uA at every corner, binding at ss 125 C. The step bench at
+       Ic = 10 uA is not built yet (clamped_mirror:spec rows).
    * - R2
      - A mirror that stalls below its target shows 0 % overshoot and a
        short settling time against its own final value.
@@ -53,7 +54,8 @@ A row whose test is not built yet says so.
      - Every drawn unit stays in range, and a longer device is built of
        units in series.
      - tests/generators.test refuses W of 0.295 um and 10.005 um and L of
-       0.445 um and 10.005 um, and accepts the range edges. Built.
+       0.445 um and 10.005 um, and accepts the range edges. Every unit of
+       the sizing (2.5/10, 10/1 and 10/5) lies in range. Built.
    * - R5
      - Damping budgeted at 10 uA and tt. At 2Ic and ss 125 C with wcs,
        or ff -40 C with bcs, zeta is about 0.6 (10 % to 14 % overshoot).
@@ -61,15 +63,20 @@ A row whose test is not built yet says so.
      - Damping evaluated at 2Ic and at every corner for both cases, target
        zeta of 0.75, C_A of 2.5 pF to 3 pF, first-stage bias rising with
        temperature.
-     - Sizing script zeta table and spec:overshoot at 19 points a corner.
-       Not built yet.
+     - The zeta table of `make sizing` evaluates both limits and the loop
+       model at all 19 steps of every corner: at least 0.78 (ff -40 C,
+       Ic of 100 nA to 215 nA) with C_A = 3.0 pF and C_c = 0.9 pF. The
+       plan's starting point gave 0.62 in the middle of the row. The step
+       bench (spec:overshoot) is not built yet.
    * - R6
      - At 125 C with I_floor = 4.5 uA, the MS pole reaches only about 1.6
        times the crossover.
      - minor
      - I_floor of about 6 uA, p_2 of at least 4 w_t at 125 C.
-     - spec:overshoot at the low end and spec:supply_current. Not built
-       yet.
+     - The zeta table of `make sizing`: lowest-current damping of 1.00 or
+       more at 125 C with I_floor raised to 8 uA, and a supply budget of
+       17.5 uA at 125 C. spec:overshoot and spec:supply_current are not
+       built yet.
    * - R7
      - The guard ring of the M1/M2 pair removed inside the block: the
        block's outer ring keeps LVS and LU.b clean.
@@ -96,7 +103,11 @@ A row whose test is not built yet says so.
      - minor
      - The budget uses 1.8 pF and the sizing script reads capacitances
        from operating points.
-     - Sizing script against the step bench. Not built yet.
+     - `make sizing` reads the capacitance at SRC from AC admittances:
+       M1 and M2 give 0.93 pF to 1.01 pF at 20 uA each (less than the
+       1.4 pF of all 18 units, because only the units nearest the source
+       load SRC), about 2 pF with MS, C_c and wiring. The comparison with
+       the step bench is not built yet.
 
 2 Cases of the second plan review
 ---------------------------------

@@ -123,3 +123,29 @@ and 16 units plus the standing current must stay within the 10 uA of the
 mirror rows. At the first-order estimate ln(3) C_A U_T / (2 I_u) of the
 low-current response, one standing unit of 500 nA settles in about 0.11 us
 at ss 125 C (C_A = 2.97 pF), and 17 units draw 8.5 uA.
+
+5 Sizing
+--------
+
+The sizing script (*Sizing of the clamped mirror*) moved the plan's
+starting point. The following table gives the values that replace those of
+the plan's Sections 4.3 to 4.5.
+
+=================  ==================  ==================  ============================================
+Value              Plan                Now                 Reason
+=================  ==================  ==================  ============================================
+VG1                about 2.55 V        2.54 V              SRC keeps 0.3 V at 20 uA, ss 125 C
+VCLAMP             about 2.35 V        2.20 V              0.2 V above SRC at 10 pA, ff 125 C (1.99 V)
+C_A                2.5 pF to 3 pF      3.0 pF              top-step damping
+C_c                0.55 pF             0.9 pF              damping in the middle of the step row
+I_floor            about 6 uA          8 uA                damping in the middle of the step row
+MS                 not sized           4 fingers of 10/1   saturated at 0.3 V with 2 x 20 uA + I_floor
+Supply at 125 C    about 15.5 uA       17.5 uA             I_floor 2 uA higher
+C_SRC at the top   about 1.8 pF        about 2 pF          M1 and M2 give 0.93 pF to 1.01 pF measured
+=================  ==================  ==================  ============================================
+
+The damping must now be judged on the whole step row, not only at its two
+ends. With the plan's values both ends held, but the damping fell to
+about 0.62 at Ic of 100 nA to 215 nA, where M1's source transconductance
+has grown while MS still carries little more than I_floor. The column
+cells keep 1.10 V to VDD with the lower VCLAMP.

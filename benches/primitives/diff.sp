@@ -19,6 +19,7 @@ itail s    0   {tail}
 xdut  da db ga gb s 0 diff_pair
 
 .control
+set num_threads=1
 dc vgb 2.32 2.38 0.00002
 let difference = i(vda) - i(vdb)
 meas dc crossing when difference=0

@@ -11,6 +11,7 @@ xdut  g   db  g  g  0  0  mirror_pair
 edb   db  0   g  0  1
 
 .control
+set num_threads=1
 op
 let ia = 1e-6
 let ib = -i(edb)

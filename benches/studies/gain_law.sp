@@ -21,6 +21,7 @@ vsrc  src  0  0
 xpair in out g1 g2 src 0 mirror_pair
 
 .control
+set num_threads=1
 set wr_singlescale
 dc vsrc 0 2.2 0.0005
 let iin  = -i(vin)

@@ -1,0 +1,170 @@
+Sizing of the clamped mirror
+============================
+
+1 Method
+--------
+
+The sizing script (`sizing/`, run by `make sizing`) holds the equations of
+*Very Wide Range Tunable CMOS/Bipolar Current Mirrors with Voltage Clamped
+Input* (Sections III-A, IV-A and VI) and sizes the clamped mirror from
+ngspice operating points of the kit's HV devices at each binding corner.
+Each ngspice run has its own folder under build/sizing/ and runs on one
+thread. Every figure below comes from the run of `make sizing` on the
+committed sources, which ends with "sizing: every target met".
+
+The small-signal values are measured on the drawn schematics, not taken
+from model parameters. The source conductance and the capacitance at SRC
+of M1 and M2 together (the mirror_pair schematic, both devices at the same
+current) are read from the AC admittance at 1 kHz at SRC with IN and OUT at
+VCLAMP, at every current of the step row. The transconductance and drain
+capacitance of MS are read the same way at twice the mirror current plus
+I_floor, with its drain at the SRC level of that current. The first-stage
+transconductance is that of one half of the default diff_pair at half the
+tail current.
+
+The loop is modelled as the amplifier driving SRC with w_a / (s (1 + s /
+p_2)), where w_a = g_m,in / C_c and p_2 = g_mS / C_SRC, and IN loaded by
+C_p and C_A. Its characteristic equation is
+
+    (C_p + C_A) s^2 (1 + s / p_2) + (g_ms1 + C_A s) w_a = 0,
+
+which gives the top-step damping of the plan when p_2 is far away and the
+lowest-current damping when g_ms1 vanishes. The script prints the least
+damping of its complex poles at every step of the overshoot row, with both
+limits beside it.
+
+2 Comparison with ngspice
+-------------------------
+
+Each equation of the paper was compared with ngspice on the paper's own
+circuit, with real sg13_hv_nmos devices (2.5/10) for M1 and M2 at unity
+gain and the amplifier modelled as in the paper's Fig. 2(c). The following
+table gives the comparisons of the run of `make sizing` at tt 27 C. Each
+tolerance rejects a factor of 2 and a swapped sign, and each comparison
+has tests with cases just inside and just past its tolerance and with
+missing or garbled simulator output.
+
+==============================  ===========  ===========  =======  =========
+Figure                          Predicted    Simulated    Error    Tolerance
+==============================  ===========  ===========  =======  =========
+(2) least C_pa                  20.000 pF    19.989 pF    +0.06 %  1 %
+(6) least C_p                   9.873 pF     10.286 pF    -4.01 %  10 %
+(8) least C_A                   0.7413 pF    0.7453 pF    -0.53 %  10 %
+(11) time constant, 100 pA      25.515 us    25.266 us    +0.99 %  2 %
+(11) time constant, 10 pA       142.19 us    142.02 us    +0.12 %  2 %
+(12) delay, 100 pA              48.703 us    48.452 us    +0.52 %  2 %
+(12) delay, 10 pA               305.06 us    304.80 us    +0.09 %  2 %
+(14) natural frequency, 10 nA   5.028e5 /s   5.020e5 /s   +0.16 %  5 %
+(14) damping, 10 nA             0.3298       0.3233       +2.00 %  5 %
+(14) natural frequency, 10 uA   4.632e6 /s   4.629e6 /s   +0.05 %  5 %
+(14) damping, 10 uA             2.327        2.316        +0.49 %  5 %
+==============================  ===========  ===========  =======  =========
+
+The boundaries of (2), (6) and (8) were found by bisection on the
+capacitor over a hundredfold range, 12 halvings each, by whether a small
+kick grows or decays. The time constant of (11) is the late-time constant
+of (10), which is tau_1 (1 + epsilon') with epsilon' of (28) for M2 at
+unity gain, fitted to the tail of M1's current. The poles of (14) were
+read from an AC sweep to M2's current, at the frequency of -90 degrees of
+phase.
+
+Three findings of the comparison matter for the sizing. First, (8) leaves
+out a term C_A g_oa of (7), which is small for a bare amplifier but not
+here, because M2's source conductance adds about g_m1 to g_oa. (8) is then
+conservative by about (1 + g_oa / g_ma), and the comparison was run with
+g_ma about 24 times g_m1, inside the equation's range. Second, the kit's
+model gives M1 a drain-source transcapacitance of about -35 fF at 20 uA,
+which acts as a negative C_A and causes most of the -4 % on (6). Third,
+the paper's (9) leaves out the capacitance that M1 and M2 put on SRC
+(about 3.7 fF), which shortens the low-current tail. The time-constant
+comparison therefore runs at an amplifier gain of 20 and at 10 pA and
+100 pA, where its error stays under 1 %.
+
+3 Operating point
+-----------------
+
+VG1 is set so that SRC keeps 0.3 V for MS at the top of the step row, with
+M1 and M2 both carrying 20 uA. VCLAMP is set 0.2 V (about 6 U_T at 125 C)
+above the highest SRC level at 10 pA, so that M1 stays saturated at the
+lowest current. The drains of the operating points sit at VCLAMP, found in
+a second pass. The following table gives the result.
+
+=========  ==============  ========================================
+Bias       Value           Binding case
+=========  ==============  ========================================
+VG1        2.54 V          ss 125 C, 20 uA (2.537 V needed)
+VCLAMP     2.20 V          ff 125 C, 10 pA (SRC at 1.990 V)
+=========  ==============  ========================================
+
+The column cells keep VDD - VCLAMP = 1.10 V of headroom.
+
+4 Sizes
+-------
+
+The script sizes the loop with the values in the following table. Every
+drawn unit lies inside the model's valid range.
+
+===============  ======================================  ============================
+Element          Size                                    Reason
+===============  ======================================  ============================
+M1, M2           3 strings of 3 units of 2.5/10 each     gain mismatch
+MS               4 fingers of 10/1                       0.3 V at 2 x 20 uA + I_floor
+Input pair       default diff_pair, 8 fingers of 10/5    pair_offset, clamp offset
+First-stage      4 uA tail                               plan
+C_A              3.0 pF (MIM)                            damping at the top step
+C_c              0.9 pF (MIM)                            damping in mid-row
+I_floor          8 uA                                    damping in mid-row
+===============  ======================================  ============================
+
+C_A, C_c and I_floor were chosen on a grid (I_floor of 6 uA to 10 uA, C_A
+of 2.7 pF to 4 pF, C_c of 0.55 pF to 1.5 pF). With the plan's starting
+point (C_A = 2.7 pF, C_c = 0.55 pF, I_floor = 6 uA), both limits of the
+plan held (top-step damping 0.94, lowest-current damping 0.87), but the
+damping fell to 0.62 at Ic of 100 nA to 215 nA, where g_ms1 has grown and
+MS still carries little more than I_floor. The chosen point gives at
+least 0.78 everywhere, and more C_A or C_c trades the top step against
+the middle of the row or against the settling time.
+
+5 Sizing table
+--------------
+
+The following table gives the figures of every binding corner. Zeta top
+and zeta low are the two limits of the plan, and zeta row is the least
+damping of the loop model over the 19 steps of the overshoot row. The
+settling time is the 1 % settling of a step from 10 nA to 20 nA. The
+mismatch is three sigma of the gain error at 1 uA from the kit's mismatch
+parameters (delvto of 7 mV um and factuo of 0.5 % um a unit, nine units a
+device) and M1's g_m / I_D. The supply is the plan's branch currents with
+I_floor at 8 uA.
+
+========  ========  =======  =======  ======  =========  =========  =========  ========  ========  ========  ======
+Corner    SRC 20u   SRC 1n   SRC 10p  M1 VDS  Zeta top   Zeta low   Zeta row   Settle    3 sigma   Supply    Met
+========  ========  =======  =======  ======  =========  =========  =========  ========  ========  ========  ======
+tt        0.538 V   1.681 V  1.801 V  1.66 V  0.81       1.02       0.80       28.0 us   1.26 %    16.5 uA   yes
+ss_cold   0.558 V   1.575 V  1.669 V  1.64 V  0.81       1.01       0.81       26.6 us   1.37 %    16.5 uA   yes
+ss_hot    0.303 V   1.733 V  1.896 V  1.90 V  0.83       1.00       0.82       38.6 us   1.03 %    17.5 uA   yes
+ff_cold   0.700 V   1.672 V  1.765 V  1.50 V  0.78       1.03       0.78       21.3 us   1.45 %    16.5 uA   yes
+ff_hot    0.463 V   1.828 V  1.990 V  1.74 V  0.80       1.01       0.79       31.1 us   1.10 %    17.5 uA   yes
+========  ========  =======  =======  ======  =========  =========  =========  ========  ========  ========  ======
+
+Every target is met in this model: zeta of at least 0.75, settling within
+50 us, three sigma within 2 % and supply within 20 uA. The damping and the
+settling time are estimates of the loop model and must be confirmed by the
+step bench of the real block over every corner, which is not built yet.
+
+The mismatch estimate at tt (sigma 0.42 %) lies below the 0.504 % that the
+40-sample Monte Carlo of the extracted mirror_pair gave in the run of
+`signoff run signoff/primitives.toml`. The analytic figure averages the
+nine units' thresholds equally, while in a string the units nearest the
+source weigh more. The settling estimate at tt (28.0 us with C_A of
+3.0 pF) scales to 25.2 us at the plan's 2.7 pF, against the 24 us of the
+plan's first loop simulation.
+
+6 Capacitance at SRC
+--------------------
+
+M1 and M2 together put 0.93 pF to 1.01 pF on SRC at 20 uA each, and
+about 0.03 pF at 10 pA, from the runs above. The plan's 1.4 pF is the
+saturated Cgs of all 18 units, but in a string only the units nearest the
+source load SRC directly. With MS, C_c and 0.1 pF of wiring, C_SRC is
+about 2 pF at the top step.

@@ -1,0 +1,506 @@
+# ----------------------------------------------------------------------
+# mirror.tcl
+# Sizing of the clamped mirror over the binding corners
+# ----------------------------------------------------------------------
+
+# Called as: tclsh sizing/mirror.tcl [--folder DIR] [--set NAME=VALUE ...]
+source [file join [file dirname [info script]] paper.tcl]
+source [file join [file dirname [info script]] compare.tcl]
+
+namespace eval mirror {
+
+    # ------------------------------------------------------------------
+    # Plan values
+    # ------------------------------------------------------------------
+
+    variable plan
+    array set plan {
+        cp            1e-12
+        ca            3.0e-12
+        cc            0.9e-12
+        wiring        0.1e-12
+        floor         8e-6
+        tail          4e-6
+        gain          1000
+        src_least     0.3
+        saturation    0.2
+        top           20e-6
+        clamp_guess   2.35
+        settle_low    10e-9
+        damping_least 0.75
+        supply_limit  20e-6
+    }
+
+    # Sink device MS, four 10/1 fingers
+    variable sink {w=40u l=1u ng=4}
+
+    # Step row of the overshoot limit: Ic, stepping to 2 Ic
+    variable steps {
+        10e-12 21.5e-12 46.4e-12 100e-12 215e-12 464e-12 1e-9 2.15e-9 4.64e-9
+        10e-9 21.5e-9 46.4e-9 100e-9 215e-9 464e-9 1e-6 2.15e-6 4.64e-6 10e-6
+    }
+
+    # Supply branches of the plan at 27 C and at 125 C
+    variable supply {
+        reference      1.0e-6   1.0e-6
+        folded_cascode 5.0e-6   6.0e-6
+        cascode_bias   2.5e-6   2.5e-6
+        floor          8.0e-6   8.0e-6
+    }
+
+    # Capacitor corners: wcs is 10 % high, bcs 10 % low
+    variable capacitors {tt 1.0 ss_cold 1.1 ss_hot 1.1 ff_cold 0.9 ff_hot 0.9}
+
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+
+    # ------------------------------------------------------------------
+    # Decks
+    # ------------------------------------------------------------------
+
+    proc header {corner title} {
+        variable root
+        lassign [compare::corner $corner] section temperature
+        return [join [list "* $title" \
+            ".lib cornerMOShv.lib $section" \
+            ".include [file join $root cells mirror_pair.spice]" \
+            ".include [file join $root cells diff_pair.spice]" \
+            ".temp $temperature"] \n]
+    }
+
+    # Least VG1 that carries the top current with SRC at its least level;
+    # M1 and M2 both carry it, as at unity gain.
+    proc gate_deck {corner} {
+        variable plan
+        return [join [list [header $corner "gate voltage at the top current"] \
+            "vg g 0 2.5" \
+            "vd d 0 $plan(clamp_guess)" \
+            "vs s 0 $plan(src_least)" \
+            "xpair d d g g s 0 mirror_pair" \
+            ".control" \
+            "dc vg 1.0 3.3 0.0005" \
+            "let total = -i(vd)" \
+            "meas dc gate when total=[expr {2 * $plan(top)}] rise=1" \
+            ".endc" ".end"] \n]
+    }
+
+    # SRC level, source conductance and capacitance of M1 and M2 together
+    # at each current of one device
+    proc pair_deck {corner gate currents} {
+        variable plan
+        set lines [list [header $corner "pair at SRC"] \
+            "vg g 0 $gate" \
+            "vd d 0 $plan(clamp_guess)" \
+            "vs s 0 dc 0 ac 1" \
+            "xpair d d g g s 0 mirror_pair" \
+            ".control"]
+        set k 0
+        foreach current $currents {
+            set level [expr {log10(2 * $current)}]
+            lappend lines \
+                "dc vs 0 2.6 0.001" \
+                "let level = log10(abs(-i(vd)) + 1e-30)" \
+                "meas dc source_$k when level=$level fall=1" \
+                "alter vs dc = \$&source_$k" \
+                "ac lin 1 1e3 1e3" \
+                "let y = -i(vs)" \
+                "let conductance_$k = real(y)" \
+                "let capacitance_$k = imag(y) / (2 * pi * 1e3)" \
+                "print conductance_$k capacitance_$k"
+            incr k
+        }
+        lappend lines ".endc" ".end"
+        return [join $lines \n]
+    }
+
+    # Gate transconductance of one device of the pair at a current
+    proc unit_deck {corner gate current} {
+        variable plan
+        return [join [list [header $corner "gate transconductance of M1"] \
+            "vg g 0 dc $gate ac 0" \
+            "vd d 0 $plan(clamp_guess)" \
+            "vs s 0 dc 0" \
+            "xpair d d2 g 0 s 0 mirror_pair" \
+            "vd2 d2 0 $plan(clamp_guess)" \
+            ".control" \
+            "dc vs 0 2.6 0.001" \
+            "let level = log10(abs(-i(vd)) + 1e-30)" \
+            "meas dc source when level=[expr {log10($current)}] fall=1" \
+            "alter vs dc = \$&source" \
+            "alter vg ac = 1" \
+            "ac lin 1 1e3 1e3" \
+            "let gate_transconductance = real(-i(vd))" \
+            "print gate_transconductance" \
+            ".endc" ".end"] \n]
+    }
+
+    # Transconductance and drain capacitance of MS at each current and
+    # drain level
+    proc sink_deck {corner points} {
+        variable sink
+        set lines [list [header $corner "sink device MS"] \
+            "vg g 0 dc 1 ac 0" \
+            "vd d 0 dc 1 ac 0" \
+            "xsink d g 0 0 sg13_hv_nmos $sink" \
+            ".control"]
+        set k 0
+        foreach {current drain} $points {
+            lappend lines \
+                "alter vd dc = $drain" \
+                "alter vd ac = 0" \
+                "alter vg ac = 0" \
+                "dc vg 0 3.3 0.0005" \
+                "let drawn = -i(vd)" \
+                "let level = log10(abs(drawn) + 1e-30)" \
+                "meas dc gate_$k when level=[expr {log10($current)}] rise=1" \
+                "alter vg dc = \$&gate_$k" \
+                "alter vg ac = 1" \
+                "ac lin 1 1e3 1e3" \
+                "let transconductance_$k = real(-i(vd))" \
+                "print transconductance_$k" \
+                "alter vg ac = 0" \
+                "alter vd ac = 1" \
+                "ac lin 1 1e3 1e3" \
+                "let output_$k = real(-i(vd))" \
+                "let drain_capacitance_$k = imag(-i(vd)) / (2 * pi * 1e3)" \
+                "print output_$k drain_capacitance_$k"
+            incr k
+        }
+        lappend lines ".endc" ".end"
+        return [join $lines \n]
+    }
+
+    # Transconductance of one half of the input pair at half the tail
+    proc input_deck {corner} {
+        variable plan
+        return [join [list [header $corner "input pair"] \
+            "vga ga 0 dc $plan(clamp_guess) ac 1" \
+            "vgb gb 0 $plan(clamp_guess)" \
+            "vda da 0 3.0" \
+            "vdb db 0 3.0" \
+            "vs s 0 dc 1" \
+            "xpair da db ga gb s 0 diff_pair" \
+            ".control" \
+            "dc vs 0 2.3 0.0005" \
+            "let total = -(i(vda) + i(vdb))" \
+            "meas dc source when total=$plan(tail) fall=1" \
+            "alter vs dc = \$&source" \
+            "ac lin 1 1e3 1e3" \
+            "let input_transconductance = real(-i(vda))" \
+            "print input_transconductance" \
+            ".endc" ".end"] \n]
+    }
+
+    # ------------------------------------------------------------------
+    # Roots of a cubic
+    # ------------------------------------------------------------------
+
+    # Roots of a3 s^3 + a2 s^2 + a1 s + a0 as {real imaginary ...}. The
+    # variable is scaled so that the constant term is one, a real root is
+    # found by bisection inside the Cauchy bound, and the quadratic left
+    # over is solved directly; a root that does not satisfy the cubic
+    # raises an error.
+    proc cubic {a3 a2 a1 a0} {
+        if {$a3 == 0} {
+            return [paper::roots $a2 $a1 $a0]
+        }
+        if {$a0 == 0} {
+            return [concat [list 0.0 0.0] [paper::roots $a3 $a2 $a1]]
+        }
+        set k  [expr {pow(abs(double($a0) / $a3), 1.0 / 3.0)}]
+        set q2 [expr {double($a2) / $a3 / $k}]
+        set q1 [expr {double($a1) / $a3 / ($k * $k)}]
+        set q0 [expr {double($a0) / $a3 / ($k * $k * $k)}]
+        set bound [expr {1.0 + max(abs($q2), abs($q1), abs($q0))}]
+        set low  [expr {-$bound}]
+        set high $bound
+        for {set i 0} {$i < 200 && $high - $low > 1e-15 * $bound} {incr i} {
+            set x [expr {($low + $high) / 2.0}]
+            if {(($x + $q2) * $x + $q1) * $x + $q0 < 0} {
+                set low $x
+            } else {
+                set high $x
+            }
+        }
+        set x [expr {($low + $high) / 2.0}]
+        set b [expr {$q2 + $x}]
+        set c [expr {$q1 + $b * $x}]
+        set roots [concat [list $x 0.0] [paper::roots 1.0 $b $c]]
+
+        # back to the unscaled variable, with a check of each root
+        set scaled {}
+        set size [expr {1.0 + abs($q2) + abs($q1) + abs($q0)}]
+        foreach {real imaginary} $roots {
+            set zr $real
+            set zi $imaginary
+            set vr [expr {$zr + $q2}]
+            set vi $zi
+            foreach coefficient [list $q1 $q0] {
+                set tr [expr {$vr * $zr - $vi * $zi + $coefficient}]
+                set vi [expr {$vr * $zi + $vi * $zr}]
+                set vr $tr
+            }
+            set magnitude [expr {max(1.0, hypot($zr, $zi))}]
+            if {hypot($vr, $vi) > 1e-9 * $size * pow($magnitude, 3)} {
+                error "mirror::cubic: root $zr $zi misses the cubic $a3 $a2 $a1 $a0"
+            }
+            lappend scaled [expr {$real * $k}] [expr {$imaginary * $k}]
+        }
+        return $scaled
+    }
+
+    # Least damping over the complex pairs, 1.0 when every root is real
+    proc least_damping {roots} {
+        set least 1.0
+        foreach {real imaginary} $roots {
+            if {$imaginary == 0} continue
+            set magnitude [expr {hypot($real, $imaginary)}]
+            set least [expr {min($least, -$real / $magnitude)}]
+        }
+        return $least
+    }
+
+    # ------------------------------------------------------------------
+    # Loop model
+    # ------------------------------------------------------------------
+
+    # The amplifier drives SRC as w_a / (s (1 + s / p2)), and IN sees cp
+    # and C_A, so (cp + ca) s^2 (1 + s/p2) + (gms + ca s) w_a = 0.
+    proc loop_roots {cp ca gms wa p2} {
+        return [cubic [expr {($cp + $ca) / $p2}] [expr {$cp + $ca}] [expr {$ca * $wa}] [expr {$gms * $wa}]]
+    }
+
+    # The two limits of the plan: the top step and the lowest currents
+    proc top_damping {wa ca cp gms} {
+        return [expr {sqrt($wa * $ca * $ca / (4.0 * $gms * ($ca + $cp)))}]
+    }
+
+    proc low_damping {wa ca cp p2} {
+        set crossover [expr {$wa * $ca / ($ca + $cp)}]
+        return [expr {sqrt($p2 / (4.0 * $crossover))}]
+    }
+
+    # 1 % settling of a step from Ic to 2 Ic in weak inversion, where the
+    # response follows the first-order law of the low-current analysis
+    # with tau = (ca + cp / Av) nUT / 2Ic.
+    proc settling {ca cp gain nut final} {
+        set tau [expr {($ca + $cp / $gain) * $nut / $final}]
+        return [paper::delay $tau 0.0 0.5 [expr {1.0 - 0.01 * 0.5}]]
+    }
+
+    # Three sigma of the gain error at 1 uA from the kit's mismatch
+    # parameters: delvto 7 mV um and factuo 0.5 % um for each unit, nine
+    # units a device, and g_m / I_D of M1 at 1 uA.
+    proc mismatch {gm_over_id} {
+        set area 25.0
+        set units 9
+        set threshold [expr {0.007 / sqrt($area) / sqrt($units) * sqrt(2.0)}]
+        set factor    [expr {0.005 / sqrt($area) / sqrt($units) * sqrt(2.0)}]
+        return [expr {3.0 * hypot($gm_over_id * $threshold, $factor)}]
+    }
+
+    # ------------------------------------------------------------------
+    # One corner
+    # ------------------------------------------------------------------
+
+    proc measure {corner folder gate} {
+        variable plan
+        variable steps
+        set here [file join $folder $corner]
+
+        # pair at every current of the step row, the low end and 1 uA
+        set currents [list 10e-12 1e-9 1e-6 $plan(top)]
+        foreach ic $steps {
+            lappend currents [expr {2 * $ic}]
+        }
+        set output [compare::run [file join $here pair] [pair_deck $corner $gate $currents]]
+        set k 0
+        foreach current $currents {
+            dict set pair $current [list \
+                [compare::figure $output source_$k] \
+                [expr {[compare::figure $output conductance_$k] / 2.0}] \
+                [compare::figure $output capacitance_$k]]
+            incr k
+        }
+
+        # MS at twice the mirror current plus I_floor, drain at SRC
+        set points [list $plan(floor) [lindex [dict get $pair 10e-12] 0]]
+        foreach ic $steps {
+            set final [expr {2 * $ic}]
+            lappend points [expr {2 * $final + $plan(floor)}] [lindex [dict get $pair $final] 0]
+        }
+        set output [compare::run [file join $here sink] [sink_deck $corner $points]]
+        set sinks {}
+        set k 0
+        foreach {current drain} $points {
+            lappend sinks [list [compare::figure $output transconductance_$k] \
+                                [compare::figure $output output_$k] \
+                                [compare::figure $output drain_capacitance_$k]]
+            incr k
+        }
+
+        set output [compare::run [file join $here input] [input_deck $corner]]
+        set gm_input [compare::figure $output input_transconductance]
+
+        set output [compare::run [file join $here unit] [unit_deck $corner $gate 1e-6]]
+        set gm_unit [compare::figure $output gate_transconductance]
+        return [dict create pair $pair sinks $sinks gm_input $gm_input gm_unit $gm_unit]
+    }
+
+    # Loop, settling and mismatch of one corner from its measured values
+    proc evaluate {corner measured} {
+        variable plan
+        variable steps
+        variable capacitors
+        set pair  [dict get $measured pair]
+        set sinks [dict get $measured sinks]
+        set scale [dict get $capacitors $corner]
+        set ca [expr {$plan(ca) * $scale}]
+        set cc [expr {$plan(cc) * $scale}]
+        set wa [expr {[dict get $measured gm_input] / $cc}]
+
+        # loop at every step
+        set worst 1.0
+        set rows {}
+        set k 1
+        foreach ic $steps {
+            set final [expr {2 * $ic}]
+            lassign [dict get $pair $final] source gms csrc
+            lassign [lindex $sinks $k] gms_sink output cdrain
+            set p2 [expr {$gms_sink / ($csrc + $cdrain + $cc + $plan(wiring))}]
+            set zeta [least_damping [loop_roots $plan(cp) $ca $gms $wa $p2]]
+            set worst [expr {min($worst, $zeta)}]
+            lappend rows [list $ic $zeta $source $p2]
+            incr k
+        }
+
+        # the two limits of the plan
+        lassign [dict get $pair $plan(top)] top_source top_gms top_csrc
+        lassign [dict get $pair 10e-12] low_source low_gms low_csrc
+        lassign [lindex $sinks 0] floor_gm floor_output floor_cdrain
+        set p2_low [expr {$floor_gm / ($low_csrc + $floor_cdrain + $cc + $plan(wiring))}]
+        set zeta_top [top_damping $wa $ca $plan(cp) $top_gms]
+        set zeta_low [low_damping $wa $ca $plan(cp) $p2_low]
+
+        # settling at 10 nA, mismatch at 1 uA
+        set final [expr {2 * $plan(settle_low)}]
+        lassign [dict get $pair $final] settle_source settle_gms
+        set settle [settling $ca $plan(cp) $plan(gain) [expr {$final / $settle_gms}] $final]
+
+        return [dict create \
+            corner $corner rows $rows worst $worst \
+            top_source $top_source low_source $low_source \
+            nA_source [lindex [dict get $pair 1e-9] 0] \
+            zeta_top $zeta_top zeta_low $zeta_low \
+            settle $settle gm_over_id [expr {[dict get $measured gm_unit] / 1e-6}] \
+            wa $wa p2_low $p2_low csrc_low $low_csrc csrc_top $top_csrc]
+    }
+
+    # ------------------------------------------------------------------
+    # Report
+    # ------------------------------------------------------------------
+
+    proc main {argv} {
+        variable plan
+        variable supply
+        variable root
+        set folder [file join $root build sizing mirror]
+        foreach {option value} $argv {
+            switch -- $option {
+                --folder { set folder $value }
+                --set {
+                    lassign [split $value =] name number
+                    if {![info exists plan($name)] || ![string is double -strict $number]} {
+                        error "no plan value '$value'"
+                    }
+                    set plan($name) $number
+                }
+                default { error "usage: tclsh sizing/mirror.tcl \[--folder DIR\] \[--set NAME=VALUE ...\]" }
+            }
+        }
+        if {[llength $argv] % 2} {
+            error "usage: tclsh sizing/mirror.tcl \[--folder DIR\] \[--set NAME=VALUE ...\]"
+        }
+        set corners [dict keys $compare::corners]
+
+        # VG1 so that SRC keeps its least level at the top current, and
+        # VCLAMP so that M1 stays saturated at the lowest current. The
+        # drains sit at VCLAMP, so a second pass runs at the first VCLAMP.
+        for {set pass 0} {$pass < 2} {incr pass} {
+            set gate 0.0
+            foreach corner $corners {
+                set output [compare::run [file join $folder $corner gate] [gate_deck $corner]]
+                set needed($corner) [compare::figure $output gate]
+                set gate [expr {max($gate, $needed($corner))}]
+            }
+            set gate [expr {ceil($gate * 100.0) / 100.0}]
+            foreach corner $corners {
+                set result($corner) [evaluate $corner [measure $corner $folder $gate]]
+            }
+            set highest 0.0
+            foreach corner $corners {
+                set highest [expr {max($highest, [dict get $result($corner) low_source])}]
+            }
+            set clamp [expr {ceil(($highest + $plan(saturation)) * 100.0) / 100.0}]
+            set plan(clamp_guess) $clamp
+        }
+
+        puts [format "VG1 = %.2f V (least needed %s), VCLAMP = %.2f V, VDD - VCLAMP = %.2f V" \
+            $gate [join [lmap corner $corners {format "%s %.3f" $corner $needed($corner)}] ", "] \
+            $clamp [expr {3.3 - $clamp}]]
+        puts ""
+        puts [format "%-8s %9s %9s %9s %9s %9s %9s %9s %9s %10s %8s" corner \
+            "SRC 20u" "SRC 1n" "SRC 10p" "M1 VDS" "zeta top" "zeta low" "zeta row" \
+            "settle" "3s mism" "supply" "met"]
+        set all 1
+        foreach corner $corners {
+            set r $result($corner)
+            set hot [expr {[lindex [compare::corner $corner] 1] > 100}]
+            set current 0.0
+            foreach {branch cool warm} $supply {
+                set current [expr {$current + ($hot ? $warm : $cool)}]
+            }
+            set vds [expr {$clamp - [dict get $r top_source]}]
+            set mism [mismatch [dict get $r gm_over_id]]
+            set met [expr {[dict get $r zeta_top] >= $plan(damping_least)
+                        && [dict get $r zeta_low] >= $plan(damping_least)
+                        && [dict get $r worst] >= $plan(damping_least)
+                        && [dict get $r settle] <= 50e-6
+                        && $mism <= 0.02 && $current <= $plan(supply_limit)
+                        && [dict get $r top_source] >= $plan(src_least) - 1e-3}]
+            set all [expr {$all && $met}]
+            puts [format "%-8s %9.3f %9.3f %9.3f %9.3f %9.2f %9.2f %9.2f %7.1fus %8.2f%% %8.1fuA %8s" \
+                $corner [dict get $r top_source] [dict get $r nA_source] [dict get $r low_source] \
+                $vds [dict get $r zeta_top] [dict get $r zeta_low] [dict get $r worst] \
+                [expr {[dict get $r settle] * 1e6}] [expr {100 * $mism}] [expr {$current * 1e6}] \
+                [expr {$met ? "yes" : "no"}]]
+        }
+        puts ""
+        puts "capacitance of M1 and M2 at SRC, amplifier crossover and MS pole at I_floor:"
+        foreach corner $corners {
+            set r $result($corner)
+            puts [format "%-8s C_SRC %.2f pF at 2 x 20 uA, %.3f pF at 2 x 10 pA; w_a %.3g /s; p2 %.3g /s" \
+                $corner [expr {[dict get $r csrc_top] * 1e12}] [expr {[dict get $r csrc_low] * 1e12}] \
+                [dict get $r wa] [dict get $r p2_low]]
+        }
+        puts ""
+        puts "least damping over the step row, by corner and Ic:"
+        foreach corner $corners {
+            set line [format "%-8s" $corner]
+            foreach row [dict get $result($corner) rows] {
+                append line [format " %.2f" [lindex $row 1]]
+            }
+            puts $line
+        }
+        puts ""
+        puts "sizing: [expr {$all ? "every target met" : "targets missed, see the table"}]"
+        return $all
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {mirror::main $argv} met]} {
+        puts "sizing: ERROR $met"
+        exit 2
+    }
+    exit 0
+}

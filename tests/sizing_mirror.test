@@ -1,0 +1,168 @@
+# ----------------------------------------------------------------------
+# sizing_mirror.test
+# Equations and arithmetic of the mirror's sizing
+# ----------------------------------------------------------------------
+
+package require tcltest 2
+namespace import ::tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root sizing mirror.tcl]
+
+proc close_to {value expected tolerance} {
+    if {abs($value - $expected) <= $tolerance * abs($expected)} {
+        return ok
+    }
+    return $value
+}
+
+proc sorted_roots {roots} {
+    set pairs {}
+    foreach {real imaginary} $roots {
+        lappend pairs [list [format %.6g $real] [format %.6g $imaginary]]
+    }
+    return [lsort -index 0 -real [lsort -index 1 -real $pairs]]
+}
+
+# ----------------------------------------------------------------------
+# Equations of the paper
+# ----------------------------------------------------------------------
+
+# gma 10 uS and wa 1e8 /s need at least 100 fF at the output.
+test paper-least-cpa {equation (2) by hand} -body {
+    close_to [paper::least_cpa 10e-6 1e8] 100e-15 1e-12
+} -result ok
+
+# 10 uS * 20 uS / (1e8 * (1 uS + 20 uS)) = 95.24 fF
+test paper-least-cp {equation (6) by hand} -body {
+    close_to [paper::least_cp 20e-6 10e-6 1e-6 1e8] 95.238e-15 1e-4
+} -result ok
+
+# 20 uS (1e-8 - 1 pF / 10 uS) - 1 pF * 1 uS / 10 uS < 0: no C_A needed
+test paper-least-ca {equation (8) by hand} -body {
+    close_to [paper::least_ca 1e-12 20e-6 10e-6 1e-6 1e8] [expr {20e-6 * (1e-8 - 1e-7) - 1e-13}] 1e-9
+} -result ok
+
+test paper-seven-reduces {equation (7) with no C_A is equation (5)} -body {
+    set five  [paper::polynomial5 1e-12 0.2e-12 20e-6 1e-8 10e-6 1e-6 1e8]
+    set seven [paper::polynomial7 1e-12 0.2e-12 0.0 20e-6 1e-8 10e-6 1e-6 1e8]
+    expr {$five eq $seven}
+} -result 1
+
+# tau1 = 1 pF * 26 mV / (1000 * 1 nA) = 26 ns
+test paper-tau1 {equation (11) by hand} -body {
+    close_to [paper::tau1 1e-12 0.026 1000 1e-9] 26e-9 1e-12
+} -result ok
+
+# ln((0.9 / 0.5) * (0.5 / 0.1)^1) = ln 9
+test paper-delay {equation (12) by hand} -body {
+    close_to [paper::delay 1.0 0.0 0.5 0.9] [expr {log(9.0)}] 1e-12
+} -result ok
+
+test paper-delay-order {equation (12) refuses r above R} -body {
+    paper::delay 1.0 0.0 0.9 0.5
+} -returnCodes error -match glob -result "*need 0 < r < R < 1*"
+
+# s^2 + 2 s + 5 has roots -1 -+ 2j; s^2 + 3 s + 2 has -2 and -1
+test paper-roots {roots of a quadratic by hand} -body {
+    list [sorted_roots [paper::roots 1 2 5]] [sorted_roots [paper::roots 1 3 2]]
+} -result {{{-1 -2} {-1 2}} {{-2 0} {-1 0}}}
+
+# ----------------------------------------------------------------------
+# Cubic and damping
+# ----------------------------------------------------------------------
+
+# (s + 3)(s^2 + 2 s + 5) = s^3 + 5 s^2 + 11 s + 15
+test cubic-hand {roots of a cubic by hand} -body {
+    sorted_roots [mirror::cubic 1 5 11 15]
+} -result {{-3 0} {-1 -2} {-1 2}}
+
+# The same roots scaled by 1e6 in s, as the loop's coefficients are
+test cubic-scaled {roots of a badly scaled cubic} -body {
+    sorted_roots [mirror::cubic 1e-18 5e-12 11e-6 15]
+} -result {{-3e+06 0} {-1e+06 -2e+06} {-1e+06 2e+06}}
+
+# A cubic whose slope changes sign left of its real root
+test cubic-turning {a cubic that defeats Newton from the left} -body {
+    set roots [mirror::cubic 2.5387e-20 4.3e-12 2.1338e-4 2.883]
+    expr {[llength $roots] == 6}
+} -result 1
+
+# -1 -+ 2j has damping 1/sqrt(5); -3 -+ 4j has 3/5
+test damping-least {the least damping of two pairs, in both orders} -body {
+    list [format %.4f [mirror::least_damping {-1 -2 -1 2 -3 -4 -3 4}]] \
+         [format %.4f [mirror::least_damping {-3 -4 -3 4 -1 -2 -1 2}]]
+} -result {0.4472 0.4472}
+
+test damping-real {real roots only give a damping of one} -body {
+    mirror::least_damping {-1 0 -2 0 -3 0}
+} -result 1.0
+
+# zeta^2 = wa ca^2 / (4 gms (ca + cp)): 1e8 * 9e-24 / (4 * 400e-6 * 4e-12)
+test damping-top {the top-step damping by hand} -body {
+    close_to [mirror::top_damping 1e8 3e-12 1e-12 400e-6] [expr {sqrt(1e8 * 9e-24 / (4 * 400e-6 * 4e-12))}] 1e-12
+} -result ok
+
+# crossover 1e8 * 3/4, zeta^2 = 3e8 / (4 * 0.75e8) = 1
+test damping-low {the lowest-current damping by hand} -body {
+    close_to [mirror::low_damping 1e8 3e-12 1e-12 3e8] 1.0 1e-12
+} -result ok
+
+# With the loop's second pole far away, the cubic's pair meets the top
+# damping of the plan.
+test damping-limit {the cubic tends to the top-step damping} -body {
+    set roots [mirror::loop_roots 1e-12 3e-12 400e-6 1e8 1e14]
+    close_to [mirror::least_damping $roots] [mirror::top_damping 1e8 3e-12 1e-12 400e-6] 1e-3
+} -result ok
+
+# ----------------------------------------------------------------------
+# Settling and mismatch
+# ----------------------------------------------------------------------
+
+# tau = (3 pF + 1 pF / 1000) * 25.85 mV / 20 nA; 1 % of the step is 0.995
+test settling-hand {1 % settling by hand} -body {
+    set tau [expr {(3e-12 + 1e-15) * 0.02585 / 20e-9}]
+    close_to [mirror::settling 3e-12 1e-12 1000 0.02585 20e-9] [expr {$tau * log(0.995 / 0.005)}] 1e-12
+} -result ok
+
+# sigma of VT of a pair: sqrt(2) * 7 mV / sqrt(225 um2) = 0.660 mV
+test mismatch-hand {three sigma of the gain error by hand} -body {
+    set threshold [expr {sqrt(2.0) * 0.007 / 15.0}]
+    set factor [expr {sqrt(2.0) * 0.005 / 15.0}]
+    close_to [mirror::mismatch 6.25] [expr {3 * hypot(6.25 * $threshold, $factor)}] 1e-12
+} -result ok
+
+# ----------------------------------------------------------------------
+# Simulator output
+# ----------------------------------------------------------------------
+
+test figure-found {a printed figure is read} -body {
+    compare::figure "x = 1\ngate = 2.5e+00\n" gate
+} -result 2.5e+00
+
+test figure-missing {a missing figure is an error} -body {
+    compare::figure "x = 1\n" gate
+} -returnCodes error -match glob -result "*no figure 'gate'*"
+
+test figure-garbled {a garbled figure is an error} -body {
+    compare::figure "gate = 2.5e+0x0\n" gate
+} -returnCodes error -match glob -result "*not a number*"
+
+test figure-nan {a figure of nan or inf is an error, not a number} -body {
+    list [catch {compare::figure "gate = nan\n" gate}] [catch {compare::figure "gate = inf\n" gate}] \
+         [catch {compare::figure "gate = 0x10\n" gate}]
+} -result {1 1 1}
+
+test figure-twice {a figure printed twice is an error} -body {
+    compare::figure "gate = 1\ngate = 2\n" gate
+} -returnCodes error -match glob -result "*printed 2 times*"
+
+test run-error {a deck that ngspice rejects is an error} -body {
+    compare::run [file join $root build tests sizing_mirror bad] "* bad deck\nx1 a b nokit_device\n.end"
+} -returnCodes error -match glob -result "compare: ngspice*"
+
+test corner-unknown {an unknown corner is an error} -body {
+    compare::corner nokit
+} -returnCodes error -match glob -result "*unknown corner 'nokit'*"
+
+cleanupTests
