@@ -40,10 +40,7 @@ namespace eval arnix::diff_pair {
         if {[dict get $params fingers] % 4 != 0} {
             arnix::fail $cell "fingers [dict get $params fingers] cannot form AABB BBAA groups with the source at both row ends (a multiple of 4)"
         }
-        set ring [dict get $params ring]
-        if {$ring ni {0 1}} {
-            arnix::fail $cell "ring '$ring' must be 0 or 1"
-        }
+        arnix::check_flag   $cell ring [dict get $params ring]
         return
     }
 

@@ -143,6 +143,12 @@ namespace eval arnix {
         }
     }
 
+    proc check_flag {cell name value} {
+        if {$value ni {0 1}} {
+            fail $cell "$name '$value' must be 0 or 1"
+        }
+    }
+
     proc check_type {cell value} {
         if {$value ni {n p}} {
             fail $cell "unknown device type '$value' (n or p)"

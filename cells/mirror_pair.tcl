@@ -40,10 +40,7 @@ namespace eval arnix::mirror_pair {
         arnix::check_count  $cell "units in series" [dict get $params series] 1 10
         arnix::check_count  $cell "strings in parallel" [dict get $params strings] 1 16
         arnix::check_count  $cell "dummies" [dict get $params dummies] 0 2
-        set ring [dict get $params ring]
-        if {$ring ni {0 1}} {
-            arnix::fail $cell "ring '$ring' must be 0 or 1"
-        }
+        arnix::check_flag   $cell ring [dict get $params ring]
         plan_rows $params
         return
     }

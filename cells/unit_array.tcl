@@ -43,10 +43,7 @@ namespace eval arnix::unit_array {
         arnix::check_count  $cell "rows" [dict get $params rows] 1 16
         arnix::check_count  $cell "columns" [dict get $params columns] 1 16
         arnix::check_count  $cell "dummies" [dict get $params dummies] 0 2
-        set ring [dict get $params ring]
-        if {$ring ni {0 1}} {
-            arnix::fail $cell "ring '$ring' must be 0 or 1"
-        }
+        arnix::check_flag   $cell ring [dict get $params ring]
         return
     }
 

@@ -63,20 +63,20 @@ A row whose test is not built yet says so.
      - Damping evaluated at 2Ic and at every corner for both cases, target
        zeta of 0.75, C_A of 2.5 pF to 3 pF, first-stage bias rising with
        temperature.
-     - The zeta table of `make sizing` evaluates both limits and the loop
-       model at all 19 steps of every corner: at least 0.78 (ff -40 C,
-       Ic of 100 nA to 215 nA) with C_A = 3.0 pF and C_c = 0.9 pF. The
-       plan's starting point gave 0.62 in the middle of the row. The step
-       bench (spec:overshoot) is not built yet.
+     - The zeta table of `make sizing` evaluates both limits at every
+       corner (at least 1.00 at the top step and 0.86 at the lowest
+       currents with C_A = 3.0 pF) and the modelled step at all 19 steps
+       (no overshoot). The step bench (spec:overshoot) is not built
+       yet.
    * - R6
      - At 125 C with I_floor = 4.5 uA, the MS pole reaches only about 1.6
        times the crossover.
      - minor
      - I_floor of about 6 uA, p_2 of at least 4 w_t at 125 C.
-     - The zeta table of `make sizing`: lowest-current damping of 1.00 or
-       more at 125 C with I_floor raised to 8 uA, and a supply budget of
-       17.5 uA at 125 C. spec:overshoot and spec:supply_current are not
-       built yet.
+     - The zeta table of `make sizing`: lowest-current damping of 0.86 at
+       125 C with I_floor of 6 uA, and a supply budget of 15.5 uA at
+       125 C. spec:overshoot and spec:supply_current are not built
+       yet.
    * - R7
      - The guard ring of the M1/M2 pair removed inside the block: the
        block's outer ring keeps LVS and LU.b clean.
@@ -106,8 +106,8 @@ A row whose test is not built yet says so.
      - `make sizing` reads the capacitance at SRC from AC admittances:
        M1 and M2 give 0.93 pF to 1.01 pF at 20 uA each (less than the
        1.4 pF of all 18 units, because only the units nearest the source
-       load SRC), about 2 pF with MS, C_c and wiring. The comparison with
-       the step bench is not built yet.
+       load SRC), about 1.7 pF with MS, C_c and wiring. The comparison
+       with the step bench is not built yet.
 
 2 Cases of the second plan review
 ---------------------------------
@@ -225,3 +225,63 @@ The review found no fault in the proof that three strings a device cannot
 share one centroid on a full grid, in the default pattern's drain rule and
 its centroid offset of one third of a string pitch, in the dummy count of
 0 to 2, and in the arithmetic of the offset budget.
+
+4 Findings of the review of the sizing
+--------------------------------------
+
+The sizing changes of *Changes to the plan* (Section 5) and the sizing
+report were read against the specification and the plan, by reading and
+hand calculation only. The first sizing raised C_c to 0.9 pF and I_floor
+to 8 uA to lift the least pole damping in the middle of the step row. The
+following table gives each finding and what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 49
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix and state
+   * - S1
+     - At the top step (Ic = 10 uA) at ff -40 C, SRC must fall at
+       10 uA / 3.0 pF = 3.3 V/us, while a 4 uA tail into 0.9 pF moves it
+       at 4.4 V/us, a ratio of 1.33. The plan's loop runs overshot by 5 %
+       at 1.47 and were monotonic at 1.96, and the linear loop model
+       cannot show slewing.
+     - serious
+     - C_c returns to 0.55 pF (ratio 2.18 with C_A = 3.0 pF), and the
+       script checks the slew ratio I_tail C_A / (C_c 10 uA) against at
+       least 2 at every corner. A large-signal step of the real block is
+       still to come with the step bench.
+   * - S2
+     - The lightly damped complex poles in the middle of the row (0.62)
+       do not make the step overshoot, because a slower real pole near
+       g_ms1 / C_A governs it, so raising C_c and I_floor paid top-step
+       damping and supply for nothing.
+     - minor
+     - The script computes the overshoot of the modelled step at every
+       step from the residues of its poles and judges that (within
+       2.8 %), with the plan's damping target at both ends of the row.
+       I_floor returns to 6 uA. Tests compare the overshoot with the
+       second-order values at zeta of 0.5 and 0.707.
+   * - S3
+     - The mismatch column used the analytic sigma of 0.42 %, while the
+       40-sample Monte Carlo of the extracted pair gave 0.504 %, and no
+       budget was set for the mean: a mean of 0.6 % passes the gain error
+       row and fails the gain mismatch row.
+     - minor
+     - The table scales the estimate by the measured ratio of 1.2, and
+       the mean gain error at 1 uA is budgeted at 0.45 % at tt, for the dc
+       bench to show. Not built yet (clamped_mirror:spec:gain_mismatch).
+   * - S4
+     - The change note left the plan's settling figure (about 25 us at
+       125 C) and supply margin (1.3 times) standing.
+     - minor
+     - Both rows are in the change table (38.6 us, 1.3 times inside the
+       limit, and 15.5 uA, 1.29 times). The column estimate now uses the
+       sized C_A at wcs (3.3 pF, 0.12 us).
+
+The review found no fault in VG1, VCLAMP and the column headroom, in the
+loop equation's reduction to both damping limits of the plan, in the
+capacitance at SRC, in the supply sum and in the comparison table.

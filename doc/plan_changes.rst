@@ -121,8 +121,9 @@ of a single-cell read after 100 us at a sum of zero within 1000 ns. The
 standing current is sized by that row at ss 125 C with wcs capacitors,
 and 16 units plus the standing current must stay within the 10 uA of the
 mirror rows. At the first-order estimate ln(3) C_A U_T / (2 I_u) of the
-low-current response, one standing unit of 500 nA settles in about 0.11 us
-at ss 125 C (C_A = 2.97 pF), and 17 units draw 8.5 uA.
+low-current response, one standing unit of 500 nA settles in about 0.12 us
+at ss 125 C (C_A = 3.3 pF, the sized 3.0 pF at wcs), and 17 units draw
+8.5 uA.
 
 5 Sizing
 --------
@@ -131,21 +132,26 @@ The sizing script (*Sizing of the clamped mirror*) moved the plan's
 starting point. The following table gives the values that replace those of
 the plan's Sections 4.3 to 4.5.
 
-=================  ==================  ==================  ============================================
-Value              Plan                Now                 Reason
-=================  ==================  ==================  ============================================
-VG1                about 2.55 V        2.54 V              SRC keeps 0.3 V at 20 uA, ss 125 C
-VCLAMP             about 2.35 V        2.20 V              0.2 V above SRC at 10 pA, ff 125 C (1.99 V)
-C_A                2.5 pF to 3 pF      3.0 pF              top-step damping
-C_c                0.55 pF             0.9 pF              damping in the middle of the step row
-I_floor            about 6 uA          8 uA                damping in the middle of the step row
-MS                 not sized           4 fingers of 10/1   saturated at 0.3 V with 2 x 20 uA + I_floor
-Supply at 125 C    about 15.5 uA       17.5 uA             I_floor 2 uA higher
-C_SRC at the top   about 1.8 pF        about 2 pF          M1 and M2 give 0.93 pF to 1.01 pF measured
-=================  ==================  ==================  ============================================
+=====================  ==================  ==================  ============================================
+Value                  Plan                Now                 Reason
+=====================  ==================  ==================  ============================================
+VG1                    about 2.55 V        2.54 V              SRC keeps 0.3 V at 20 uA, ss 125 C
+VCLAMP                 about 2.35 V        2.20 V              0.2 V above SRC at 10 pA, ff 125 C (1.99 V)
+C_A                    2.5 pF to 3 pF      3.0 pF              slew ratio of the top step of at least 2
+C_c                    0.55 pF             0.55 pF             unchanged
+I_floor                about 6 uA          6 uA                unchanged
+MS                     not sized           4 fingers of 10/1   saturated at 0.3 V with 2 x 20 uA + I_floor
+Settling at 10 nA      about 25 us         38.6 us             ss 125 C with wcs, C_A of 3.0 pF
+Supply at 125 C        about 15.5 uA       15.5 uA             1.29 times below the limit
+C_SRC at the top step  about 1.8 pF        about 1.7 pF        M1 and M2 give 0.93 pF to 1.01 pF measured
+=====================  ==================  ==================  ============================================
 
-The damping must now be judged on the whole step row, not only at its two
-ends. With the plan's values both ends held, but the damping fell to
-about 0.62 at Ic of 100 nA to 215 nA, where M1's source transconductance
-has grown while MS still carries little more than I_floor. The column
-cells keep 1.10 V to VDD with the lower VCLAMP.
+The first stage must move SRC at least twice as fast as the top step
+demands, I_tail C_A / (C_c 10 uA) of at least 2, because the loop model is
+linear and cannot show slewing. The damping is judged at both ends of the
+step row and by the overshoot of the modelled step at every step, because
+in the middle of the row the complex poles are lightly damped (0.61 to
+0.66) but a slower real pole governs the step. The mean gain error at
+1 uA must stay within 0.45 % at tt, because three sigma of the mismatch
+takes 1.52 % of the gain mismatch row's 2 %. The column cells keep 1.10 V
+to VDD with the lower VCLAMP.

@@ -29,9 +29,17 @@ C_p and C_A. Its characteristic equation is
     (C_p + C_A) s^2 (1 + s / p_2) + (g_ms1 + C_A s) w_a = 0,
 
 which gives the top-step damping of the plan when p_2 is far away and the
-lowest-current damping when g_ms1 vanishes. The script prints the least
-damping of its complex poles at every step of the overshoot row, with both
-limits beside it.
+lowest-current damping when g_ms1 vanishes. The transfer from Iin to Iout
+is w_t z / (s^3 / p_2 + s^2 + w_t s + w_t z), with w_t = w_a C_A / (C_A +
+C_p) and z = g_ms1 / C_A, and has no zero. At every step of the overshoot
+row the script prints the least damping of its complex poles and the
+overshoot of its step response, computed from the residues of the three
+poles on a grid of 4000 times, and both limits of the plan beside them.
+The model is linear, so the slew of the first stage is judged apart: the
+first stage moves SRC at I_tail / C_c, and the top step demands 10 uA /
+C_A, so their ratio I_tail C_A / (C_c 10 uA) must be at least 2 (the
+plan's first loop simulation was monotonic at 1.96 and overshot by 5 % at
+1.47).
 
 2 Comparison with ngspice
 -------------------------
@@ -104,61 +112,70 @@ The column cells keep VDD - VCLAMP = 1.10 V of headroom.
 The script sizes the loop with the values in the following table. Every
 drawn unit lies inside the model's valid range.
 
-===============  ======================================  ============================
+===============  ======================================  ==============================
 Element          Size                                    Reason
-===============  ======================================  ============================
+===============  ======================================  ==============================
 M1, M2           3 strings of 3 units of 2.5/10 each     gain mismatch
-MS               4 fingers of 10/1                       0.3 V at 2 x 20 uA + I_floor
+MS               4 fingers of 10/1                       saturated at 0.3 V with
+                                                         2 x 20 uA + I_floor
 Input pair       default diff_pair, 8 fingers of 10/5    pair_offset, clamp offset
-First-stage      4 uA tail                               plan
-C_A              3.0 pF (MIM)                            damping at the top step
-C_c              0.9 pF (MIM)                            damping in mid-row
-I_floor          8 uA                                    damping in mid-row
-===============  ======================================  ============================
+First stage      4 uA tail                               plan
+C_A              3.0 pF (MIM)                            slew ratio of the top step
+C_c              0.55 pF (MIM)                           plan
+I_floor          6 uA                                    plan
+===============  ======================================  ==============================
 
-C_A, C_c and I_floor were chosen on a grid (I_floor of 6 uA to 10 uA, C_A
-of 2.7 pF to 4 pF, C_c of 0.55 pF to 1.5 pF). With the plan's starting
-point (C_A = 2.7 pF, C_c = 0.55 pF, I_floor = 6 uA), both limits of the
-plan held (top-step damping 0.94, lowest-current damping 0.87), but the
-damping fell to 0.62 at Ic of 100 nA to 215 nA, where g_ms1 has grown and
-MS still carries little more than I_floor. The chosen point gives at
-least 0.78 everywhere, and more C_A or C_c trades the top step against
-the middle of the row or against the settling time.
+C_A, C_c and I_floor were chosen on a grid of the script's evaluation
+(I_floor of 6 uA to 8 uA, C_A of 2.7 pF to 3.3 pF, C_c of 0.55 pF to
+0.7 pF). The plan's 2.7 pF gives a slew ratio of 1.96, just under 2, so
+C_A rises to 3.0 pF (2.18), which costs settling time at 10 nA. A larger
+C_c lowers the slew ratio and the top-step damping. In the middle of the
+row (Ic of 100 nA to 215 nA) the complex poles have a damping of only 0.61
+to 0.66, but a real pole near z lies much closer to the origin and governs
+the step, so the modelled step does not overshoot there. Raising I_floor
+to lift that damping is therefore not needed, and I_floor stays at 6 uA.
 
 5 Sizing table
 --------------
 
-The following table gives the figures of every binding corner. Zeta top
-and zeta low are the two limits of the plan, and zeta row is the least
-damping of the loop model over the 19 steps of the overshoot row. The
-settling time is the 1 % settling of a step from 10 nA to 20 nA. The
-mismatch is three sigma of the gain error at 1 uA from the kit's mismatch
-parameters (delvto of 7 mV um and factuo of 0.5 % um a unit, nine units a
-device) and M1's g_m / I_D. The supply is the plan's branch currents with
-I_floor at 8 uA.
+The following table gives the figures of every binding corner, from the
+run of `make sizing`. Zeta top and zeta low are the two limits of the
+plan, zeta row is the least damping of complex poles over the 19 steps of
+the overshoot row, and the overshoot is the largest of the modelled step
+responses over the same steps. The settling time is the 1 % settling of a
+step from 10 nA to 20 nA. The mismatch is three sigma of the gain error at
+1 uA from the kit's mismatch parameters (delvto of 7 mV um and factuo of
+0.5 % um a unit, nine units a device) and M1's g_m / I_D, scaled by 1.2,
+the ratio of the 40-sample Monte Carlo of the extracted mirror_pair in the
+run of `signoff run signoff/primitives.toml` (sigma 0.504 %) to the
+unscaled estimate at tt (0.42 %). The supply is the plan's branch
+currents.
 
-========  ========  =======  =======  ======  =========  =========  =========  ========  ========  ========  ======
-Corner    SRC 20u   SRC 1n   SRC 10p  M1 VDS  Zeta top   Zeta low   Zeta row   Settle    3 sigma   Supply    Met
-========  ========  =======  =======  ======  =========  =========  =========  ========  ========  ========  ======
-tt        0.538 V   1.681 V  1.801 V  1.66 V  0.81       1.02       0.80       28.0 us   1.26 %    16.5 uA   yes
-ss_cold   0.558 V   1.575 V  1.669 V  1.64 V  0.81       1.01       0.81       26.6 us   1.37 %    16.5 uA   yes
-ss_hot    0.303 V   1.733 V  1.896 V  1.90 V  0.83       1.00       0.82       38.6 us   1.03 %    17.5 uA   yes
-ff_cold   0.700 V   1.672 V  1.765 V  1.50 V  0.78       1.03       0.78       21.3 us   1.45 %    16.5 uA   yes
-ff_hot    0.463 V   1.828 V  1.990 V  1.74 V  0.80       1.01       0.79       31.1 us   1.10 %    17.5 uA   yes
-========  ========  =======  =======  ======  =========  =========  =========  ========  ========  ========  ======
+========  ========  =======  =======  ======  ========  ========  ========  =========  =====  ========  ========  ========  ====
+Corner    SRC 20u   SRC 1n   SRC 10p  M1 VDS  Zeta top  Zeta low  Zeta row  Overshoot  Slew   Settle    3 sigma   Supply    Met
+========  ========  =======  =======  ======  ========  ========  ========  =========  =====  ========  ========  ========  ====
+tt        0.538 V   1.681 V  1.801 V  1.66 V  1.04      0.87      0.63      0.00 %     2.18   28.0 us   1.52 %    14.5 uA   yes
+ss_cold   0.558 V   1.575 V  1.669 V  1.64 V  1.04      0.88      0.64      0.00 %     2.18   26.6 us   1.64 %    14.5 uA   yes
+ss_hot    0.303 V   1.733 V  1.896 V  1.90 V  1.07      0.86      0.64      0.00 %     2.18   38.6 us   1.24 %    15.5 uA   yes
+ff_cold   0.700 V   1.672 V  1.765 V  1.50 V  1.00      0.88      0.61      0.00 %     2.18   21.3 us   1.73 %    14.5 uA   yes
+ff_hot    0.463 V   1.828 V  1.990 V  1.74 V  1.02      0.86      0.61      0.00 %     2.18   31.1 us   1.32 %    15.5 uA   yes
+========  ========  =======  =======  ======  ========  ========  ========  =========  =====  ========  ========  ========  ====
 
-Every target is met in this model: zeta of at least 0.75, settling within
-50 us, three sigma within 2 % and supply within 20 uA. The damping and the
-settling time are estimates of the loop model and must be confirmed by the
-step bench of the real block over every corner, which is not built yet.
+Every target of the sizing is met in this model: zeta of at least 0.75 at
+both limits, a modelled overshoot within 2.8 % (that of a second-order
+loop at zeta 0.75), a slew ratio of at least 2, settling within 50 us,
+three sigma within 2 % and supply within 20 uA. The damping, the
+overshoot and the settling time are estimates of the loop model, and the
+step bench of the real block must confirm them over every corner and
+every step, which is not built yet. The settling margin is 1.3 times at
+ss 125 C (38.6 us), and the supply margin 1.29 times (15.5 uA).
 
-The mismatch estimate at tt (sigma 0.42 %) lies below the 0.504 % that the
-40-sample Monte Carlo of the extracted mirror_pair gave in the run of
-`signoff run signoff/primitives.toml`. The analytic figure averages the
-nine units' thresholds equally, while in a string the units nearest the
-source weigh more. The settling estimate at tt (28.0 us with C_A of
-3.0 pF) scales to 25.2 us at the plan's 2.7 pF, against the 24 us of the
-plan's first loop simulation.
+The gain mismatch row holds the mean plus and minus three sigma within
+2 %, so with three sigma of 1.52 % at tt the mean gain error at 1 uA must
+stay within 0.45 %, which the dc bench of the block must show. The
+settling estimate at tt (28.0 us with C_A of 3.0 pF) scales to 25.2 us
+at the plan's 2.7 pF, against the 24 us of the plan's first loop
+simulation.
 
 6 Capacitance at SRC
 --------------------
@@ -167,4 +184,4 @@ M1 and M2 together put 0.93 pF to 1.01 pF on SRC at 20 uA each, and
 about 0.03 pF at 10 pA, from the runs above. The plan's 1.4 pF is the
 saturated Cgs of all 18 units, but in a string only the units nearest the
 source load SRC directly. With MS, C_c and 0.1 pF of wiring, C_SRC is
-about 2 pF at the top step.
+about 1.7 pF at the top step.

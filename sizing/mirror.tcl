@@ -17,9 +17,9 @@ namespace eval mirror {
     array set plan {
         cp            1e-12
         ca            3.0e-12
-        cc            0.9e-12
+        cc            0.55e-12
         wiring        0.1e-12
-        floor         8e-6
+        floor         6e-6
         tail          4e-6
         gain          1000
         src_least     0.3
@@ -28,6 +28,9 @@ namespace eval mirror {
         clamp_guess   2.35
         settle_low    10e-9
         damping_least 0.75
+        overshoot_most 0.028
+        slew_least    2.0
+        mismatch_scale 1.2
         supply_limit  20e-6
     }
 
@@ -40,12 +43,13 @@ namespace eval mirror {
         10e-9 21.5e-9 46.4e-9 100e-9 215e-9 464e-9 1e-6 2.15e-6 4.64e-6 10e-6
     }
 
-    # Supply branches of the plan at 27 C and at 125 C
+    # Supply branches of the plan at 27 C and at 125 C; I_floor is the
+    # plan value above
     variable supply {
         reference      1.0e-6   1.0e-6
         folded_cascode 5.0e-6   6.0e-6
         cascode_bias   2.5e-6   2.5e-6
-        floor          8.0e-6   8.0e-6
+        floor          0        0
     }
 
     # Capacitor corners: wcs is 10 % high, bcs 10 % low
@@ -259,6 +263,77 @@ namespace eval mirror {
         return $least
     }
 
+    # Overshoot of the unit step response of k / ((s - r1)(s - r2)(s - r3))
+    # with k = -r1 r2 r3, as a fraction of the step, from the residues of
+    # its three poles sampled on a logarithmic grid of count points.
+    proc overshoot {roots {count 4000}} {
+        set poles {}
+        foreach {real imaginary} $roots {
+            lappend poles [list [expr {double($real)}] [expr {double($imaginary)}]]
+        }
+        if {[llength $poles] != 3} {
+            error "mirror::overshoot: need three poles, have [llength $poles]"
+        }
+        foreach pole $poles {
+            if {[lindex $pole 0] >= 0} {
+                error "mirror::overshoot: pole $pole is not in the left half-plane"
+            }
+        }
+
+        # k = -r1 r2 r3, real for a real polynomial
+        lassign [cmul {*}[lindex $poles 0] {*}[lindex $poles 1]] pr pi
+        lassign [cmul $pr $pi {*}[lindex $poles 2]] kr ki
+        set k [expr {-$kr}]
+
+        # residue of pole i: k / (r_i prod (r_i - r_j))
+        set residues {}
+        for {set i 0} {$i < 3} {incr i} {
+            lassign [lindex $poles $i] ri ii
+            set dr $ri
+            set di $ii
+            for {set j 0} {$j < 3} {incr j} {
+                if {$j == $i} continue
+                lassign [lindex $poles $j] rj ij
+                lassign [cmul $dr $di [expr {$ri - $rj}] [expr {$ii - $ij}]] dr di
+            }
+            set size [expr {$dr * $dr + $di * $di}]
+            if {$size == 0} {
+                error "mirror::overshoot: repeated poles"
+            }
+            lappend residues [list [expr {$k * $dr / $size}] [expr {-$k * $di / $size}]]
+        }
+
+        # sample from a tenth of the fastest to forty of the slowest
+        set fastest 0.0
+        set slowest inf
+        foreach pole $poles {
+            set rate [expr {hypot([lindex $pole 0], [lindex $pole 1])}]
+            set fastest [expr {max($fastest, $rate)}]
+            set slowest [expr {min($slowest, -[lindex $pole 0])}]
+        }
+        set start [expr {0.1 / $fastest}]
+        set stop  [expr {40.0 / $slowest}]
+        set ratio [expr {pow($stop / $start, 1.0 / ($count - 1))}]
+        set highest 0.0
+        set t $start
+        for {set n 0} {$n < $count} {incr n} {
+            set y 1.0
+            for {set i 0} {$i < 3} {incr i} {
+                lassign [lindex $poles $i] ri ii
+                lassign [lindex $residues $i] ar ai
+                set magnitude [expr {exp($ri * $t)}]
+                set y [expr {$y + $magnitude * ($ar * cos($ii * $t) - $ai * sin($ii * $t))}]
+            }
+            set highest [expr {max($highest, $y - 1.0)}]
+            set t [expr {$t * $ratio}]
+        }
+        return $highest
+    }
+
+    proc cmul {ar ai br bi} {
+        return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
+    }
+
     # ------------------------------------------------------------------
     # Loop model
     # ------------------------------------------------------------------
@@ -289,7 +364,10 @@ namespace eval mirror {
 
     # Three sigma of the gain error at 1 uA from the kit's mismatch
     # parameters: delvto 7 mV um and factuo 0.5 % um for each unit, nine
-    # units a device, and g_m / I_D of M1 at 1 uA.
+    # units a device, and g_m / I_D of M1 at 1 uA. The table scales it by
+    # mismatch_scale, the ratio of the 40-sample Monte Carlo of the
+    # extracted mirror_pair (sigma 0.504 %) to this estimate at tt
+    # (0.42 %), because the units of a string do not weigh equally.
     proc mismatch {gm_over_id} {
         set area 25.0
         set units 9
@@ -358,8 +436,9 @@ namespace eval mirror {
         set cc [expr {$plan(cc) * $scale}]
         set wa [expr {[dict get $measured gm_input] / $cc}]
 
-        # loop at every step
+        # loop at every step: least damping and overshoot of the step
         set worst 1.0
+        set highest 0.0
         set rows {}
         set k 1
         foreach ic $steps {
@@ -367,11 +446,18 @@ namespace eval mirror {
             lassign [dict get $pair $final] source gms csrc
             lassign [lindex $sinks $k] gms_sink output cdrain
             set p2 [expr {$gms_sink / ($csrc + $cdrain + $cc + $plan(wiring))}]
-            set zeta [least_damping [loop_roots $plan(cp) $ca $gms $wa $p2]]
+            set roots [loop_roots $plan(cp) $ca $gms $wa $p2]
+            set zeta [least_damping $roots]
+            set rise [overshoot $roots]
             set worst [expr {min($worst, $zeta)}]
-            lappend rows [list $ic $zeta $source $p2]
+            set highest [expr {max($highest, $rise)}]
+            lappend rows [list $ic $zeta $rise $source $p2]
             incr k
         }
+
+        # slew of the first stage into C_c against the top step into C_A
+        set top_step [lindex $steps end]
+        set slew [expr {$plan(tail) * $ca / ($cc * $top_step)}]
 
         # the two limits of the plan
         lassign [dict get $pair $plan(top)] top_source top_gms top_csrc
@@ -387,7 +473,7 @@ namespace eval mirror {
         set settle [settling $ca $plan(cp) $plan(gain) [expr {$final / $settle_gms}] $final]
 
         return [dict create \
-            corner $corner rows $rows worst $worst \
+            corner $corner rows $rows worst $worst highest $highest slew $slew \
             top_source $top_source low_source $low_source \
             nA_source [lindex [dict get $pair 1e-9] 0] \
             zeta_top $zeta_top zeta_low $zeta_low \
@@ -448,8 +534,8 @@ namespace eval mirror {
             $gate [join [lmap corner $corners {format "%s %.3f" $corner $needed($corner)}] ", "] \
             $clamp [expr {3.3 - $clamp}]]
         puts ""
-        puts [format "%-8s %9s %9s %9s %9s %9s %9s %9s %9s %10s %8s" corner \
-            "SRC 20u" "SRC 1n" "SRC 10p" "M1 VDS" "zeta top" "zeta low" "zeta row" \
+        puts [format "%-8s %8s %8s %8s %8s %8s %8s %8s %8s %6s %9s %8s %9s %5s" corner \
+            "SRC 20u" "SRC 1n" "SRC 10p" "M1 VDS" "z top" "z low" "z row" "ovs row" "slew" \
             "settle" "3s mism" "supply" "met"]
         set all 1
         foreach corner $corners {
@@ -457,20 +543,26 @@ namespace eval mirror {
             set hot [expr {[lindex [compare::corner $corner] 1] > 100}]
             set current 0.0
             foreach {branch cool warm} $supply {
-                set current [expr {$current + ($hot ? $warm : $cool)}]
+                if {$branch eq "floor"} {
+                    set current [expr {$current + $plan(floor)}]
+                } else {
+                    set current [expr {$current + ($hot ? $warm : $cool)}]
+                }
             }
             set vds [expr {$clamp - [dict get $r top_source]}]
-            set mism [mismatch [dict get $r gm_over_id]]
+            set mism [expr {$plan(mismatch_scale) * [mismatch [dict get $r gm_over_id]]}]
             set met [expr {[dict get $r zeta_top] >= $plan(damping_least)
                         && [dict get $r zeta_low] >= $plan(damping_least)
-                        && [dict get $r worst] >= $plan(damping_least)
+                        && [dict get $r highest] <= $plan(overshoot_most)
+                        && [dict get $r slew] >= $plan(slew_least)
                         && [dict get $r settle] <= 50e-6
                         && $mism <= 0.02 && $current <= $plan(supply_limit)
                         && [dict get $r top_source] >= $plan(src_least) - 1e-3}]
             set all [expr {$all && $met}]
-            puts [format "%-8s %9.3f %9.3f %9.3f %9.3f %9.2f %9.2f %9.2f %7.1fus %8.2f%% %8.1fuA %8s" \
+            puts [format "%-8s %8.3f %8.3f %8.3f %8.3f %8.2f %8.2f %8.2f %7.2f%% %6.2f %7.1fus %7.2f%% %7.1fuA %5s" \
                 $corner [dict get $r top_source] [dict get $r nA_source] [dict get $r low_source] \
                 $vds [dict get $r zeta_top] [dict get $r zeta_low] [dict get $r worst] \
+                [expr {100 * [dict get $r highest]}] [dict get $r slew] \
                 [expr {[dict get $r settle] * 1e6}] [expr {100 * $mism}] [expr {$current * 1e6}] \
                 [expr {$met ? "yes" : "no"}]]
         }
@@ -483,13 +575,16 @@ namespace eval mirror {
                 [dict get $r wa] [dict get $r p2_low]]
         }
         puts ""
-        puts "least damping over the step row, by corner and Ic:"
+        puts "least damping and overshoot (%) of the loop model over the step row, by corner and Ic:"
         foreach corner $corners {
             set line [format "%-8s" $corner]
+            set rises [format "%-8s" ""]
             foreach row [dict get $result($corner) rows] {
-                append line [format " %.2f" [lindex $row 1]]
+                append line [format " %5.2f" [lindex $row 1]]
+                append rises [format " %5.2f" [expr {100 * [lindex $row 2]}]]
             }
             puts $line
+            puts $rises
         }
         puts ""
         puts "sizing: [expr {$all ? "every target met" : "targets missed, see the table"}]"

@@ -8,6 +8,7 @@ namespace import ::tcltest::*
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root sizing mirror.tcl]
+source [file join $root sizing run.tcl]
 
 proc close_to {value expected tolerance} {
     if {abs($value - $expected) <= $tolerance * abs($expected)} {
@@ -98,6 +99,29 @@ test damping-real {real roots only give a damping of one} -body {
     mirror::least_damping {-1 0 -2 0 -3 0}
 } -result 1.0
 
+# A pair of damping 0.5 beside a far real pole overshoots by
+# exp(-pi 0.5 / sqrt(0.75)) = 16.30 %, and one of 0.7071 by exp(-pi) = 4.32 %.
+test overshoot-hand {step overshoot of known poles by hand} -body {
+    set half [list -0.5 [expr {-sqrt(0.75)}] -0.5 [expr {sqrt(0.75)}] -1e4 0]
+    list [format %.4f [mirror::overshoot $half]] [format %.4f [mirror::overshoot {-1 -1 -1 1 -1000 0}]]
+} -result {0.1630 0.0432}
+
+test overshoot-order {the overshoot does not hang on the order of the poles} -body {
+    expr {[format %.6f [mirror::overshoot {-1000 0 -1 1 -1 -1}]] eq [format %.6f [mirror::overshoot {-1 -1 -1000 0 -1 1}]]}
+} -result 1
+
+test overshoot-real {three real poles do not overshoot} -body {
+    mirror::overshoot {-1 0 -2 0 -3 0}
+} -result 0.0
+
+test overshoot-unstable {a pole in the right half-plane is an error} -body {
+    mirror::overshoot {0.1 1 0.1 -1 -3 0}
+} -returnCodes error -match glob -result "*not in the left half-plane*"
+
+test overshoot-count {the overshoot needs three poles} -body {
+    mirror::overshoot {-1 0 -2 0}
+} -returnCodes error -match glob -result "*need three poles*"
+
 # zeta^2 = wa ca^2 / (4 gms (ca + cp)): 1e8 * 9e-24 / (4 * 400e-6 * 4e-12)
 test damping-top {the top-step damping by hand} -body {
     close_to [mirror::top_damping 1e8 3e-12 1e-12 400e-6] [expr {sqrt(1e8 * 9e-24 / (4 * 400e-6 * 4e-12))}] 1e-12
@@ -164,5 +188,37 @@ test run-error {a deck that ngspice rejects is an error} -body {
 test corner-unknown {an unknown corner is an error} -body {
     compare::corner nokit
 } -returnCodes error -match glob -result "*unknown corner 'nokit'*"
+
+# ----------------------------------------------------------------------
+# Pending comparisons
+# ----------------------------------------------------------------------
+
+test run-listed {pending rows of the comparisons are read} -body {
+    run::listed "arnix:sizing:poles   some reason\narnix:miss:x  other\narnix:sizing:delay  why not\n"
+} -result {poles delay}
+
+test run-agree {agreeing comparisons without rows pass} -body {
+    run::judge {stability delay} {stability agrees delay agrees} {}
+} -result {}
+
+test run-listed-agrees {an agreeing comparison with a row fails} -body {
+    run::judge {stability delay} {stability agrees delay agrees} {delay}
+} -result {{delay agrees, so its row arnix:sizing:delay must be dropped}}
+
+test run-unlisted-disagrees {a disagreeing comparison without a row fails} -body {
+    run::judge {stability delay} {stability DISAGREES delay agrees} {}
+} -result {{stability disagrees and has no pending row}}
+
+test run-listed-disagrees {a disagreeing comparison with a row is a listed miss} -body {
+    run::judge {stability delay} {stability DISAGREES delay agrees} {stability}
+} -result {}
+
+test run-missing {a comparison with no verdict fails} -body {
+    run::judge {stability delay} {stability agrees} {}
+} -result {{no verdict for delay}}
+
+test run-verdicts {closing lines are read} -body {
+    run::verdicts "x\ncomparison poles: agrees (worst error 2 %)\ncomparison delay: DISAGREES (worst 40 %)\n"
+} -result {poles agrees delay DISAGREES}
 
 cleanupTests

@@ -16,8 +16,8 @@ Two commands are used. Both run from the repository root.
 
 | Command | What it does |
 |---|---|
-| `make` | builds every layout, netlist and view from source, runs the own layout checks, then `signoff run` on every configuration |
-| `make test` | runs the unit tests, the own layout checks, then the same sign-off (this is what CI runs) |
+| `make` | builds every layout, netlist and view from source, runs the own layout checks and the sizing script, then `signoff run` on every configuration |
+| `make test` | runs the unit tests, the own layout checks, the sizing script, then the same sign-off (this is what CI runs) |
 
 Built files go to `build/`, which is never committed.
 
@@ -54,6 +54,7 @@ The IHP SG13G2 kit is read from `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`).
 | cells/ | primitive generators, drawing helpers, default instances and their schematics |
 | benches/ | ngspice decks of the sign-off benches |
 | checks/ | own layout checks (KLayout Python) |
+| sizing/ | the paper's equations, their comparison with ngspice, and the clamped mirror's sizing (doc/sizing.rst) |
 | signoff/ | configurations, locked limits, pending list |
 | tests/ | unit tests, test inputs in tests/cases/, fault patches in tests/faults/ |
 | doc/ | design review table and reports |
