@@ -128,10 +128,10 @@ table gives what was run for each, whether it held, and its state.
        input pair of 20 um2 a device alone gives 3 x 1.41 x 7 mV /
        sqrt(20) = 6.6 mV at three sigma, while every gain row still
        passes.
-     - Hand calculation only, because the amplifier is not built. The
-       default diff_pair of at least 141 um2 a device gives 2.5 mV, which
-       leaves about 4.3 mV in quadrature for the fold sources and the load
-       mirror.
+     - Hand calculation only, because the amplifier is not built. A pair
+       of 141 um2 a device gives 2.5 mV, which leaves about 4.3 mV in
+       quadrature for the fold sources and the load mirror. The budget of
+       the sizing script is in row P2 below.
      - Held for the plan. The own row clamp_offset (signed V(IN) - VCLAMP,
        40 samples, within 5 mV at mean plus and minus three sigma) is
        added to clamped_mirror.toml and listed as pending. The sizing
@@ -191,9 +191,11 @@ following table gives each finding, its severity and what was done.
        systematic clamp error plus the budgeted mismatch gives 6 mV. The
        row did not say at which corners it runs.
      - minor
-     - The mean gets 1 mV, added linearly, and the fold sources and load
-       mirror get about 3.1 mV. The row runs at the typical corner, like
-       every mismatch row. Not built yet (clamped_mirror:spec:clamp_offset).
+     - The mean gets 1 mV, added linearly, and the random part 4 mV. The
+       sizing script prints the budget: the default diff_pair (400 um2 a
+       device) spends 1.49 mV, which leaves 3.71 mV for the fold sources
+       and load mirror. The row runs at the typical corner, like every
+       mismatch row. Not built yet (clamped_mirror:spec:clamp_offset).
    * - P3
      - The model comparison named no gate step and no tolerance. At
        VG2 - VG1 = 1 mV the exponential law and the transistors differ by

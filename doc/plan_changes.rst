@@ -92,9 +92,11 @@ Iin of 1 nA, 1 uA and 10 uA. Like every mismatch row, it runs at the
 typical corner (120 runs). The sizing script must give the whole
 amplifier an offset budget in two parts, added linearly. The mean takes
 at most 1 mV, the worst corner of the clamp error row. The random part
-takes the remaining 4 mV at three sigma, of which the default diff_pair
-(at least 141 um2 a device) spends 2.5 mV, so the fold sources and the
-load mirror, referred to the input, get about 3.1 mV in quadrature.
+takes the remaining 4 mV at three sigma. A pair of 141 um2 a device would
+spend 2.5 mV of it, but the default diff_pair has 400 um2 a device and
+spends 1.49 mV (from the kit's mismatch parameters in the sizing script),
+so the fold sources and the load mirror, referred to the input, get
+3.71 mV in quadrature.
 
 3.2 Gain law of the model
 ~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -177,6 +177,13 @@ settling estimate at tt (28.0 us with C_A of 3.0 pF) scales to 25.2 us
 at the plan's 2.7 pF, against the 24 us of the plan's first loop
 simulation.
 
+The script also sets the clamp offset budget of the own clamp_offset row.
+The mean takes 1 mV and the random part 4 mV at three sigma. The default
+diff_pair spends at most 1.49 mV of it at any corner (400 um2 a device,
+from the kit's mismatch parameters; its Monte Carlo in the primitives'
+sign-off gave 1.52 mV about the mean), which leaves 3.71 mV for the fold
+sources and the load mirror, referred to the input.
+
 6 Capacitance at SRC
 --------------------
 

@@ -31,6 +31,8 @@ namespace eval mirror {
         overshoot_most 0.028
         slew_least    2.0
         mismatch_scale 1.2
+        offset_mean   1e-3
+        offset_random 4e-3
         supply_limit  20e-6
     }
 
@@ -376,6 +378,16 @@ namespace eval mirror {
         return [expr {3.0 * hypot($gm_over_id * $threshold, $factor)}]
     }
 
+    # Three sigma of the input pair's offset: eight 10/5 fingers a device,
+    # delvto 7 mV um and factuo 0.5 % um a finger, at gm / I of one half
+    proc pair_offset {gm_over_id} {
+        set area 50.0
+        set fingers 8
+        set threshold [expr {0.007 / sqrt($area) / sqrt($fingers) * sqrt(2.0)}]
+        set factor    [expr {0.005 / sqrt($area) / sqrt($fingers) * sqrt(2.0)}]
+        return [expr {3.0 * hypot($threshold, $factor / $gm_over_id)}]
+    }
+
     # ------------------------------------------------------------------
     # One corner
     # ------------------------------------------------------------------
@@ -478,7 +490,8 @@ namespace eval mirror {
             nA_source [lindex [dict get $pair 1e-9] 0] \
             zeta_top $zeta_top zeta_low $zeta_low \
             settle $settle gm_over_id [expr {[dict get $measured gm_unit] / 1e-6}] \
-            wa $wa p2_low $p2_low csrc_low $low_csrc csrc_top $top_csrc]
+            wa $wa p2_low $p2_low csrc_low $low_csrc csrc_top $top_csrc \
+            input_offset [pair_offset [expr {[dict get $measured gm_input] / ($plan(tail) / 2.0)}]]]
     }
 
     # ------------------------------------------------------------------
@@ -566,6 +579,14 @@ namespace eval mirror {
                 [expr {[dict get $r settle] * 1e6}] [expr {100 * $mism}] [expr {$current * 1e6}] \
                 [expr {$met ? "yes" : "no"}]]
         }
+        puts ""
+        set pair 0.0
+        foreach corner $corners {
+            set pair [expr {max($pair, [dict get $result($corner) input_offset])}]
+        }
+        set rest [expr {sqrt(max(0.0, $plan(offset_random) ** 2 - $pair ** 2))}]
+        puts [format "clamp offset budget: mean %.2f mV, random %.2f mV at three sigma; input pair %.2f mV at most; fold sources and load mirror %.2f mV referred to the input" \
+            [expr {$plan(offset_mean) * 1e3}] [expr {$plan(offset_random) * 1e3}] [expr {$pair * 1e3}] [expr {$rest * 1e3}]]
         puts ""
         puts "capacitance of M1 and M2 at SRC, amplifier crossover and MS pole at I_floor:"
         foreach corner $corners {

@@ -156,6 +156,13 @@ test mismatch-hand {three sigma of the gain error by hand} -body {
     close_to [mirror::mismatch 6.25] [expr {3 * hypot(6.25 * $threshold, $factor)}] 1e-12
 } -result ok
 
+# sigma of VT of the input pair: sqrt(2) * 7 mV / sqrt(400 um2) = 0.495 mV
+test offset-hand {three sigma of the input pair's offset by hand} -body {
+    set threshold [expr {sqrt(2.0) * 0.007 / 20.0}]
+    set factor [expr {sqrt(2.0) * 0.005 / 20.0}]
+    close_to [mirror::pair_offset 20.0] [expr {3 * hypot($threshold, $factor / 20.0)}] 1e-12
+} -result ok
+
 # ----------------------------------------------------------------------
 # Simulator output
 # ----------------------------------------------------------------------
