@@ -44,7 +44,7 @@ $(MAG)/%.gds: $(MAG)/%.mag cells/gds.tcl
 # the two equal.
 schematics: blocks/clamped_mirror/clamped_mirror.spice
 
-blocks/clamped_mirror/clamped_mirror.spice: blocks/clamped_mirror/netlist.tcl cells/mirror_pair.spice cells/diff_pair.spice
+blocks/clamped_mirror/clamped_mirror.spice: blocks/clamped_mirror/netlist.tcl cells/mirror_pair.spice
 	tclsh blocks/clamped_mirror/netlist.tcl > $@.new && mv $@.new $@
 
 # ----------------------------------------------------------------------
@@ -104,6 +104,11 @@ clean:
 
 DATASHEET_TITLE ?= signoff run signoff/clamped_mirror.toml, schematic
 
+# Step plot: tt and the corner of least phase margin, the whole tail at
+# 10 pA and 10 nA and the first run's 6 us at 10 uA
+STEP_CORNER ?= ff_cold
+STEP        := build/signoff/clamped_mirror/spec/step
+
 datasheets:
 	tclsh blocks/clamped_mirror/operating_point.tcl --output doc/clamped_mirror_operating_point.rst
 	tclsh blocks/clamped_mirror/loop_gain.tcl --output doc/clamped_mirror_loop_gain.rst
@@ -111,6 +116,13 @@ datasheets:
 	    signoff/clamped_mirror.limits.toml signoff/clamped_mirror.toml
 	python3 doc/plots/clamped_mirror_dc.py build/signoff/clamped_mirror/spec/values.csv \
 	    doc/plots/clamped_mirror_dc.png --title "$(DATASHEET_TITLE)"
+	python3 doc/plots/clamped_mirror_step.py doc/plots/clamped_mirror_step.png --title "$(DATASHEET_TITLE)" \
+	    --run "tt 10 pA=$(STEP)/tt_ic_10p/step.txt" \
+	    --run "tt 10 nA=$(STEP)/tt_ic_10n/step.txt" \
+	    --run "tt 10 uA=$(STEP)/tt_ic_10u/step_fine.txt" \
+	    --run "$(STEP_CORNER) 10 pA=$(STEP)/$(STEP_CORNER)_ic_10p/step.txt" \
+	    --run "$(STEP_CORNER) 10 nA=$(STEP)/$(STEP_CORNER)_ic_10n/step.txt" \
+	    --run "$(STEP_CORNER) 10 uA=$(STEP)/$(STEP_CORNER)_ic_10u/step_fine.txt"
 
 # ----------------------------------------------------------------------
 # Studies (outside CI)

@@ -322,37 +322,23 @@ following table gives its findings, what was done, and their state.
        19 MHz), which the one-pole amplifier of the sizing model leaves
        out.
      - serious
-     - Not fixed yet. The poles of the amplifier must rise to several
-       times the crossover, and C_c must then be set on the measured
-       loop gain. The reviewer's trials on its own copy reached 17 to
-       32 degrees with 4 uA fold sources and 1 um cascodes, and 22 to
-       42 degrees with a further 0.82 pF of C_c at 18.9 uA of supply,
-       so more current in the cascode branches is needed for 45 to 60
-       degrees.
-     - Open. The loop gain is measured by
-       blocks/clamped_mirror/loop_gain.tcl at every corner (*Clamped
-       mirror loop gain*), with tests on a toy loop of known margin. The
-       step testbench and the changes of the loop belong to the step and
-       loop work, which is not built yet (clamped_mirror:spec:overshoot,
-       settling and final_error). Until
-       then the dc rows are met in dc analysis only, which cannot show
-       an oscillation. A first step of 10 uA to 20 uA at tt on the
-       revision overshot by 35 %. A probe of the loop gain on the
-       committed revision, by the reviewer's method at 1 nA, 1 uA and
-       20 uA at every corner, gave -16 to +12 degrees of phase margin
-       with C_c of 0.39 pF, 10 to 43 degrees with 1.0 pF, 11 to 60
-       degrees with 2.0 pF, and 16 to 40 degrees with 1.0 pF and C_A
-       of 3.75 pF. A larger C_c mends the low currents, but at 20 uA the
-       zero g_ms1 / C_A then lies near the crossover, so the margin at
-       the top step stays near 10 to 25 degrees until the amplifier's
-       poles rise. With the load mirror in 1/1 fingers, 1 um cascodes
-       and C_c of 0.7 pF the same probe gave 32 to 50 degrees, but such
-       a C_c lowers the slew ratio to 1.3 and the short load mirror
-       raises its share of the clamp offset, so neither is taken yet.
-       A load mirror in 2/2 fingers with the same short cascodes gave
-       26 to 43 degrees at C_c of 0.55 pF and 27 to 47 degrees at
-       0.70 pF, the least at 20 uA in both, where the zero g_ms1 / C_A
-       lies within a factor of three of the crossover.
+     - Fixed in the step and loop work. The first stage was made fast
+       (short cascodes, no NMOS cascodes, a small load mirror, an input
+       pair of 10/2 fingers) and its bias grows with MS's current, so
+       the crossover is low at low currents and high at the top step.
+       C_c is 0.66 pF. The attempts are recorded in *Changes to the
+       plan* (Section 3.2).
+     - Fixed. blocks/clamped_mirror/loop_gain.tcl gives 35.6 to 46.0
+       degrees of phase margin and 6.6 to 12.5 dB of gain margin at every
+       corner at 10 pA, 10 nA, 1 uA and 20 uA (*Clamped mirror loop
+       gain*). The step testbench at every corner and every value of Ic
+       of the rows finds no overshoot (at most 0.00004 %), settling at
+       10 nA within 36.9 us and IN excursions of at most 76 mV
+       (*Clamped mirror*, Section 6, run of `signoff run
+       signoff/clamped_mirror.toml`). Before the change, the probes of
+       this review on the first schematic gave -16 to +12 degrees with
+       C_c of 0.39 pF, 10 to 43 degrees with 1.0 pF and 11 to 60 degrees
+       with 2.0 pF.
    * - A2
      - The first stage drives only about 2.1 uA into C_c, not the 4 uA
        of the plan's slew ratio, because the 4 uA tail exceeds a 3 uA
@@ -362,10 +348,13 @@ following table gives its findings, what was done, and their state.
      - The tail is 3 uA, equal to a fold current, and C_c is 0.39 pF.
        The cascodes were widened so that the fold sources keep 0.10 V of
        saturation margin at the higher branch current.
-     - Fixed. The sizing script measures the drawn amplifier alone and
-       finds 3.02 uA to 3.06 uA of slew current and a slew ratio of 2.32
-       to 2.35 at every corner (*Sizing of the clamped mirror*,
-       Section 7), and `make sizing` fails on a ratio under 2.
+     - Fixed. In the drawn amplifier the fold sources and their boost
+       carry more than the tail at the top step, so X slews at the whole
+       tail. The sizing script measures the amplifier alone and finds
+       4.99 uA to 5.23 uA of slew current at the top step's gate and a
+       slew ratio of 2.27 to 2.38 at every corner with C_c of 0.66 pF
+       (*Sizing of the clamped mirror*, Section 7), and `make sizing`
+       fails on a ratio under 2.
    * - A3
      - Power-up at a low input current takes milliseconds. With Iin of
        1 nA at ss 125 C, I_floor lifts SRC to 2.64 V while M1 is off,
@@ -373,11 +362,12 @@ following table gives its findings, what was done, and their state.
        reaches 1 nA at 3.5 ms. At 10 pA the same fall would take about
        0.3 s.
      - minor
-     - Not fixed yet. Either a power-on pull-down holds SRC near its
-       low-current level until X has settled, or the datasheet states
-       the power-up time and the column's standing current shortens it.
-     - Open, with the power-up transient of the step and loop work. The
-       datasheet lists it (*Clamped mirror*, Section 9).
+     - Not changed. The power-up time is stated in the datasheet, and
+       the column's standing current will shorten it.
+     - Measured. The power-up testbench at tt (supply, biases and input
+       ramped from zero in 10 us) settles within 499 us at 10 nA and
+       0.15 us at 10 uA (*Clamped mirror*, Section 8). It is not run
+       at 1 nA or at other corners.
 
 The review found the dc rows sound at every corner (gain error at most
 0.04 %, clamp error at most 0.002 mV, supply 16.50 uA to 16.75 uA), and

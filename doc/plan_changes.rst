@@ -104,37 +104,87 @@ so the fold sources and the load mirror, referred to the input, get
 The transistor-level schematic (*Clamped mirror*, the block's datasheet)
 changes the plan's amplifier in the following points.
 
-* The first-stage tail is 3 uA, not at least 4 uA. A folded cascode whose
-  tail exceeds a fold current cannot give the whole tail to its output.
-  With the inputs apart, the side that takes the tail draws at most its
-  own fold current and the other input carries the rest, so X gets
-  2 I_fold - I_tail. The plan's behavioural first stage gave its whole
-  tail to X. With fold sources of 3 uA, which the supply row allows, a
-  4 uA tail slewed at 2.1 uA and a 3 uA tail slews at 3.0 uA. The input
-  transconductance falls with the tail, by about 20 %.
-* C_c is 0.39 pF, not 0.55 pF, so that the slew ratio C_A I / (C_c 10 uA)
-  of the top step is at least 2 with the 3 uA that X slews at (2.32 to
-  2.35 measured by the sizing script). Both dampings of the plan stay
-  above 0.92 in the sizing model.
-* The cascode branches carry 1.5 uA each. The PMOS cascodes are two units
-  and the NMOS cascodes six units a side, so that at the higher current
-  the fold sources keep 0.10 V and the load mirror 0.07 V of saturation
-  margin at every corner.
-* The cascode gates come from two stacks after *A High-Swing MOS Cascode
-  Bias Circuit* (Section IV), each a diode-connected 4/4 device over a
-  long device with the same gate (2/6 for the NMOS cascodes, 2/10 for the
-  PMOS ones), fed 1 uA. The ratio r was set in simulation at every corner
-  against the saturation margin of the mirror devices, not from the
-  paper's chart, which the extract lacks.
-* Every bias current is mirrored from IBIAS, and no bias loop feeds
-  itself, so the block has no zero-current state and needs no start-up
-  path. A power-up transient has not been run yet.
-* The supply is 16.5 uA to 16.8 uA (the plan gave about 15.5 uA), because
-  the two cascode stacks draw 1 uA each and the PMOS reference 1 uA.
+* The first stage is a folded cascode without NMOS cascodes. Its input
+  pair is the diff_pair primitive with sixteen fingers of 10/2 a side
+  (320 um2 a device), its PMOS cascodes are two units of 2/1 a side, and
+  its load mirror is one unit of 1/4 a side. The fold sources and
+  I_floor are PMOS of 1/10 in strong inversion, so their mismatch adds
+  little to the clamp offset.
+* The bias of the first stage grows with the current of MS, as the plan
+  allows. Two NMOS of MS's length with their gate at X take a fixed share
+  of MS's current: tail_x (3.5/1) adds to the 2 uA tail, and boost_x
+  (1.74/1) feeds a PMOS mirror whose outputs add to both 2 uA fold
+  sources. At I_floor alone (5 uA in MS) the stage runs near 2.3 uA, and
+  at the top step (45 uA in MS) near 5 uA, with the fold sources above the
+  tail, so that X slews at the whole tail.
+* MS is 60/1 in six fingers (plan: not sized, first drawn 40/1), I_floor
+  is 5 uA (6 uA), C_c is 0.66 pF (0.55 pF) and C_A stays 3.0 pF.
+* Every bias current is mirrored from IBIAS or from MS's current, and no
+  bias loop feeds itself, so the block has no zero-current state and
+  needs no start-up path. The power-up transient (*Clamped mirror*,
+  Section 8) reaches the operating point at tt from a supply ramp.
+* The supply now grows with the input current, from about 13.4 uA at
+  1 nA to at most 18.6 uA at 10 uA (ff -40 C), against the 20 uA limit.
 
-The dc testbench reaches each input current by a dc sweep from 1 uA on a
-log scale, because a single operating point at 10 pA settled on a false
-state in which KCL at IN failed by microamperes.
+The slew ratio of the top step, I_tail C_A / (C_c 10 uA), is taken with
+the tail at the top step. The loop was changed because the first
+schematic, with a fixed 3 uA tail, long cascodes, a large load mirror and
+C_c of 0.39 pF, had a phase margin of -16 to +13 degrees and oscillated
+at ff -40 C (*Design review table*, Section 5, finding A1). The following
+attempts were made, each on a trial schematic typed out by netlist.tcl
+with other sizes, and each measured by blocks/clamped_mirror/loop_gain.tcl
+at every corner at 10 pA, 10 nA, 1 uA and 20 uA, by the step testbench at
+every corner at Ic of 10 nA and 10 uA, and by the dc testbench over 40
+mismatch samples at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 30 30
+
+   * - No.
+     - Change
+     - Loop and step
+     - Offset and supply
+   * - 1
+     - Fast first stage: short cascodes, no NMOS cascodes, a load mirror
+       of 1/4, input pair of 10/2, fixed 4 uA tail and 4 uA fold sources,
+       C_c 0.55 pF
+     - Phase margin 25 to 46 degrees, 25 to 32 at 10 pA; the top step
+       overshoots by 0 % at every corner
+     - Not taken for the low-current margin
+   * - 2
+     - Attempt 1 with 2.35 pF, 3.5 pF or 4.7 pF from IN to VSS, which
+       lowers the crossover at every current without touching the slew
+     - At 10 pA 36 to 41, 40 to 45 and 44 to 48 degrees; the top step
+       overshoots by up to 7.3 %, 12.3 % and 23.9 % (ff -40 C), because
+       the top-step damping squared is the low-current crossover times
+       C_A / (4 g_ms1) whatever sets that crossover
+     - Not taken for the top step
+   * - 3
+     - A 2 uA tail that grows with MS's current (tail_x) and fixed 4 uA
+       fold sources, C_c 0.55 pF; then with fold sources of 1/10 and a
+       pair of 320 um2 a device, MS of 60/1
+     - Phase margin 34 to 53 degrees, then 25 to 46; the top step
+       overshoots by at most 3.4 %
+     - Clamp offset -6.16 to +4.57 mV at 40 samples, then -4.14 to
+       +3.30 mV at 40 and -5.28 to +4.28 mV at 300 samples, because the
+       load mirror carries the fold current less half the small tail
+       (about 3 uA) at low currents
+   * - 4
+     - Attempt 3 with the fold sources grown by the same share as the
+       tail (boost_x), a 2 uA tail and 2 uA fold sources, a load mirror of
+       1/4, I_floor of 5 uA; taken
+     - Phase margin 36 to 46 degrees at every corner and current
+       (*Clamped mirror loop gain*); the step rows are met at every
+       corner (*Clamped mirror*, Section 6)
+     - Clamp offset -3.67 to +3.10 mV at 300 samples at 1 nA; supply at
+       most 18.6 uA
+
+The step testbench holds IN, SRC and X at the levels of a dc sweep for
+the transient's operating point, because at picoamperes that operating
+point alone settled on a false state at ss and at 125 C. The dc
+testbench reaches each input current by a dc sweep from 1 uA on a log
+scale for the same reason.
 
 3.3 Gain law of the model
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -178,11 +228,11 @@ Value                  Plan                Now                 Reason
 VG1                    about 2.55 V        2.54 V              SRC keeps 0.3 V at 20 uA, ss 125 C
 VCLAMP                 about 2.35 V        2.20 V              0.2 V above SRC at 10 pA, ff 125 C (1.99 V)
 C_A                    2.5 pF to 3 pF      3.0 pF              slew ratio of the top step of at least 2
-C_c                    0.55 pF             0.39 pF             slew ratio at the drawn amplifier's 3 uA
-I_floor                about 6 uA          6 uA                unchanged
-MS                     not sized           4 fingers of 10/1   saturated at 0.3 V with 2 x 20 uA + I_floor
+C_c                    0.55 pF             0.66 pF             slew ratio at the top step's tail
+I_floor                about 6 uA          5 uA                supply with the adaptive bias
+MS                     not sized           6 fingers of 10/1   saturated at 0.3 V with 2 x 20 uA + I_floor
 Settling at 10 nA      about 25 us         38.6 us             ss 125 C with wcs, C_A of 3.0 pF
-Supply at 125 C        about 15.5 uA       15.5 uA             1.29 times below the limit
+Supply at 10 uA        about 15.5 uA       at most 18.6 uA     ff -40 C, the bias grows with the current
 C_SRC at the top step  about 1.8 pF        about 1.7 pF        M1 and M2 give 0.93 pF to 1.01 pF measured
 =====================  ==================  ==================  ============================================
 

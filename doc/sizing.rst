@@ -10,9 +10,9 @@ Input* (Sections III-A, IV-A and VI) and sizes the clamped mirror from
 ngspice operating points of the kit's HV devices at each binding corner.
 Each ngspice run has its own folder under build/sizing/ and runs on one
 thread. Every figure below comes from the run of `make sizing` on the
-committed sources. Its modelled sizing table meets every target, and it
-ends with "sizing: targets missed with the measured amplifier" for the
-slew ratio at every corner (Section 7).
+committed sources. Both its modelled sizing table and its table with the
+measured amplifier (Section 7) meet every target, and it ends with
+"sizing: every target met".
 
 The small-signal values are measured on the drawn schematics, not taken
 from model parameters. The source conductance and the capacitance at SRC
@@ -21,8 +21,8 @@ current) are read from the AC admittance at 1 kHz at SRC with IN and OUT at
 VCLAMP, at every current of the step row. The transconductance and drain
 capacitance of MS are read the same way at twice the mirror current plus
 I_floor, with its drain at the SRC level of that current. The first-stage
-transconductance is that of one half of the default diff_pair at half the
-tail current. Section 7 measures the drawn folded cascode alone and sizes
+transconductance is that of one half of the block's input pair at half the
+fixed tail current. Section 7 measures the drawn folded cascode alone and sizes
 the loop again with its figures.
 
 The loop is modelled as the amplifier driving SRC with w_a / (s (1 + s /
@@ -146,36 +146,32 @@ The column cells keep VDD - VCLAMP = 1.10 V of headroom.
 The script sizes the loop with the values in the following table. Every
 drawn unit lies inside the model's valid range.
 
-===============  ======================================  ==============================
-Element          Size                                    Reason
-===============  ======================================  ==============================
-M1, M2           3 strings of 3 units of 2.5/10 each     gain mismatch
-MS               4 fingers of 10/1                       saturated at 0.3 V with
-                                                         2 x 20 uA + I_floor
-Input pair       default diff_pair, 8 fingers of 10/5    pair_offset, clamp offset
-First stage      folded cascode, 3 uA tail, 3 uA folds   slew current, supply
-C_A              3.0 pF (MIM)                            slew ratio of the top step
-C_c              0.39 pF (MIM, 16.1 x 16.1 um)           slew ratio of the top step
-I_floor          6 uA                                    plan
-===============  ======================================  ==============================
+===============  ==========================================  ==============================
+Element          Size                                        Reason
+===============  ==========================================  ==============================
+M1, M2           3 strings of 3 units of 2.5/10 each         gain mismatch
+MS               6 fingers of 10/1                           saturated at 0.3 V with
+                                                             2 x 20 uA + I_floor
+Input pair       diff_pair, 16 fingers of 10/2 a side        pair offset, speed
+First stage      folded cascode, 2 uA tail and 2 uA folds,   crossover at low currents,
+                 both grown by 0.058 of MS's current         slew at the top step
+C_A              3.0 pF (MIM)                                slew ratio of the top step
+C_c              0.66 pF (MIM, 20.9 x 20.9 um)               slew ratio of the top step
+I_floor          5 uA                                        supply with the adaptive bias
+===============  ==========================================  ==============================
 
-C_A and I_floor were chosen on a grid of the script's evaluation (I_floor
-of 6 uA to 8 uA, C_A of 2.7 pF to 3.3 pF, C_c of 0.55 pF to 0.7 pF), with
-a first stage that slewed at a 4 uA tail. There the plan's 2.7 pF gave a
-slew ratio of 1.96 at 0.55 pF, just under 2, so C_A rose to 3.0 pF, which
-costs settling time at 10 nA. The drawn folded cascode cannot slew at its
-tail current when the tail exceeds a fold current. With the inputs apart,
-the side that takes the tail draws at most its own fold current, the other
-input carries the rest of the tail, and X gets both fold currents less
-the tail (2 x 3 uA - 4 uA = 2 uA in the first draft). The tail is
-therefore 3 uA, equal to a fold current, and X slews at about 3 uA. C_c
-falls to 0.39 pF, so that C_A I / (C_c 10 uA) is 2.31 at 3 uA. A lower
-C_c raises the top-step damping and lowers the lowest-current damping
-(0.93 at 125 C). In the middle of the row (Ic of 100 nA to 215 nA) the
-complex poles have a damping of only 0.60 to 0.65, but a real pole near z
-lies much closer to the origin and governs the step, so the modelled step
-does not overshoot there. Raising I_floor to lift that damping is
-therefore not needed, and I_floor stays at 6 uA.
+The first stage's bias grows with MS's current (*Changes to the plan*,
+Section 3.2). The model takes g_m,in of one half of the input pair at
+half the fixed 2 uA tail for the whole step row, and the slew current as
+the tail at the top step, 2 uA plus 0.0583 of 2 x 20 uA + I_floor,
+4.62 uA. C_c is the largest that keeps the slew ratio C_A I / (C_c
+10 uA) at 2 or more with that current (2.10 at 0.66 pF). The measured
+amplifier of Section 7 takes g_m,in at both ends of the row instead. The
+low-current damping then comes from the lower g_m,in, the top damping
+from the higher. In the middle of the row (Ic of 100 nA to 215 nA) the
+complex poles of the model have a damping of only 0.73 to 0.80, but a
+real pole near z lies much closer to the origin and governs the step, so
+the modelled step does not overshoot there.
 
 5 Sizing table
 --------------
@@ -191,41 +187,36 @@ step from 10 nA to 20 nA. The mismatch is three sigma of the gain error at
 the ratio of the 40-sample Monte Carlo of the extracted mirror_pair in the
 run of `signoff run signoff/primitives.toml` (sigma 0.504 %) to the
 unscaled estimate at tt (0.42 %). The supply is the plan's branch
-currents. The slew ratio takes the plan's tail of 3 uA as the slew
-current.
+currents at Iin of 10 uA. The slew ratio takes the tail at the top step.
 
 ========  ========  =======  =======  ======  ========  ========  ========  =========  =====  ========  ========  ========  ====
 Corner    SRC 20u   SRC 1n   SRC 10p  M1 VDS  Zeta top  Zeta low  Zeta row  Overshoot  Slew   Settle    3 sigma   Supply    Met
 ========  ========  =======  =======  ======  ========  ========  ========  =========  =====  ========  ========  ========  ====
-tt        0.538 V   1.681 V  1.801 V  1.66 V  1.10      0.94      0.63      0.00 %     2.31   28.0 us   1.52 %    14.5 uA   yes
-ss_cold   0.558 V   1.575 V  1.669 V  1.64 V  1.11      0.94      0.64      0.00 %     2.31   26.6 us   1.64 %    14.5 uA   yes
-ss_hot    0.303 V   1.733 V  1.896 V  1.90 V  1.13      0.93      0.65      0.00 %     2.31   38.6 us   1.24 %    15.5 uA   yes
-ff_cold   0.700 V   1.672 V  1.765 V  1.50 V  1.07      0.94      0.60      0.00 %     2.31   21.3 us   1.73 %    14.5 uA   yes
-ff_hot    0.463 V   1.828 V  1.990 V  1.74 V  1.08      0.93      0.61      0.00 %     2.31   31.1 us   1.32 %    15.5 uA   yes
+tt        0.538 V   1.681 V  1.801 V  1.66 V  0.79      1.03      0.78      1.53 %     2.10   28.0 us   1.52 %    15.8 uA   yes
+ss_cold   0.558 V   1.575 V  1.669 V  1.64 V  0.83      1.00      0.76      0.65 %     2.10   26.6 us   1.64 %    15.8 uA   yes
+ss_hot    0.303 V   1.733 V  1.896 V  1.90 V  0.79      1.03      0.80      1.53 %     2.10   38.6 us   1.24 %    15.8 uA   yes
+ff_cold   0.700 V   1.672 V  1.765 V  1.50 V  0.79      1.01      0.73      1.40 %     2.10   21.3 us   1.73 %    15.8 uA   yes
+ff_hot    0.463 V   1.828 V  1.990 V  1.74 V  0.75      1.04      0.76      2.60 %     2.10   31.1 us   1.32 %    15.8 uA   yes
 ========  ========  =======  =======  ======  ========  ========  ========  =========  =====  ========  ========  ========  ====
 
 Every target of the sizing is met in this model: zeta of at least 0.75 at
 both limits, a modelled overshoot within 2.8 % (that of a second-order
 loop at zeta 0.75), a slew ratio of at least 2, settling within 50 us,
-three sigma within 2 % and supply within 20 uA. The damping, the
-overshoot and the settling time are estimates of the loop model, and the
-step bench of the real block must confirm them over every corner and
-every step, which is not built yet. The settling margin is 1.3 times at
-ss 125 C (38.6 us).
+three sigma within 2 % and supply within 20 uA. The top damping at
+ff 125 C meets its target with no room, because the model keeps the low
+g_m,in of the fixed tail at the top step. The modelled overshoot is that
+of the top step. Section 8 sets these figures beside the step testbench.
 
 The gain mismatch row holds the mean plus and minus three sigma within
 2 %, so with three sigma of 1.52 % at tt the mean gain error at 1 uA must
-stay within 0.45 %, which the dc bench of the block must show. The
-settling estimate at tt (28.0 us with C_A of 3.0 pF) scales to 25.2 us
-at the plan's 2.7 pF, against the 24 us of the plan's first loop
-simulation.
+stay within 0.45 %, which the dc testbench of the block shows (0.0003 %
+at tt in the sign-off run).
 
 The script also sets the clamp offset budget of the own clamp_offset row.
-The mean takes 1 mV and the random part 4 mV at three sigma. The default
-diff_pair spends at most 1.49 mV of it at any corner (400 um2 a device,
-from the kit's mismatch parameters; its Monte Carlo in the primitives'
-sign-off gave 1.52 mV about the mean), which leaves 3.71 mV for the fold
-sources and the load mirror, referred to the input.
+The mean takes 1 mV and the random part 4 mV at three sigma. The input
+pair spends at most 1.66 mV of it at any corner (320 um2 a device, from
+the kit's mismatch parameters), which leaves 3.64 mV for the fold
+sources, their boost and the load mirror, referred to the input.
 
 6 Capacitance at SRC
 --------------------
@@ -244,67 +235,100 @@ alone at each corner, with 1 uA fed into IBIAS, VDD at 3.3 V, both inputs
 at VCLAMP (2.20 V) and X held by a voltage source. g_m,in is the output
 current at X per volt of differential input at 1 kHz. It is read with X at
 the gate level that MS needs to sink I_floor with its drain at the SRC
-level of 10 pA, and at the level it needs at the top step. Over the step
-row MS needs gate levels from 0.47 V (ff 125 C, I_floor) to 0.84 V (ss
--40 C, top step). The swing is the range of X over which g_m,in, read as
-the slope of the output current with the inputs 1 mV apart, keeps at
-least 90 % of its value at the middle of the range. The room is its margin
-to the gate range of MS at each end. The slew currents are the largest
-currents X sources and sinks at the middle of the swing with the inputs
-0.3 V apart. The offset is three sigma of the fold sources and the load
-mirror referred to the input, from the operating-point g_m and current of
-each group, its area and the kit's mismatch parameters (delvto of 7 mV um
-and 4.5 mV um, factuo of 0.5 % um and 0.4 % um, for the HV nmos and
-pmos). The following table gives the figures of the run of `make sizing`
-on the committed sources, with the modelled g_m,in beside the measured
-one.
+level of 10 pA, and at the level it needs at the top step. At each level
+the saturation margins (vds - vdss) of the load mirror and the PMOS
+cascode on X are read, and the table gives the lesser over both levels;
+each must keep at least 0.05 V. The tail (with tail_x), the fold sources
+(with their boost) and the slew currents are read at the top step's gate,
+the slew currents as the largest currents X sources and sinks with the
+inputs 0.3 V apart. The current drawn is read at the gate MS needs at
+Iin of 10 uA, the top of the supply row. The offset is three sigma of the
+fold sources, their boost and the load mirror referred to the input, from
+the operating-point g_m and current of each group, its area and the kit's
+mismatch parameters (delvto of 7 mV um and 4.5 mV um, factuo of 0.5 % um
+and 0.4 % um, for the HV nmos and pmos). The following table gives the
+figures of the run of `make sizing` on the committed sources.
 
-========  ==========  ==========  ======  ======  ========  =========  ========  ========  =======  =======
-Corner    Modelled    Measured    X low   X high  Room low  Room high  Source    Sink      Drawn    Offset
-          g_m,in      g_m,in
-========  ==========  ==========  ======  ======  ========  =========  ========  ========  =======  =======
-tt        34.86 uS    35.11 uS    0.10 V  3.14 V  0.51 V    2.38 V     3.04 uA   3.04 uA   9.4 uA   2.96 mV
-ss_cold   40.29 uS    40.45 uS    0.09 V  3.16 V  0.62 V    2.32 V     3.03 uA   3.04 uA   9.3 uA   2.88 mV
-ss_hot    27.39 uS    27.54 uS    0.12 V  3.11 V  0.44 V    2.37 V     3.02 uA   3.02 uA   9.3 uA   3.01 mV
-ff_cold   41.77 uS    42.17 uS    0.09 V  3.16 V  0.53 V    2.42 V     3.06 uA   3.06 uA   9.4 uA   2.89 mV
-ff_hot    28.27 uS    28.56 uS    0.12 V  3.12 V  0.35 V    2.48 V     3.04 uA   3.04 uA   9.4 uA   3.03 mV
-========  ==========  ==========  ======  ======  ========  =========  ========  ========  =======  =======
+========  ========  ========  ======  =======  ========  ========  ========  ========  ========  ========  =======  =======
+Corner    g_m,in    g_m,in    MS low  MS high  Load      Cascode   Tail      Folds     Source    Sink      Drawn    Offset
+          floor     top                        margin    margin
+========  ========  ========  ======  =======  ========  ========  ========  ========  ========  ========  =======  =======
+tt        34.71 uS  71.56 uS  0.59 V  0.72 V   0.36 V    1.64 V    5.12 uA   11.66 uA  5.11 uA   5.05 uA   11.5 uA  3.01 mV
+ss_cold   43.46 uS  88.92 uS  0.69 V  0.81 V   0.49 V    1.68 V    5.20 uA   12.62 uA  5.29 uA   5.23 uA   12.2 uA  2.70 mV
+ss_hot    25.96 uS  53.95 uS  0.53 V  0.70 V   0.26 V    1.45 V    5.08 uA   10.89 uA  5.11 uA   5.05 uA   10.8 uA  3.17 mV
+ff_cold   44.60 uS  91.16 uS  0.60 V  0.71 V   0.40 V    1.79 V    5.21 uA   12.72 uA  5.29 uA   5.23 uA   12.3 uA  2.79 mV
+ff_hot    26.53 uS  54.73 uS  0.44 V  0.60 V   0.17 V    1.57 V    5.04 uA   10.88 uA  5.07 uA   4.99 uA   10.9 uA  3.26 mV
+========  ========  ========  ======  =======  ========  ========  ========  ========  ========  ========  =======  =======
 
 The sizing table is then evaluated again with w_a = g_m,in / C_c from
 the measured g_m,in, a slew ratio from the smaller of the two slew
-currents, and a supply of the current drawn from VDD plus I_floor and
-IBIAS. The loop is evaluated at the g_m,in of both levels of X, and each
-figure is the worse of the two. The following table sets the modelled
-figures (left) beside the measured ones (right) where they differ. The
-SRC levels, the settling time and the mismatch do not depend on the
-amplifier and stay as in Section 5.
+currents, and a supply of the current drawn plus I_floor and IBIAS. The
+low-current damping takes g_m,in at I_floor's gate, the top damping at
+the top step's gate, and the damping and overshoot over the row are the
+worse of the two. The following table sets the modelled figures (left)
+beside the measured ones (right). The SRC levels, the settling time and
+the mismatch do not depend on the amplifier and stay as in Section 5.
 
 ========  ===========  ============  ===========  ===========  ===========  ===========  ===========  ===========  ========
 Corner    w_a (/s)     Slew current  Slew ratio   Zeta top     Zeta low     Zeta row     Overshoot    Supply       Met
 ========  ===========  ============  ===========  ===========  ===========  ===========  ===========  ===========  ========
-tt        8.94e7 /     3.00 /        2.31 / 2.34  1.10 / 1.10  0.94 / 0.93  0.63 / 0.63  0.00 /       14.5 /       yes / yes
-          9.00e7       3.04 uA                                                           0.00 %       16.3 uA
-ss_cold   9.39e7 /     3.00 /        2.31 / 2.33  1.11 / 1.11  0.94 / 0.94  0.64 / 0.64  0.00 /       14.5 /       yes / yes
-          9.43e7       3.03 uA                                                           0.00 %       16.3 uA
-ss_hot    6.39e7 /     3.00 /        2.31 / 2.32  1.13 / 1.13  0.93 / 0.93  0.65 / 0.65  0.00 /       15.5 /       yes / yes
-          6.42e7       3.02 uA                                                           0.00 %       16.3 uA
-ff_cold   1.19e8 /     3.00 /        2.31 / 2.35  1.07 / 1.07  0.94 / 0.94  0.60 / 0.60  0.00 /       14.5 /       yes / yes
-          1.20e8       3.06 uA                                                           0.00 %       16.4 uA
-ff_hot    8.05e7 /     3.00 /        2.31 / 2.34  1.08 / 1.09  0.93 / 0.92  0.61 / 0.61  0.00 /       15.5 /       yes / yes
-          8.14e7       3.04 uA                                                           0.00 %       16.3 uA
+tt        4.61e7 /     4.62 /        2.10 / 2.30  0.79 / 1.21  1.03 / 0.96  0.78 / 0.50  1.53 /       15.8 /       yes / yes
+          5.26e7       5.05 uA                                                           0.48 %       17.5 uA
+ss_cold   5.27e7 /     4.62 /        2.10 / 2.38  0.83 / 1.27  1.00 / 0.94  0.76 / 0.50  0.65 /       15.8 /       yes / yes
+          5.99e7       5.23 uA                                                           0.09 %       18.2 uA
+ss_hot    3.14e7 /     4.62 /        2.10 / 2.30  0.79 / 1.22  1.03 / 0.96  0.80 / 0.52  1.53 /       15.8 /       yes / yes
+          3.58e7       5.05 uA                                                           0.50 %       16.8 uA
+ff_cold   6.57e7 /     4.62 /        2.10 / 2.38  0.79 / 1.21  1.01 / 0.95  0.73 / 0.48  1.40 /       15.8 /       yes / yes
+          7.51e7       5.23 uA                                                           0.38 %       18.3 uA
+ff_hot    3.91e7 /     4.62 /        2.10 / 2.27  0.75 / 1.16  1.04 / 0.97  0.76 / 0.50  2.60 /       15.8 /       yes / yes
+          4.47e7       4.99 uA                                                           1.16 %       16.9 uA
 ========  ===========  ============  ===========  ===========  ===========  ===========  ===========  ===========  ========
 
-The measured g_m,in lies within 1.5 % of the modelled one at every corner
-and is the same at both levels of X, so w_a and the damping of the loop
-barely move. The tests compare it at tt with one half of the diff_pair at
-half the measured tail current, within 15 %. The swing keeps at least
-0.35 V of room below the gate of MS at I_floor and 2.32 V above its gate
-at the top step. X sources and sinks 3.02 uA to 3.06 uA, so the slew
-ratio is 2.32 to 2.35 and meets its target of 2 at every corner. The fold
-sources and the load mirror take at most 3.03 mV of the 3.71 mV left to
-them in the clamp offset budget. Added in quadrature to the input pair's
-1.49 mV (its largest over the corners), the 2.96 mV of tt give 3.31 mV at
-three sigma for the whole amplifier. The 40-sample Monte Carlo of the
-clamp_offset row on the schematic gave -3.47 mV to +3.53 mV about the mean
-at tt (a sigma of 1.17 mV, against 1.10 mV from the budget). The supply rises to 16.4 uA and stays within
-20 uA.
+The measured g_m,in at I_floor's gate lies 14 % above the modelled one,
+because tail_x already adds 0.29 uA to the 2 uA tail there, and it
+doubles at the top step's gate. The tests compare the top step's g_m,in
+at tt with one half of the input pair at half the measured tail, within
+15 %, and check that the slew current is the tail, or both folds less
+the tail where that is smaller. X sources and sinks 4.99 uA to 5.29 uA at
+the top step, so the slew ratio is 2.27 to 2.38 and meets its target of
+2 at every corner. The devices on X keep at least 0.17 V of saturation
+margin (the load mirror at ff 125 C). The fold sources, their boost and
+the load mirror take at most 3.26 mV of the 3.64 mV left to them in the
+clamp offset budget; added in quadrature to the input pair's 1.66 mV,
+they give 3.66 mV at three sigma. The supply at Iin of 10 uA rises to
+18.3 uA and stays within 20 uA.
+
+8 Model and step testbench
+--------------------------
+
+The following table sets, corner by corner, the modelled overshoot (the
+largest over the step row, with the modelled and with the measured
+amplifier) and the modelled settling at 10 nA beside those of the step
+testbench of the block (*Clamped mirror*, Section 6, run of `signoff run
+signoff/clamped_mirror.toml`).
+
+========  ==============================  ==============  =============  =============
+Corner    Overshoot modelled (plan /      Overshoot       Settling       Settling
+          measured amplifier)             simulated       modelled       simulated
+========  ==============================  ==============  =============  =============
+tt        1.53 % / 0.48 %                 0.00004 %       28.0 us        26.4 us
+ss_cold   0.65 % / 0.09 %                 0.00002 %       26.6 us        24.8 us
+ss_hot    1.53 % / 0.50 %                 0.00001 %       38.6 us        36.9 us
+ff_cold   1.40 % / 0.38 %                 0.00003 %       21.3 us        19.7 us
+ff_hot    2.60 % / 1.16 %                 0.00001 %       31.1 us        29.6 us
+========  ==============================  ==============  =============  =============
+
+The settling is modelled within 7 % at every corner, always a little
+long: it is set by the real pole near g_ms1 / C_A, which the model holds
+well. The overshoot is where the model fails. It predicts a small
+overshoot of the top step, from the complex poles of a one-pole
+amplifier, an MS pole and the zero of C_A, while the block's output does
+not overshoot at any step. The model leaves out the folded cascode's own
+poles, which bring the loop's phase margin down to 36 to 46 degrees
+(*Clamped mirror loop gain*) where the model's dampings near 1 would
+suggest far more. The ringing of that loop stays at IN and SRC (IN moves
+by up to 76 mV on the top step), and the output current, which follows
+M1 through the real pole, does not show it. The model also takes one
+g_m,in for the whole row and cannot show the first stage's slewing on the
+top step. The model therefore sizes the settling and the slew ratio, and
+the loop is judged on its measured loop gain and on the step testbench.

@@ -12,16 +12,14 @@ namespace eval amplifier {
     # Bench
     # ------------------------------------------------------------------
 
-    # Supply, bias fed into IBIAS, step of the sweeps of X, differential
-    # input of the slope, drive of the slew and the share of g_m,in that
-    # bounds the swing
+    # Supply, bias fed into IBIAS, step of the sweeps of X, drive of the
+    # slew and the least saturation margin of the devices on X
     variable bench {
-        supply  3.3
-        bias    1e-6
-        step    0.01
-        probe   1e-3
-        drive   0.3
-        share   0.9
+        supply      3.3
+        bias        1e-6
+        step        0.01
+        drive       0.3
+        saturation  0.05
     }
 
     # Kit mismatch of each device type: delvto A_VT in V um and factuo
@@ -32,9 +30,13 @@ namespace eval amplifier {
     }
 
     # Groups whose operating points are read: the two sides of the fold
-    # sources and of the load mirror, and the tail
-    variable matched {fold_a fold_b load_a load_b}
-    variable tail    tail
+    # sources, their boost and the load mirror, which set the offset;
+    # the tail and the fold sources with its adaptive parts; and the
+    # devices on X, whose saturation bounds its swing
+    variable matched {fold_a fold_b boost_a boost_b load_a load_b}
+    variable tail    {tail tail_x}
+    variable folds   {fold_a fold_b boost_a boost_b}
+    variable outputs {load load_b_1_1 cascode casc_p_b_1_1}
 
     # ------------------------------------------------------------------
     # Devices
@@ -53,14 +55,15 @@ namespace eval amplifier {
     }
 
     # Instance name, device type, W and L in um of every device of a
-    # group of the folded_cascode subcircuit
+    # group of the folded_cascode subcircuit: its units, or the one
+    # device of that name
     proc devices {text group} {
         if {![regexp {\n\.subckt folded_cascode [^\n]*\n(.*)\n\.ends folded_cascode} $text -> body]} {
             error "amplifier: no folded_cascode subcircuit in the netlist"
         }
         set found {}
         foreach line [split $body \n] {
-            set pattern "^x(${group}_\\d+_\\d+)\\s+(?:\\S+\\s+){4}(sg13_hv_\[np\]mos)\\s+w=(\\S+)\\s+l=(\\S+)"
+            set pattern "^x(${group}(?:_\\d+_\\d+)?)\\s+(?:\\S+\\s+){4}(sg13_hv_\[np\]mos)\\s+w=(\\S+)\\s+l=(\\S+)"
             if {[regexp $pattern $line -> name model w l]} {
                 lappend found [list $name $model [micron $w] [micron $l]]
             }
@@ -87,14 +90,17 @@ namespace eval amplifier {
 
     # The folded cascode alone, with X held by vx. At each level of X it
     # prints the output current per volt of differential input at 1 kHz,
-    # the current drawn from VDD and the operating points of the groups.
-    # Sweeps of X then write the output current with the inputs 1 mV apart
-    # either way, and with them driven 0.3 V apart either way.
+    # the current drawn from VDD, the tail and fold currents, the
+    # operating points of the matched groups and the saturation margins
+    # of the devices on X. Sweeps of X then write the output current
+    # with the inputs driven 0.3 V apart either way.
     proc deck {corner clamp levels} {
         variable netlist
         variable bench
         variable matched
         variable tail
+        variable folds
+        variable outputs
         dict with bench {}
         lassign [compare::corner $corner] section temperature
         set handle [open $netlist]
@@ -117,18 +123,26 @@ namespace eval amplifier {
         # operating point and g_m,in at each level
         set k 0
         foreach level $levels {
-            set printed [list drawn_$k tail_$k]
+            set printed [list drawn_$k tail_$k folds_$k]
+            set tails [concat {*}[lmap group $tail {devices $text $group}]]
+            set sources [concat {*}[lmap group $folds {devices $text $group}]]
             lappend lines \
                 "alter vx dc = $level" \
                 "op" \
                 "let drawn_$k = -i(vdd)" \
-                "let tail_$k = [total [devices $text $tail] ids]"
+                "let tail_$k = [total $tails ids]" \
+                "let folds_$k = abs([total $sources ids])"
             foreach group $matched {
                 set members [devices $text $group]
                 lappend lines \
                     "let ${group}_gm_$k = [total $members gm]" \
                     "let ${group}_current_$k = abs([total $members ids])"
                 lappend printed ${group}_gm_$k ${group}_current_$k
+            }
+            foreach {name instance} $outputs {
+                lassign [lindex [devices $text $instance] 0] device model
+                lappend lines "let margin_${name}_$k = @n.xamp.x$device.n$model\[vsat\]"
+                lappend printed margin_${name}_$k
             }
             lappend lines \
                 "print $printed" \
@@ -139,9 +153,8 @@ namespace eval amplifier {
         }
 
         # sweeps of X
-        set half  [expr {$probe / 2.0}]
         set apart [expr {$drive / 2.0}]
-        foreach {name offset} [list up $half down [expr {-$half}] source $apart sink [expr {-$apart}]] {
+        foreach {name offset} [list source $apart sink [expr {-$apart}]] {
             lappend lines \
                 [format "alter vina dc = %.6g" [expr {$clamp + $offset}]] \
                 [format "alter vinb dc = %.6g" [expr {$clamp - $offset}]] \
@@ -170,72 +183,31 @@ namespace eval amplifier {
         return [list $levels $values]
     }
 
-    # Output current per volt of differential input at each level of X,
-    # from the two curves with the inputs a probe apart either way
-    proc slope {up down probe} {
-        lassign $up levels rising
-        lassign $down others falling
-        if {$levels ne $others} {
-            error "amplifier: the two curves of the slope have different levels"
+    # Index of the level nearest a voltage; the levels must rise
+    proc nearest {levels voltage} {
+        if {[llength $levels] < 3} {
+            error "amplifier: a curve needs three levels or more"
         }
-        set gains {}
-        foreach a $rising b $falling {
-            lappend gains [expr {($a - $b) / $probe}]
+        for {set i 1} {$i < [llength $levels]} {incr i} {
+            if {[lindex $levels $i] <= [lindex $levels [expr {$i - 1}]]} {
+                error "amplifier: the levels of a curve must rise"
+            }
         }
-        return [list $levels $gains]
+        if {$voltage < [lindex $levels 0] || $voltage > [lindex $levels end]} {
+            error "amplifier: level $voltage V lies outside the curve"
+        }
+        set best 0
+        for {set i 1} {$i < [llength $levels]} {incr i} {
+            if {abs([lindex $levels $i] - $voltage) < abs([lindex $levels $best] - $voltage)} {
+                set best $i
+            }
+        }
+        return $best
     }
 
     # ------------------------------------------------------------------
     # Figures
     # ------------------------------------------------------------------
-
-    # Lowest and highest level of X, and the middle of that range, at
-    # which the gain is still at least share of its value at the middle.
-    # The middle starts at the greatest gain and moves to the middle of
-    # each range found until it stays.
-    proc swing {levels gains share} {
-        set count [llength $levels]
-        if {$count < 3 || [llength $gains] != $count} {
-            error "amplifier: a swing needs three levels or more, each with a gain"
-        }
-        for {set i 1} {$i < $count} {incr i} {
-            if {[lindex $levels $i] <= [lindex $levels [expr {$i - 1}]]} {
-                error "amplifier: the levels of a swing must rise"
-            }
-        }
-        set middle 0
-        for {set i 1} {$i < $count} {incr i} {
-            if {[lindex $gains $i] > [lindex $gains $middle]} {
-                set middle $i
-            }
-        }
-        if {[lindex $gains $middle] <= 0} {
-            error "amplifier: no positive gain over the swing"
-        }
-        for {set pass 0} {$pass < 50} {incr pass} {
-            set limit [expr {$share * [lindex $gains $middle]}]
-            set low $middle
-            while {$low > 0 && [lindex $gains [expr {$low - 1}]] >= $limit} {
-                incr low -1
-            }
-            set high $middle
-            while {$high < $count - 1 && [lindex $gains [expr {$high + 1}]] >= $limit} {
-                incr high
-            }
-            set centre [expr {([lindex $levels $low] + [lindex $levels $high]) / 2.0}]
-            set nearest $low
-            for {set i $low} {$i <= $high} {incr i} {
-                if {abs([lindex $levels $i] - $centre) < abs([lindex $levels $nearest] - $centre)} {
-                    set nearest $i
-                }
-            }
-            if {$nearest == $middle} {
-                return [list [lindex $levels $low] [lindex $levels $high] [lindex $levels $middle]]
-            }
-            set middle $nearest
-        }
-        error "amplifier: the middle of the swing does not settle"
-    }
 
     # The slew current: the smaller of the current sourced and sunk
     proc slew {source sink} {
@@ -275,26 +247,29 @@ namespace eval amplifier {
     # ------------------------------------------------------------------
 
     # Figures of the folded cascode at one corner, with X at the gates
-    # that MS needs at I_floor and at the top step
+    # that MS needs at I_floor, at the top step and at the top of the
+    # supply row (Iin of 10 uA). The tail, the fold sources and the slew
+    # are read at the top step's gate, where the adaptive bias is at its
+    # top-step value, and the current drawn at the supply row's gate.
     proc measure {corner folder clamp measured} {
         variable netlist
         variable bench
         variable matched
+        variable outputs
         set here [file join $folder $corner amplifier]
         set gates [list [dict get $measured floor_gate] [dict get $measured top_gate]]
-        set output [compare::run $here [deck $corner $clamp $gates]]
+        set output [compare::run $here [deck $corner $clamp [concat $gates [dict get $measured supply_gate]]]]
         set handle [open $netlist]
         set text [read $handle]
         close $handle
 
-        # g_m,in, supply and offset at each level
+        # g_m,in, offset and margins at each level of the loop
         set gains {}
-        set drawn 0.0
         set offsets {}
+        set margins {}
         for {set k 0} {$k < 2} {incr k} {
             set gain [compare::figure $output gain_$k]
             lappend gains $gain
-            set drawn [expr {max($drawn, [compare::figure $output drawn_$k])}]
             set groups {}
             foreach group $matched {
                 set area 0.0
@@ -306,49 +281,49 @@ namespace eval amplifier {
                     [compare::figure $output ${group}_current_$k] $area]
             }
             lappend offsets [offset $groups $gain]
+            foreach {name instance} $outputs {
+                dict lappend margins $name [compare::figure $output margin_${name}_$k]
+            }
         }
-        set tail [compare::figure $output tail_0]
-        set folds [expr {[compare::figure $output fold_a_current_0] + [compare::figure $output fold_b_current_0]}]
+        set drawn [compare::figure $output drawn_2]
+        set tail [compare::figure $output tail_1]
+        set folds [compare::figure $output folds_1]
 
-        # swing and slew at the middle of the swing
-        set curves {}
-        foreach name {up down source sink} {
-            dict set curves $name [curve [file join $here $name.txt]]
+        # slew at the top step's gate
+        lassign [curve [file join $here source.txt]] levels sourced
+        lassign [curve [file join $here sink.txt]] others sunk
+        if {$levels ne $others} {
+            error "amplifier: the two slew curves have different levels"
         }
-        lassign [slope [dict get $curves up] [dict get $curves down] [dict get $bench probe]] levels slopes
-        lassign [swing $levels $slopes [dict get $bench share]] low high middle
-        set index [lsearch -exact $levels $middle]
-        lassign [dict get $curves source] sourced_levels sourced
-        lassign [dict get $curves sink] sunk_levels sunk
-        if {$sourced_levels ne $levels || $sunk_levels ne $levels} {
-            error "amplifier: the slew curves have other levels than the swing"
-        }
+        set index [nearest $levels [dict get $measured top_gate]]
         set source [lindex $sourced $index]
         set sink [expr {-[lindex $sunk $index]}]
 
         return [dict create \
             gains $gains gm_in [::tcl::mathfunc::min {*}$gains] drawn $drawn tail $tail folds $folds \
             offset [::tcl::mathfunc::max {*}$offsets] \
-            swing_low $low swing_high $high middle $middle \
+            margin_load [::tcl::mathfunc::min {*}[dict get $margins load]] \
+            margin_cascode [::tcl::mathfunc::min {*}[dict get $margins cascode]] \
             gate_low [::tcl::mathfunc::min {*}$gates] gate_high [::tcl::mathfunc::max {*}$gates] \
             source $source sink $sink slew_current [slew $source $sink]]
     }
 
-    # The sizing figures of one corner with the measured amplifier: the
-    # loop is evaluated with g_m,in at either level of X, and each figure
-    # is the worse of the two; the supply adds I_floor and IBIAS to the
-    # current drawn.
+    # The sizing figures of one corner with the measured amplifier. The
+    # first stage's bias grows with MS's current, so the lowest-current
+    # damping takes g_m,in at I_floor's gate and the top damping takes it
+    # at the top step's gate; the damping and overshoot over the step row
+    # are the worse of the two. The supply adds I_floor and IBIAS to the
+    # current drawn at the top of the supply row.
     proc table {corner measured figures} {
         variable bench
         set current [dict get $figures slew_current]
-        set evaluations {}
-        foreach gain [lsort -real [dict get $figures gains]] {
-            lappend evaluations [mirror::evaluate $corner \
-                [dict replace $measured gm_input $gain slew_current $current]]
-        }
-        lassign $evaluations result other
-        foreach {name pick} {zeta_top min zeta_low min worst min highest max} {
-            dict set result $name [::tcl::mathfunc::$pick [dict get $result $name] [dict get $other $name]]
+        lassign [dict get $figures gains] floor_gain top_gain
+        set low [mirror::evaluate $corner [dict replace $measured gm_input $floor_gain slew_current $current]]
+        set high [mirror::evaluate $corner [dict replace $measured gm_input $top_gain slew_current $current]]
+        set result $low
+        dict set result zeta_top [dict get $high zeta_top]
+        foreach {name pick} {worst min highest max} {
+            dict set result $name [::tcl::mathfunc::$pick [dict get $low $name] [dict get $high $name]]
         }
         dict set result gm_input [dict get $figures gm_in]
         dict set result slew_current $current
@@ -357,10 +332,12 @@ namespace eval amplifier {
     }
 
     # Names of the amplifier's own targets that the figures miss: the
-    # swing must hold the gates MS needs, and the offset its budget
+    # devices on X must stay saturated at both gates MS needs, and the
+    # offset must stay within its budget
     proc misses {figures budget} {
+        variable bench
         set missed {}
-        foreach name {swing_low swing_high gate_low gate_high offset} {
+        foreach name {margin_load margin_cascode offset} {
             if {![dict exists $figures $name]} {
                 error "no figure '$name' of the amplifier to judge"
             }
@@ -371,14 +348,12 @@ namespace eval amplifier {
         if {![compare::number $budget]} {
             error "offset budget '$budget' is not a number"
         }
-        dict with figures {}
-        if {$swing_low > $gate_low} {
-            lappend missed swing_low
+        foreach name {margin_load margin_cascode} {
+            if {[dict get $figures $name] < [dict get $bench saturation]} {
+                lappend missed $name
+            }
         }
-        if {$swing_high < $gate_high} {
-            lappend missed swing_high
-        }
-        if {$offset > $budget} {
+        if {[dict get $figures offset] > $budget} {
             lappend missed offset
         }
         return $missed

@@ -18,14 +18,16 @@ namespace eval mirror {
     array set plan {
         cp            1e-12
         ca            3.0e-12
-        cc            0.39e-12
+        cc            0.66e-12
         wiring        0.1e-12
-        floor         6e-6
-        tail          3e-6
+        floor         5e-6
+        tail          2e-6
+        adaptive      0.0583
         gain          1000
         src_least     0.3
         saturation    0.2
         top           20e-6
+        supply_top    10e-6
         clamp_guess   2.35
         settle_low    10e-9
         damping_least 0.75
@@ -39,8 +41,8 @@ namespace eval mirror {
         supply_limit  20e-6
     }
 
-    # Sink device MS, four 10/1 fingers
-    variable sink {w=40u l=1u ng=4}
+    # Sink device MS, six 10/1 fingers
+    variable sink {w=60u l=1u ng=6}
 
     # Step row of the overshoot limit: Ic, stepping to 2 Ic
     variable steps {
@@ -48,12 +50,13 @@ namespace eval mirror {
         10e-9 21.5e-9 46.4e-9 100e-9 215e-9 464e-9 1e-6 2.15e-6 4.64e-6 10e-6
     }
 
-    # Supply branches of the plan at 27 C and at 125 C; I_floor is the
-    # plan value above
+    # Supply branches of the plan at 27 C and at 125 C, the folded
+    # cascode with its fold boost at Iin of 10 uA; I_floor is the plan
+    # value above
     variable supply {
         reference      1.0e-6   1.0e-6
-        folded_cascode 5.0e-6   6.0e-6
-        cascode_bias   2.5e-6   2.5e-6
+        folded_cascode 7.75e-6  7.75e-6
+        cascode_bias   2.0e-6   2.0e-6
         floor          0        0
     }
 
@@ -71,8 +74,7 @@ namespace eval mirror {
         lassign [compare::corner $corner] section temperature
         return [join [list "* $title" \
             ".lib cornerMOShv.lib $section" \
-            ".include [file join $root cells mirror_pair.spice]" \
-            ".include [file join $root cells diff_pair.spice]" \
+            ".include [file join $root blocks clamped_mirror clamped_mirror.spice]" \
             ".temp $temperature"] \n]
     }
 
@@ -381,11 +383,12 @@ namespace eval mirror {
         return [expr {3.0 * hypot($gm_over_id * $threshold, $factor)}]
     }
 
-    # Three sigma of the input pair's offset: eight 10/5 fingers a device,
-    # delvto 7 mV um and factuo 0.5 % um a finger, at gm / I of one half
+    # Three sigma of the input pair's offset: sixteen 10/2 fingers a
+    # device, delvto 7 mV um and factuo 0.5 % um a finger, at gm / I of
+    # one half
     proc pair_offset {gm_over_id} {
-        set area 50.0
-        set fingers 8
+        set area 20.0
+        set fingers 16
         set threshold [expr {0.007 / sqrt($area) / sqrt($fingers) * sqrt(2.0)}]
         set factor    [expr {0.005 / sqrt($area) / sqrt($fingers) * sqrt(2.0)}]
         return [expr {3.0 * hypot($threshold, $factor / $gm_over_id)}]
@@ -400,8 +403,9 @@ namespace eval mirror {
         variable steps
         set here [file join $folder $corner]
 
-        # pair at every current of the step row, the low end and 1 uA
-        set currents [list 10e-12 1e-9 1e-6 $plan(top)]
+        # pair at every current of the step row, the low end, 1 uA and
+        # the top of the supply row
+        set currents [list 10e-12 1e-9 1e-6 $plan(top) $plan(supply_top)]
         foreach ic $steps {
             lappend currents [expr {2 * $ic}]
         }
@@ -421,10 +425,11 @@ namespace eval mirror {
             set final [expr {2 * $ic}]
             lappend points [expr {2 * $final + $plan(floor)}] [lindex [dict get $pair $final] 0]
         }
+        lappend points [expr {2 * $plan(supply_top) + $plan(floor)}] [lindex [dict get $pair $plan(supply_top)] 0]
         set output [compare::run [file join $here sink] [sink_deck $corner $points]]
         set sinks {}
         set k 0
-        foreach {current drain} $points {
+        foreach {current drain} [lrange $points 0 end-2] {
             lappend sinks [list [compare::figure $output transconductance_$k] \
                                 [compare::figure $output output_$k] \
                                 [compare::figure $output drain_capacitance_$k]]
@@ -432,14 +437,18 @@ namespace eval mirror {
         }
         set floor_gate [compare::figure $output gate_0]
         set top_gate [compare::figure $output gate_[expr {$k - 1}]]
+        set supply_gate [compare::figure $output gate_$k]
 
         set output [compare::run [file join $here input] [input_deck $corner]]
         set gm_input [compare::figure $output input_transconductance]
 
         set output [compare::run [file join $here unit] [unit_deck $corner $gate 1e-6]]
         set gm_unit [compare::figure $output gate_transconductance]
+        # the tail at the top step: the fixed part and the share of MS's
+        # current that tail_x adds
+        set top_tail [expr {$plan(tail) + $plan(adaptive) * (2 * $plan(top) + $plan(floor))}]
         return [dict create pair $pair sinks $sinks gm_input $gm_input gm_unit $gm_unit \
-            floor_gate $floor_gate top_gate $top_gate slew_current $plan(tail)]
+            floor_gate $floor_gate top_gate $top_gate supply_gate $supply_gate slew_current $top_tail]
     }
 
     # Loop, settling and mismatch of one corner from its measured values
@@ -659,8 +668,9 @@ namespace eval mirror {
         }
         puts ""
 
-        # The amplifier as drawn, with its own targets: the swing holds the
-        # gates MS needs, and the offset stays within its budget
+        # The amplifier as drawn, with its own targets: the devices on X
+        # stay saturated at the gates MS needs, and the offset stays
+        # within its budget
         set shortfall {}
         set offset 0.0
         foreach corner $corners {
@@ -668,19 +678,19 @@ namespace eval mirror {
             set real($corner) [amplifier::table $corner $measured($corner) $amplified($corner)]
             set offset [expr {max($offset, [dict get $amplified($corner) offset])}]
         }
-        puts [format "folded cascode alone, IBIAS %.1f uA, VDD %.1f V, inputs at VCLAMP = %.2f V, X held:" \
+        puts [format "folded cascode alone, IBIAS %.1f uA, VDD %.1f V, inputs at VCLAMP = %.2f V, X held at MS's gates:" \
             [expr {[dict get $amplifier::bench bias] * 1e6}] [dict get $amplifier::bench supply] $clamp]
-        puts [format "%-8s %9s %9s %7s %7s %7s %7s %8s %9s %7s %8s %8s %8s %9s" corner \
-            "gm floor" "gm top" "X low" "X high" "MS low" "MS high" "room lo" "room hi" "X mid" \
+        puts [format "%-8s %9s %9s %7s %7s %9s %9s %8s %8s %8s %8s %8s %9s" corner \
+            "gm floor" "gm top" "MS low" "MS high" "load sat" "casc sat" "tail" "folds" \
             "source" "sink" "drawn" "3s offs"]
         foreach corner $corners {
             set a $amplified($corner)
             lassign [dict get $a gains] floor_gain top_gain
-            puts [format "%-8s %7.2fuS %7.2fuS %7.3f %7.3f %7.3f %7.3f %+8.3f %+9.3f %7.3f %6.3fuA %6.3fuA %6.2fuA %7.2fmV" \
+            puts [format "%-8s %7.2fuS %7.2fuS %7.3f %7.3f %+9.3f %+9.3f %6.3fuA %6.3fuA %6.3fuA %6.3fuA %6.2fuA %7.2fmV" \
                 $corner [expr {$floor_gain * 1e6}] [expr {$top_gain * 1e6}] \
-                [dict get $a swing_low] [dict get $a swing_high] [dict get $a gate_low] [dict get $a gate_high] \
-                [expr {[dict get $a gate_low] - [dict get $a swing_low]}] \
-                [expr {[dict get $a swing_high] - [dict get $a gate_high]}] [dict get $a middle] \
+                [dict get $a gate_low] [dict get $a gate_high] \
+                [dict get $a margin_load] [dict get $a margin_cascode] \
+                [expr {[dict get $a tail] * 1e6}] [expr {[dict get $a folds] * 1e6}] \
                 [expr {[dict get $a source] * 1e6}] [expr {[dict get $a sink] * 1e6}] \
                 [expr {[dict get $a drawn] * 1e6}] [expr {[dict get $a offset] * 1e3}]]
         }

@@ -51,12 +51,25 @@ test schematic-current {the committed schematic is the generator's output} -body
     list $code [expr {"$output\n" eq [slurp $schematic]}]
 } -result {0 1}
 
-test schematic-primitives {the primitives are copied unchanged} -body {
+test schematic-primitives {the mirror pair is copied unchanged} -body {
     set text [slurp $schematic]
-    lmap primitive {mirror_pair diff_pair} {
-        expr {[instances $text $primitive] eq [instances [slurp [file join $root cells $primitive.spice]] $primitive]}
+    expr {[instances $text mirror_pair] eq [instances [slurp [file join $root cells mirror_pair.spice]] mirror_pair]}
+} -result 1
+
+# The input pair is the diff_pair primitive with other fingers: the same
+# pins and instance lines, sixteen of 10/2 a device
+test schematic-input-pair {the input pair has the primitive's pins and 16 fingers of 10/2 a device} -body {
+    set text [slurp $schematic]
+    set primitive [slurp [file join $root cells diff_pair.spice]]
+    set header {^\.subckt diff_pair .*$}
+    set same [expr {[regexp -line -inline $header $text] eq [regexp -line -inline $header $primitive]}]
+    set shapes {}
+    foreach line [instances $text diff_pair] {
+        regsub {^x([ab])\d+ } $line {x\1 } shape
+        dict incr shapes $shape
     }
-} -result {1 1}
+    list $same $shapes
+} -result {1 {{xa DA GA S B sg13_hv_nmos w=10u l=2u ng=1} 16 {xb DB GB S B sg13_hv_nmos w=10u l=2u ng=1} 16}}
 
 test schematic-no-m {no instance of an own subcircuit carries m=} -body {
     set text [slurp $schematic]
@@ -83,9 +96,9 @@ test generator-missing-primitive {a missing primitive schematic is an error} -bo
     set tree [file join $work tree]
     file mkdir [file join $tree blocks clamped_mirror] [file join $tree cells]
     file copy -force $generator [file join $tree blocks clamped_mirror netlist.tcl]
-    file copy -force [file join $root cells mirror_pair.spice] [file join $tree cells]
+    file copy -force [file join $root cells diff_pair.spice] [file join $tree cells]
     lassign [generate [file join $tree blocks clamped_mirror netlist.tcl]] code output
-    list [expr {$code != 0}] [string match "*diff_pair.spice*" $output]
+    list [expr {$code != 0}] [string match "*mirror_pair.spice*" $output]
 } -result {1 1}
 
 # ----------------------------------------------------------------------
@@ -103,8 +116,30 @@ test fault-missized {the output fault removes one string of three from M2 only} 
         [llength [lsearch -all -regexp $before {^xb}]] [llength [lsearch -all -regexp $after {^xb}]]
 } -result {9 9 9 6}
 
-test fault-first-lines {the fault patch says it is a deliberate test bug} -body {
-    string match "Deliberate test bug:*" [lindex [split [slurp [file join $root tests faults output_missized.patch]] \n] 0]
-} -result 1
+# The starved tail: the four fixed fingers go from W/L = 2/4 to 0.5/8
+# and tail_x from 3.5/1 to 0.44/1, an eighth each; nothing else changes
+test fault-starved {the starved-bias fault cuts the first-stage tail to an eighth only} -body {
+    set copy [file join $work starved]
+    file mkdir [file join $copy blocks clamped_mirror]
+    file copy -force $schematic [file join $copy blocks clamped_mirror]
+    exec patch -s -p1 -d $copy < [file join $root tests faults ota_bias_starved.patch]
+    set before [instances [slurp $schematic] folded_cascode]
+    set after  [instances [slurp [file join $copy blocks clamped_mirror clamped_mirror.spice]] folded_cascode]
+    set changed {}
+    foreach old $before new $after {
+        if {$old ne $new} {
+            regexp {w=(\S+)u l=(\S+)u} $old -> w0 l0
+            regexp {w=(\S+)u l=(\S+)u} $new -> w1 l1
+            lappend changed [lindex $new 0] [format %.4f [expr {(double($w1) / $l1) / (double($w0) / $l0)}]]
+        }
+    }
+    list [llength $before] [llength $after] $changed
+} -match glob -result {* * {xtail_1_1 0.1250 xtail_1_2 0.1250 xtail_2_1 0.1250 xtail_2_2 0.1250 xtail_x 0.1257}}
+
+test fault-first-lines {each fault patch says it is a deliberate test bug} -body {
+    lmap patch {output_missized ota_bias_starved} {
+        string match "Deliberate test bug:*" [lindex [split [slurp [file join $root tests faults $patch.patch]] \n] 0]
+    }
+} -result {1 1}
 
 cleanupTests

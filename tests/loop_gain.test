@@ -185,6 +185,20 @@ test margins-unwrapped {a phase past -360 degrees is unwrapped} -body {
     within [lindex $phases end] [expr {-6.0 * atan([lindex [band] end] / 1e4) * 180.0 / $pi}] 1e-6
 } -result ok
 
+# A loop whose phase at the first frequency is just past -180 degrees:
+# -181, -150 and -130 degrees at 20, 10 and -10 dB cross unity half-way
+# from 1 MHz to 10 MHz at -140 degrees, a margin of 40 degrees, though
+# the principal value of the first phase is +179. The same loop at
+# -179 degrees first needs no shift.
+test margins-first-phase {a first phase just past -180 degrees is not read as +179} -body {
+    set frequencies {1e5 1e6 1e7}
+    list \
+        [within [dict get [loop_gain::margins $frequencies [gains_of {20 10 -10} {-181 -150 -130}]] phase_margin] 40.0 1e-9] \
+        [within [dict get [loop_gain::margins $frequencies [gains_of {20 10 -10} {-179 -150 -130}]] phase_margin] 40.0 1e-9] \
+        [within [lindex [loop_gain::polar [gains_of {20} {179}]] 1 0] -181.0 1e-9] \
+        [within [lindex [loop_gain::polar [gains_of {20} {89}]] 1 0] 89.0 1e-9]
+} -result {ok ok ok ok}
+
 test margins-negative {a negative phase margin is measured, not judged} -body {
     set figures [loop_gain::margins [band] [poles [band] 100.0 {1e6 1e6 1e6}]]
     list [expr {[dict get $figures phase_margin] < 0}] [expr {[dict get $figures gain_margin] < 0}]

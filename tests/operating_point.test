@@ -17,7 +17,7 @@ file mkdir $work
 # ----------------------------------------------------------------------
 
 # A small block with every device the tables read: two drain units of
-# M1, one of M2, two input gates on IN, and ten PMOS units from VDD
+# M1, one of M2, two input gates on IN, and twelve PMOS units from VDD
 set small_block {
 .subckt mirror_pair DA DB GA GB S B
 xa11 DA  GA a12 B sg13_hv_nmos w=2.5u l=10u ng=1
@@ -43,15 +43,16 @@ xfold_b_1_1 FB VBP VDD VDD sg13_hv_pmos w=2u l=4u ng=1
 xfold_b_1_2 FB VBP VDD VDD sg13_hv_pmos w=2u l=4u ng=1
 xtail_1_1 TAIL IBIAS VSS VSS sg13_hv_nmos w=2u l=4u ng=1
 xtail_1_2 TAIL IBIAS VSS VSS sg13_hv_nmos w=2u l=4u ng=1
-xcasc_n_feed_1_1 VBNC VBP VDD VDD sg13_hv_pmos w=2u l=4u ng=1
+xboost_ref_1_1 BP BP VDD VDD sg13_hv_pmos w=1u l=10u ng=1
+xboost_a_1_1 FA BP VDD VDD sg13_hv_pmos w=1u l=10u ng=1
+xboost_b_1_1 FB BP VDD VDD sg13_hv_pmos w=1u l=10u ng=1
 xcasc_p_pull_1_1 VBPC IBIAS VSS VSS sg13_hv_nmos w=2u l=4u ng=1
 xcasc_p_b_1_1 X VBPC FB VDD sg13_hv_pmos w=2u l=4u ng=1
-xload_b_1_1 NB CA VSS VSS sg13_hv_nmos w=2u l=4u ng=1
-xcasc_n_b_1_1 X VBNC NB VSS sg13_hv_nmos w=2u l=4u ng=1
-xstack_n_top VBNC VBNC MN VSS sg13_hv_nmos w=4u l=4u ng=1
-xstack_n_bottom MN VBNC VSS VSS sg13_hv_nmos w=2u l=6u ng=1
+xload_b_1_1 X CA VSS VSS sg13_hv_nmos w=2u l=4u ng=1
 xstack_p_top VBPC VBPC MP VDD sg13_hv_pmos w=4u l=4u ng=1
 xstack_p_bottom MP VBPC VDD VDD sg13_hv_pmos w=2u l=10u ng=1
+xtail_x TAIL X VSS VSS sg13_hv_nmos w=3.5u l=1u ng=1
+xboost_x BP X VSS VSS sg13_hv_nmos w=1.74u l=1u ng=1
 .ends folded_cascode
 .subckt clamped_mirror IN OUT VG1 VG2 VCLAMP IBIAS VDD VSS
 xpair IN OUT VG1 VG2 SRC VSS mirror_pair
@@ -78,7 +79,7 @@ proc printed {label {changes {}}} {
     set input [operating_point::number $label]
     set share [expr {$input / [llength [operating_point::touching_paths IN drain]]}]
     set figures [dict create sweep_end 1.05 input $input clamp_mv 1e-4 clamp_held_mv 1e-4 source 1.3 \
-        node_x 0.6 supply 10e-6 output $input]
+        node_x 0.6 supply 12e-6 output $input]
     foreach name [dict keys [operating_point::device_vectors]] {
         switch -glob -- $name {
             *_vsat  { dict set figures $name 0.5 }
@@ -177,7 +178,7 @@ test op-figure-twice {a figure printed twice is an error} -body {
 
 test op-run-read {a whole run is read} -body {
     set figures [operating_point::read_run [printed 1u] 1u]
-    lmap key {margin,M1 branch,fold_a branch,stack_n branch,floor leak,IN,junction} {
+    lmap key {margin,M1 branch,fold_a branch,boost_a branch,floor leak,IN,junction} {
         format %.6g [dict get $figures $key]
     }
 } -result {0.5 2e-06 1e-06 3e-06 0}
@@ -268,12 +269,12 @@ proc supply_results {supplies} {
 }
 
 test op-supply-past {a supply a little past a thousandth off its branches is named, both ways} -body {
-    set results [supply_results {tt 9.9896e-6 ss_hot 10.0104e-6 ff_hot 10.0e-6}]
+    set results [supply_results {tt 11.98752e-6 ss_hot 12.01248e-6 ff_hot 12.0e-6}]
     operating_point::supply_misses {tt ss_hot ff_hot} $results
 } -result {{tt +0.104 %} {ss_hot -0.104 %}}
 
 test op-supply-inside {a supply a little inside a thousandth of its branches passes} -body {
-    set results [supply_results {tt 9.99001e-6 ss_hot 10.00999e-6}]
+    set results [supply_results {tt 11.988012e-6 ss_hot 12.011988e-6}]
     operating_point::supply_misses {tt ss_hot} $results
 } -result {}
 
@@ -317,7 +318,7 @@ proc script_code {stand_in} {
 proc good_run {label} { printed $label }
 proc missing_run {label} { printed $label {source -} }
 proc failed_run {label} { error "compare: ngspice failed in stub" }
-proc off_run {label} { printed $label {supply 11e-6} }
+proc off_run {label} { printed $label {supply 13.2e-6} }
 
 test op-command-good {runs that read and add up exit 0 and write the tables} -body {
     set code [script_code good_run]

@@ -61,7 +61,7 @@ test offset-gain {a g_m,in of zero or garbled is an error} -body {
          [catch {amplifier::offset {{sg13_hv_pmos 20e-6 3e-6 48}} 4e-5x}]
 } -result {1 1}
 
-test devices-area {the devices and the area of each group are read from the netlist} -body {
+test devices-area {the devices and the area of each group, and a lone device, are read from the netlist} -body {
     set handle [open [file join $root blocks clamped_mirror clamped_mirror.spice]]
     set text [read $handle]
     close $handle
@@ -69,46 +69,37 @@ test devices-area {the devices and the area of each group are read from the netl
     foreach device [amplifier::devices $text fold_a] {
         set area [expr {$area + [lindex $device 2] * [lindex $device 3]}]
     }
-    list [llength [amplifier::devices $text fold_a]] [llength [amplifier::devices $text load_b]] $area
-} -result {6 8 48.0}
+    list [llength [amplifier::devices $text fold_a]] [llength [amplifier::devices $text load_b]] $area \
+        [lindex [amplifier::devices $text tail_x] 0 0]
+} -result {4 2 40.0 tail_x}
 
 test devices-missing {a group missing from the netlist is an error} -body {
     amplifier::devices "* x\n.subckt folded_cascode A B\nxtail_1_1 a b c d sg13_hv_nmos w=2u l=4u ng=1\n.ends folded_cascode\n" fold_a
 } -returnCodes error -match glob -result "*no devices of group 'fold_a'*"
 
 # ----------------------------------------------------------------------
-# Swing
+# Level of a curve
 # ----------------------------------------------------------------------
 
 set levels {0.0 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0}
 
-# 0.901 of the middle lies just inside, 0.899 just past
-test swing-edges {the swing ends just inside 90 %, in both directions} -body {
-    set gains {0.5 0.899 1 1 1 1 1 1 0.901 0.5 0.5}
-    list [amplifier::swing $levels $gains 0.9] [amplifier::swing $levels [lreverse $gains] 0.9]
-} -result {{0.2 0.8 0.5} {0.2 0.8 0.5}}
+# 0.649 lies nearer 0.6, 0.651 nearer 0.7; the ends are found
+test nearest-sides {the nearest level on either side of a midpoint} -body {
+    list [amplifier::nearest $levels 0.649] [amplifier::nearest $levels 0.651] \
+         [amplifier::nearest $levels 0.0] [amplifier::nearest $levels 1.0]
+} -result {6 7 0 10}
 
-# Against the peak (1.0) the range would stop at 0.7; against the gain
-# at its middle (0.94) it takes 0.87 and 0.86 as well.
-test swing-middle {the 90 % is of the gain at the middle of the range} -body {
-    amplifier::swing $levels {0.5 1.0 0.98 0.96 0.95 0.94 0.93 0.92 0.87 0.86 0.5} 0.9
-} -result {0.1 0.9 0.5}
+test nearest-outside {a voltage outside the curve is an error} -body {
+    list [catch {amplifier::nearest $levels -0.01}] [catch {amplifier::nearest $levels 1.01}]
+} -result {1 1}
 
-test swing-short {a swing of fewer than three levels is an error} -body {
-    amplifier::swing {0.0 0.1} {1 1} 0.9
+test nearest-short {a curve of fewer than three levels is an error} -body {
+    amplifier::nearest {0.0 0.1} 0.05
 } -returnCodes error -match glob -result "*three levels or more*"
 
-test swing-order {levels that do not rise are an error} -body {
-    amplifier::swing {0.0 0.2 0.1} {1 1 1} 0.9
+test nearest-order {levels that do not rise are an error} -body {
+    amplifier::nearest {0.0 0.2 0.1} 0.1
 } -returnCodes error -match glob -result "*must rise*"
-
-test swing-negative {a curve without a positive gain is an error} -body {
-    amplifier::swing {0.0 0.1 0.2} {-1 -2 0} 0.9
-} -returnCodes error -match glob -result "*no positive gain*"
-
-test slope-levels {curves of the slope on other levels are an error} -body {
-    amplifier::slope {{0 1 2} {1 2 3}} {{0 1 3} {1 2 3}} 1e-3
-} -returnCodes error -match glob -result "*different levels*"
 
 # ----------------------------------------------------------------------
 # Reading
@@ -138,9 +129,10 @@ test curve-short {a curve of fewer than three points is an error} -body {
 # Figures that the deck prints at both levels of X
 proc printed {} {
     set lines {}
-    foreach k {0 1} {
-        lappend lines "drawn_$k = 9.34e-06" "tail_$k = 4.07e-06" "gain_$k = 4.32e-05"
-        foreach group {fold_a fold_b load_a load_b} {
+    foreach k {0 1 2} {
+        lappend lines "drawn_$k = 9.34e-06" "tail_$k = 4.07e-06" "folds_$k = 8.2e-06" "gain_$k = 4.32e-05" \
+            "margin_load_$k = 0.3" "margin_cascode_$k = 1.5"
+        foreach group {fold_a fold_b boost_a boost_b load_a load_b} {
             lappend lines "${group}_gm_$k = 2.1e-05" "${group}_current_$k = 3.1e-06"
         }
     }
@@ -152,15 +144,15 @@ proc measured_from {output} {
     set ::stub_output $output
     rename compare::run compare::run_kept
     proc compare::run {folder deck} { return $::stub_output }
-    set code [catch {amplifier::measure tt $::build 2.2 {floor_gate 0.61 top_gate 1.0}} result]
+    set code [catch {amplifier::measure tt $::build 2.2 {floor_gate 0.61 top_gate 1.0 supply_gate 0.8}} result]
     rename compare::run {}
     rename compare::run_kept compare::run
     return [list $code $result]
 }
 
 test measure-missing {a figure missing from the deck's output is an error} -body {
-    measured_from [regsub {drawn_1 = \S+\n} [printed] ""]
-} -match glob -result {1 *no figure 'drawn_1'*}
+    measured_from [regsub {drawn_2 = \S+\n} [printed] ""]
+} -match glob -result {1 *no figure 'drawn_2'*}
 
 test measure-garbled {a garbled figure in the deck's output is an error} -body {
     measured_from [regsub {gain_1 = \S+} [printed] "gain_1 = 4.3e-05x"]
@@ -179,7 +171,7 @@ test slew-sign {a current of the wrong sign or garbled is an error} -body {
          [catch {amplifier::slew 3.0e-6 2x}]
 } -result {1 1 1}
 
-set own_figures {swing_low 0.09 swing_high 3.07 gate_low 0.61 gate_high 1.0 offset 2.0e-3}
+set own_figures {margin_load 0.3 margin_cascode 1.5 offset 2.0e-3}
 
 test own-met {figures with room meet the amplifier's own targets} -body {
     amplifier::misses $own_figures 3.71e-3
@@ -187,21 +179,21 @@ test own-met {figures with room meet the amplifier's own targets} -body {
 
 test own-past {each target of the amplifier a little past its limit is missed} -body {
     list \
-        [amplifier::misses [dict replace $own_figures swing_low 0.611] 3.71e-3] \
-        [amplifier::misses [dict replace $own_figures swing_high 0.999] 3.71e-3] \
+        [amplifier::misses [dict replace $own_figures margin_load 0.049] 3.71e-3] \
+        [amplifier::misses [dict replace $own_figures margin_cascode 0.049] 3.71e-3] \
         [amplifier::misses [dict replace $own_figures offset 3.72e-3] 3.71e-3]
-} -result {swing_low swing_high offset}
+} -result {margin_load margin_cascode offset}
 
 test own-inside {each target of the amplifier a little inside its limit is met} -body {
     list \
-        [amplifier::misses [dict replace $own_figures swing_low 0.609] 3.71e-3] \
-        [amplifier::misses [dict replace $own_figures swing_high 1.001] 3.71e-3] \
+        [amplifier::misses [dict replace $own_figures margin_load 0.051] 3.71e-3] \
+        [amplifier::misses [dict replace $own_figures margin_cascode 0.051] 3.71e-3] \
         [amplifier::misses [dict replace $own_figures offset 3.70e-3] 3.71e-3]
 } -result {{} {} {}}
 
 test own-missing {a missing or garbled figure of the amplifier is an error} -body {
     list [catch {amplifier::misses [dict remove $own_figures offset] 3.71e-3}] \
-         [catch {amplifier::misses [dict replace $own_figures swing_low 0.0x9] 3.71e-3}] \
+         [catch {amplifier::misses [dict replace $own_figures margin_load 0.0x9] 3.71e-3}] \
          [catch {amplifier::misses $own_figures nan}]
 } -result {1 1 1}
 
@@ -229,12 +221,13 @@ proc table_from {gains} {
     }]
 }
 
-# 40 uS and 50 uS: zeta top 0.8 and 1.0, zeta low 0.25 and 0.2,
-# overshoot 0.004 and 0.005; w_a of the smaller g_m,in; supply 9.3 uA +
-# 6 uA + 1 uA
-test table-worse {each figure is the worse of the two levels, in both orders} -body {
+# g_m,in of 40 uS at I_floor's gate and 50 uS at the top step's: zeta
+# top 1.0 of 50 uS, zeta low 0.25 of 40 uS, the worse row damping 0.2 and
+# overshoot 0.005, w_a of 40 uS; swapped, zeta top 0.8 and zeta low 0.2,
+# w_a of 50 uS. Supply 9.3 uA + 5 uA + 1 uA.
+test table-levels {each damping takes its own level and the row the worse} -body {
     list [table_from {40e-6 50e-6}] [table_from {50e-6 40e-6}]
-} -result [lrepeat 2 {0.8 0.2 0.2 0.005 9.524e+07 1.5 1.63e-05}]
+} -result {{1 0.25 0.2 0.005 9.524e+07 1.5 1.53e-05} {0.8 0.2 0.2 0.005 1.19e+08 1.5 1.53e-05}}
 
 # ----------------------------------------------------------------------
 # Exit code of the sizing
@@ -274,7 +267,7 @@ set evaluation {
 
 set amplifier_figures {
     gains {43.2e-6 43.3e-6} gm_in 43.2e-6 drawn 9.3e-6 tail 4.07e-6 folds 6.2e-6
-    offset 2.0e-3 swing_low 0.09 swing_high 3.07 middle 1.58 gate_low 0.61 gate_high 1.0
+    offset 2.0e-3 margin_load 0.3 margin_cascode 1.5 gate_low 0.61 gate_high 1.0
     source 3.1e-6 sink 3.1e-6 slew_current 3.1e-6
 }
 
@@ -292,12 +285,12 @@ test command-modelled-line {the modelled table keeps its own verdict line} -body
     sizing_code [dict replace $amplifier_figures slew_current 2.7e-6]
 } -match regexp -output {^(?!.*sizing: targets missed \().*$} -result {0 1}
 
-test command-swing {a swing short of MS's gates exits 1} -body {
-    sizing_code [dict replace $amplifier_figures swing_high 0.99]
-} -match glob -output "*targets missed with the measured amplifier (tt swing_high,*ff_hot swing_high)*" -result {0 1}
+test command-margin {a cascode on X out of saturation exits 1} -body {
+    sizing_code [dict replace $amplifier_figures margin_cascode 0.04]
+} -match glob -output "*targets missed with the measured amplifier (tt margin_cascode,*ff_hot margin_cascode)*" -result {0 1}
 
 test command-supply {a measured supply past its limit exits 1} -body {
-    sizing_code [dict replace $amplifier_figures drawn 13.1e-6]
+    sizing_code [dict replace $amplifier_figures drawn 14.1e-6]
 } -match glob -output "*targets missed with the measured amplifier (tt supply,*" -result {0 1}
 
 test command-amplifier-garbled {a garbled figure of the amplifier exits 2} -body {
@@ -308,12 +301,14 @@ test command-amplifier-garbled {a garbled figure of the amplifier exits 2} -body
 # Simulation at tt
 # ----------------------------------------------------------------------
 
-# MS gates at I_floor with SRC at its 10 pA level (1.801 V) and at
-# 2 x 20 uA + I_floor with SRC at its 20 uA level (0.538 V), VCLAMP 2.20 V
+# MS gates at I_floor with SRC at its 10 pA level (1.801 V), at
+# 2 x 20 uA + I_floor with SRC at its 20 uA level (0.538 V) and at
+# 2 x 10 uA + I_floor with SRC at its 10 uA level (0.822 V), VCLAMP 2.20 V
 proc measured_tt {} {
     if {![info exists ::amplifier_tt]} {
-        set output [compare::run [file join $::build tt sink] [mirror::sink_deck tt {6e-6 1.801 46e-6 0.538}]]
-        set gates [dict create floor_gate [compare::figure $output gate_0] top_gate [compare::figure $output gate_1]]
+        set output [compare::run [file join $::build tt sink] [mirror::sink_deck tt {5e-6 1.801 45e-6 0.538 25e-6 0.822}]]
+        set gates [dict create floor_gate [compare::figure $output gate_0] top_gate [compare::figure $output gate_1] \
+            supply_gate [compare::figure $output gate_2]]
         set ::amplifier_tt [amplifier::measure tt $::build 2.20 $gates]
     }
     return $::amplifier_tt
@@ -324,17 +319,25 @@ test simulated-sane {the measured figures at tt are sane} -body {
     list \
         [expr {[llength [dict get $a gains]] == 2}] \
         [lmap gain [dict get $a gains] {expr {$gain > 20e-6 && $gain < 200e-6}}] \
-        [expr {[dict get $a slew_current] > 1e-6 && [dict get $a slew_current] < 6e-6}] \
-        [expr {[dict get $a swing_low] < [dict get $a middle] && [dict get $a middle] < [dict get $a swing_high]}] \
+        [expr {[dict get $a slew_current] > 1e-6 && [dict get $a slew_current] < 8e-6}] \
+        [expr {[dict get $a margin_load] > 0 && [dict get $a margin_cascode] > 0}] \
         [expr {[dict get $a gate_low] < [dict get $a gate_high]}] \
         [expr {[dict get $a offset] > 0.5e-3 && [dict get $a offset] < 10e-3}] \
-        [expr {[dict get $a drawn] > 5e-6 && [dict get $a drawn] < 15e-6}]
+        [expr {[dict get $a drawn] > 5e-6 && [dict get $a drawn] < 20e-6}]
 } -result {1 {1 1} 1 1 1 1 1}
 
-# One half of the default diff_pair at half the measured tail, by
-# mirror::input_deck, against the output current per volt of the whole
-# folded cascode: the fold adds little loss, so within 15 %.
-test simulated-gm {g_m,in agrees with one half of the diff_pair at the measured tail} -body {
+# The bias grows with MS's current, so g_m,in at the top step's gate
+# exceeds that at I_floor's
+test simulated-adaptive {g_m,in rises from I_floor's gate to the top step's} -body {
+    lassign [dict get [measured_tt] gains] floor top
+    expr {$top > 1.5 * $floor}
+} -result 1
+
+# One half of the input pair at half the tail measured at the top step's
+# gate, by mirror::input_deck, against the output current per volt of
+# the whole folded cascode there: the fold adds little loss, so within
+# 15 %.
+test simulated-gm {g_m,in agrees with one half of the input pair at the measured tail} -body {
     set a [measured_tt]
     array set kept [array get mirror::plan]
     set mirror::plan(tail) [dict get $a tail]
@@ -342,15 +345,17 @@ test simulated-gm {g_m,in agrees with one half of the diff_pair at the measured 
     set output [compare::run [file join $::build tt input] [mirror::input_deck tt]]
     array set mirror::plan [array get kept]
     set half [compare::figure $output input_transconductance]
-    lmap gain [dict get $a gains] {lindex [compare::agree $gain $half 0.15] 0}
-} -result {1 1}
+    lindex [compare::agree [lindex [dict get $a gains] 1] $half 0.15] 0
+} -result 1
 
-# Driven 0.3 V apart, the whole tail leaves one side, but that side's
-# fold source carries only its own current, so the other input takes the
-# rest: X sources both fold currents less the tail.
-test simulated-slew {the slew current is both fold currents less the tail} -body {
+# Driven 0.3 V apart, the whole tail leaves one side. While each side's
+# fold sources carry more than the tail, X sources and sinks the tail;
+# else the starved side takes only its fold current and X gets both
+# folds less the tail.
+test simulated-slew {the slew current is the tail or both folds less the tail, the lesser} -body {
     set a [measured_tt]
-    set expected [expr {[dict get $a folds] - [dict get $a tail]}]
+    set tail [dict get $a tail]
+    set expected [expr {min($tail, [dict get $a folds] - $tail)}]
     list [lindex [compare::agree [dict get $a source] $expected 0.1] 0] \
          [lindex [compare::agree [dict get $a sink] $expected 0.1] 0]
 } -result {1 1}

@@ -156,10 +156,10 @@ test mismatch-hand {three sigma of the gain error by hand} -body {
     close_to [mirror::mismatch 6.25] [expr {3 * hypot(6.25 * $threshold, $factor)}] 1e-12
 } -result ok
 
-# sigma of VT of the input pair: sqrt(2) * 7 mV / sqrt(400 um2) = 0.495 mV
+# sigma of VT of the input pair: sqrt(2) * 7 mV / sqrt(320 um2) = 0.553 mV
 test offset-hand {three sigma of the input pair's offset by hand} -body {
-    set threshold [expr {sqrt(2.0) * 0.007 / 20.0}]
-    set factor [expr {sqrt(2.0) * 0.005 / 20.0}]
+    set threshold [expr {sqrt(2.0) * 0.007 / sqrt(320.0)}]
+    set factor [expr {sqrt(2.0) * 0.005 / sqrt(320.0)}]
     close_to [mirror::pair_offset 20.0] [expr {3 * hypot($threshold, $factor / 20.0)}] 1e-12
 } -result ok
 
@@ -331,7 +331,7 @@ set evaluation {
 
 set amplifier_figures {
     gains {43.2e-6 43.3e-6} gm_in 43.2e-6 drawn 9.3e-6 tail 4.07e-6 folds 6.2e-6
-    offset 2.0e-3 swing_low 0.09 swing_high 3.07 middle 1.58 gate_low 0.61 gate_high 1.0
+    offset 2.0e-3 margin_load 0.3 margin_cascode 1.5 gate_low 0.61 gate_high 1.0
     source 3.1e-6 sink 3.1e-6 slew_current 3.1e-6
 }
 

@@ -271,7 +271,10 @@ namespace eval loop_gain {
     # ------------------------------------------------------------------
 
     # Magnitudes in dB and phases in degrees, the phase unwrapped from
-    # its principal value at the first frequency
+    # its principal value at the first frequency. The loop's phase falls
+    # from 0 at dc, so a first phase past +90 degrees is taken as the
+    # same phase less 360 (two integrators and a pole below the band put
+    # it just under -180 degrees, whose principal value is near +180).
     proc polar {gains} {
         set pi [expr {acos(-1.0)}]
         set magnitudes {}
@@ -290,6 +293,9 @@ namespace eval loop_gain {
             }
             lappend phases $phase
             set previous $phase
+        }
+        if {[lindex $phases 0] > 90.0} {
+            set phases [lmap phase $phases {expr {$phase - 360.0}}]
         }
         return [list $magnitudes $phases]
     }

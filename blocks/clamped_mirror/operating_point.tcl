@@ -71,11 +71,11 @@ namespace eval operating_point {
         M1             xpair.xa11
         M2             xpair.xb11
         MS             xsink
-        "NMOS cascode" xamp.xcasc_n_b_1_1
         "PMOS cascode" xamp.xcasc_p_b_1_1
         "load mirror"  xamp.xload_b_1_1
         "fold source"  xamp.xfold_b_1_1
         tail           xamp.xtail_1_1
+        "fold boost"   xamp.xboost_b_1_1
     }
 
     # Branches: name, label, subcircuit, instance names. A cascode bias
@@ -87,8 +87,10 @@ namespace eval operating_point {
         fold_a       "fold source A"           folded_cascode {^xfold_a_\d+_\d+$}
         fold_b       "fold source B"           folded_cascode {^xfold_b_\d+_\d+$}
         tail         "tail"                    folded_cascode {^xtail_\d+_\d+$}
-        stack_n_feed "NMOS stack feed"         folded_cascode {^xcasc_n_feed_\d+_\d+$}
-        stack_n      "NMOS cascode bias stack" folded_cascode {^xstack_n_bottom$}
+        tail_x       "adaptive tail"           folded_cascode {^xtail_x$}
+        boost_ref    "boost reference"         folded_cascode {^xboost_ref_\d+_\d+$}
+        boost_a      "fold boost A"            folded_cascode {^xboost_a_\d+_\d+$}
+        boost_b      "fold boost B"            folded_cascode {^xboost_b_\d+_\d+$}
         stack_p      "PMOS cascode bias stack" folded_cascode {^xstack_p_bottom$}
         stack_p_pull "PMOS stack pull-down"    folded_cascode {^xcasc_p_pull_\d+_\d+$}
         floor        "I_floor"                 clamped_mirror {^xfloor_\d+_\d+$}
@@ -96,7 +98,7 @@ namespace eval operating_point {
     }
 
     # Branches drawn from VDD
-    variable supply_branches {reference_p fold_a fold_b stack_n_feed stack_p floor}
+    variable supply_branches {reference_p fold_a fold_b boost_ref boost_a boost_b stack_p floor}
 
     # Devices with a terminal on IN or OUT: node, terminal, subcircuit,
     # position of the terminal and the net there
@@ -583,8 +585,8 @@ scale from 1 uA to its value and held there for five more points, and every figu
 point of that sweep." \
             "" \
             "The saturation margin is the PSP figure vds - vdss of one unit. It is read at the drain-side\
-unit of M1 (xa11) and of M2 (xb11), at the sink MS, and at the first unit of the output cascodes, the load\
-mirror, the fold source and the tail of the amplifier."]
+unit of M1 (xa11) and of M2 (xb11), at the sink MS, and at the first unit on side B of the PMOS cascode,\
+the load mirror, the fold source, the tail and the fold boost of the amplifier."]
         foreach corner $corners {
             lappend lines "" [operating_table $corner $results]
         }

@@ -1,0 +1,171 @@
+# ----------------------------------------------------------------------
+# power_up.test
+# Figures of the power-up bench on ideal mirrors
+# ----------------------------------------------------------------------
+
+package require tcltest 2
+namespace import ::tcltest::*
+
+set root   [file normalize [file join [file dirname [info script]] ..]]
+set folder [file join $root build tests power_up]
+set pdk    [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
+
+file delete -force $folder
+file mkdir $folder
+
+# ----------------------------------------------------------------------
+# Helpers
+# ----------------------------------------------------------------------
+
+# Case settings of the ideal mirror, settled before the ramp ends
+set plain {
+    case_offset   0
+    case_gain     1
+    case_steal    0
+    case_in_late  5u
+    case_out_late 5u
+}
+
+# Runs the power-up bench at tt 27 C and Ic = 10 uA on a case netlist,
+# with the plain settings changed by changes, and returns the figure
+# name, or none where the bench printed no number under it.
+proc figure {netlist changes name} {
+    global root folder pdk plain
+    set settings [dict merge $plain $changes]
+    set here [file join $folder [incr ::run]]
+    file mkdir $here
+    file copy -force [file join $pdk ihp-sg13g2 libs.tech ngspice .spiceinit] $here
+
+    set handle [open [file join $root benches clamped_mirror power_up.sp]]
+    set lines [split [read $handle] \n]
+    close $handle
+    set deck [list [lindex $lines 0] \
+        ".lib cornerMOShv.lib mos_tt" \
+        ".include [file join $root $netlist]" \
+        ".temp 27" \
+        ".param vdd=3.3 ic=10u"]
+    dict for {key value} $settings {
+        lappend deck ".param $key=$value"
+    }
+    set deck [concat $deck [lrange $lines 1 end]]
+    set handle [open [file join $here deck.sp] w]
+    puts $handle [join $deck \n]
+    close $handle
+
+    catch {
+        exec env PDK=ihp-sg13g2 PDK_ROOT=$pdk OMP_NUM_THREADS=1 \
+            sh -c "cd '$here' && ngspice -b deck.sp" 2>@1
+    } output
+    if {[regexp -line "^$name\\s*=\\s*(\\S+)\\s*$" $output -> value]
+            && [string is double -strict $value]} {
+        return $value
+    }
+    return none
+}
+
+proc near {value expected tolerance} {
+    if {![string is double -strict $value]} {
+        return "no figure ($value)"
+    }
+    if {abs($value - $expected) <= $tolerance} {
+        return ok
+    }
+    return $value
+}
+
+set ideal  tests/cases/clamped_mirror_ideal.spice
+set noTail tests/cases/clamped_mirror_no_tail.spice
+
+# Time after the ramp in the whole run at 10 uA: 20 us plus four times
+# 3 pF / 10 uA
+set whole 21.2
+
+# ----------------------------------------------------------------------
+# Settled mirror
+# ----------------------------------------------------------------------
+
+test settled-time {a mirror settled within the ramp reads zero} -body {
+    near [figure $ideal {} power_up_us] 0.0 0.01
+} -result ok
+
+test settled-clamp {no clamp error reads zero} -body {
+    near [figure $ideal {} in_error_mv] 0.0 0.001
+} -result ok
+
+test settled-output {unity gain reads zero} -body {
+    near [figure $ideal {} out_error_pct] 0.0 0.001
+} -result ok
+
+test settled-bias {the whole of IBIAS in the tail reads 1 uA} -body {
+    near [figure $ideal {} bias_ua] 1.0 0.001
+} -result ok
+
+# ----------------------------------------------------------------------
+# Clamp error
+# ----------------------------------------------------------------------
+
+test clamp-above {IN 5.5 mV above VCLAMP reads 5.5 mV} -body {
+    near [figure $ideal {case_offset 5.5m} in_error_mv] 5.5 0.001
+} -result ok
+
+test clamp-below {IN 5.5 mV below VCLAMP reads 5.5 mV} -body {
+    near [figure $ideal {case_offset -5.5m} in_error_mv] 5.5 0.001
+} -result ok
+
+test clamp-inside {IN 4.5 mV off is inside the band from the ramp on} -body {
+    near [figure $ideal {case_offset 4.5m} power_up_us] 0.0 0.01
+} -result ok
+
+test clamp-outside {IN 5.5 mV off never settles and reads the whole run} -body {
+    near [figure $ideal {case_offset 5.5m} power_up_us] $whole 0.001
+} -result ok
+
+# ----------------------------------------------------------------------
+# Output error
+# ----------------------------------------------------------------------
+
+test output-high {a gain of 1.011 reads 1.1 %} -body {
+    near [figure $ideal {case_gain 1.011} out_error_pct] 1.1 0.001
+} -result ok
+
+test output-low {a gain of 0.989 reads 1.1 %} -body {
+    near [figure $ideal {case_gain 0.989} out_error_pct] 1.1 0.001
+} -result ok
+
+# ----------------------------------------------------------------------
+# Settling time
+# ----------------------------------------------------------------------
+
+test late-clamp {IN settling last at 17 us reads 7 us} -body {
+    near [figure $ideal {case_in_late 17u case_out_late 13u} power_up_us] 7.0 0.02
+} -result ok
+
+test late-output {Iout settling last at 17 us reads 7 us} -body {
+    near [figure $ideal {case_in_late 13u case_out_late 17u} power_up_us] 7.0 0.02
+} -result ok
+
+# ----------------------------------------------------------------------
+# Bias
+# ----------------------------------------------------------------------
+
+test bias-low {0.1 uA taken off IBIAS reads 0.9 uA} -body {
+    near [figure $ideal {case_steal 0.1} bias_ua] 0.9 0.001
+} -result ok
+
+test bias-high {0.1 uA added to IBIAS reads 1.1 uA} -body {
+    near [figure $ideal {case_steal -0.1} bias_ua] 1.1 0.001
+} -result ok
+
+# ----------------------------------------------------------------------
+# Broken inputs
+# ----------------------------------------------------------------------
+
+test broken-tail {a mirror without the tail devices gives no bias} -body {
+    figure $noTail {} bias_ua
+} -result none
+
+test broken-netlist {a missing netlist gives no figure} -body {
+    figure tests/cases/clamped_mirror_absent.spice {} power_up_us
+} -result none
+
+cleanupTests

@@ -8,9 +8,9 @@ active-input current mirror), and the second a 16-cell weight column that
 feeds it. The repository holds the four layout primitives (mirror
 pair, differential pair, unit array and guard ring), described in
 doc/primitives.rst, and the transistor-level schematic of the clamped
-mirror with its dc and tune testbenches, described in
-doc/clamped_mirror.rst. The clamped mirror has no layout and no step
-testbench yet, and the weight column is not designed yet. Their open rows
+mirror with its dc, step, power-up and tune testbenches and its loop-gain
+measurement, described in doc/clamped_mirror.rst. The clamped mirror has
+no layout yet, and the weight column is not designed yet. Their open rows
 stand in signoff/pending.
 
 ## Set-up
