@@ -29,7 +29,8 @@ current to the 2 uA tail and, through a PMOS mirror, to both 2 uA fold
 sources. The stage thus runs near 2.3 uA at the lowest currents, where a
 low transconductance keeps the loop's crossover low, and near 5 uA at the
 top of the step row, where the top step needs both a higher crossover
-and the slew current. Every other bias current is mirrored from the 1 uA
+and the slew current. In dc the fold sources carry more than the tail,
+so that X can slew at the whole tail. Every other bias current is mirrored from the 1 uA
 fed into IBIAS, and no bias loop feeds itself, so the block has no
 zero-current state and no start-up path.
 
@@ -107,19 +108,23 @@ ngspice runs of the schematic, with OUT held at VCLAMP, VG1 = VG2 =
 * MS keeps 0.12 V at ss 125 C at 20 uA, where SRC falls to 0.30 V.
 * The load mirror keeps 0.17 V at ff 125 C at 10 pA, where X sits lowest
   (0.44 V).
-* The fold sources keep 0.32 V and the fold boost 0.19 V, both at
-  ff -40 C and ss -40 C at 20 uA, and the PMOS cascode 1.4 V or more.
+* The fold sources keep 0.32 V (ff -40 C, 20 uA), the fold boost
+  0.19 V (ss -40 C, 20 uA) and the PMOS cascode 1.4 V or more.
 
 The branch currents at 1 uA are given in the same document (Section 2).
-At tt the current from VDD is 12.91 uA: 1.04 uA of PMOS reference,
-2 x 2.07 uA of fold sources, 0.31 uA of boost reference, 2 x 0.61 uA of
-fold boost, 1.02 uA through the PMOS cascode stack and 5.18 uA of
-I_floor. The branch sum and the current of the supply source agree
-within 0.002 % at every corner. With the 1 uA fed into IBIAS this is
-13.91 uA at 1 uA. The supply grows with the input current through the
-fold boost, to 17.7 uA at tt and 18.6 uA at ff -40 C at 10 uA (Section
-5). The mirror current itself (up to 2 x 20 uA at the top of the step
-row) flows from IN and OUT through MS and is not drawn from VDD.
+At tt the current from VDD is 12.91 uA: 1.04 uA of PMOS reference, 2 x
+2.07 uA of fold sources, 0.31 uA of boost reference, 2 x 0.61 uA of fold
+boost, 1.02 uA through the PMOS cascode stack and 5.18 uA of I_floor.
+The branch sum and the current of the supply source agree within 0.002 %
+at every corner. With the 1 uA fed into IBIAS this is 13.91 uA at 1 uA.
+The supply grows with the input current through the fold boost, to 17.7
+uA at tt and 18.6 uA at ff -40 C at 10 uA (Section 5), by about 0.22 uA
+a microampere of MS's current. A gain above unity therefore draws more:
+at 10 uA in and a gain of 1.65 the supply reaches 20 uA at ff -40 C
+(reviewer's run, *Design review table*, Section 6, finding B5), and the
+mismatch of boost_x spreads it by 0.68 uA at one sigma there. The mirror
+current itself (up to 2 x 20 uA at the top of the step row) flows from
+IN and OUT through MS and is not drawn from VDD.
 
 5 Results
 ---------
@@ -188,7 +193,7 @@ in steps of at most a fiftieth of the time constant. The final value is
 the last point of the second run, when under 1e-4 of the step remains.
 The overshoot, the settling and the excursion of IN take the larger of
 the two runs. tests/step.test checks the figures on an ideal mirror whose
-response is known by hand.
+response follows in closed form from its parameters.
 
 The following table gives, from the same run of Section 5, the largest
 overshoot over the 19 values of Ic, the 1 % settling at 10 nA, the
@@ -353,3 +358,12 @@ top step (the fault run of the same sign-off run; at tt the step from
 The layout with its DRC, LVS, extraction and LEF, and every row after
 extraction, are not built yet. They stay on the pending list, as do the
 stretch rows gain_max and gain_min (Section 10) and the area row.
+
+The review of the adaptive amplifier (*Design review table*, Section 6)
+left three findings open. The power-up at 10 nA takes about 0.5 ms,
+because only the input current discharges C_A after the ramp (B1, stated
+in Section 8). The supply, met at every corner, spreads with the
+mismatch of boost_x and rises with the gain, so that some samples at
+ff -40 C and 10 uA exceed 20 uA (B5). The adaptive bias forms a local
+positive loop that the main loop holds in every sample run, but
+power-up with mismatch samples is not run (B7).

@@ -381,3 +381,134 @@ sum gave 1.2 pA at the IN diffusion, the operating-point script 0.41 pA
 from the three drain junctions of M1). It did not check the extracted
 layout, the full overshoot row, the tune rows, noise, the crossing
 corners and Monte Carlo at other corners.
+
+6 Findings of the review of the adaptive amplifier
+--------------------------------------------------
+
+One reviewer read the changed plan (*Changes to the plan*, Section 3.2,
+with its recorded attempts), the specification and the schematic with
+its adaptive first-stage bias, and checked them by hand calculation and
+by ngspice runs of its own at every corner, with mismatch samples where
+named. The following table gives its findings, what was done, and their
+state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 25 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its state
+   * - B1
+     - From a supply ramp of 10 us, the output at 10 nA comes within 1 %
+       only after 461 us to 554 us over the corners. The loop lifts SRC
+       to 3.06 V to 3.25 V during the ramp, and only Ic discharges C_A
+       (3 pF x 1.53 V / 10 nA, about 460 us). At 10 pA it would take
+       about 0.46 s. No bias is starved, so the biases alone need no
+       start-up path.
+     - serious in the reviewer's grading (no row of the specification
+       holds the power-up time)
+     - Not changed. The datasheet states the power-up time and its
+       cause, as for finding A3. A start-up aid that holds SRC near
+       VG1 - V_T during the ramp is not drawn.
+     - Open. The power-up testbench at tt settles in 499 us at 10 nA
+       (*Clamped mirror*, Section 8). Its run lasts 1.23 ms at 10 nA.
+   * - B2
+     - With only the fixed tail cut to a half (2 of 4 units), no step
+       row fails at 6 values of Ic at 5 corners (largest overshoot 4.7 %
+       at ff 125 C, 10 uA); cut to a quarter, only ff 125 C at 10 uA
+       fails (10.9 %). tail_x takes over the lost current.
+     - minor
+     - Not changed. The planted fault ota_bias_starved cuts the whole
+       first-stage tail, the fixed fingers and tail_x, to an eighth, as
+       the fault is defined. A block whose fixed tail is halved still
+       meets every step row, so no row can catch that case.
+     - The planted fault is caught by spec:overshoot in every sign-off
+       run, at 74 % to 89 % at the top step (*Clamped mirror*,
+       Section 11).
+   * - B3
+     - During the top step (Ic 10 uA to 20 uA) the fold current falls
+       0.33 uA to 0.90 uA below the tail for 50 ns to 148 ns at every
+       corner. tail_x follows X at once, but the fold boost lags behind
+       its gate node (about 0.3 pF of 1/10 gates). At dc the folds are
+       7 % to 22 % above the tail.
+     - minor
+     - The text now states the fold current above the tail as a dc
+       figure. The PMOS cascodes never cut off (at least 174 nA) and the
+       step does not overshoot.
+     - Documented (*Clamped mirror*, Section 1; *Changes to the plan*,
+       Section 3.2).
+   * - B4
+     - With the tail at the start of the top step (3.67 uA to 3.78 uA),
+       I_tail C_A / (C_c 10 uA) is only 1.67 to 1.72; it reaches 2.30
+       to 2.37 with the tail of the end of the step. The pair is not
+       fully steered (IN moves 48 mV to 76 mV).
+     - minor
+     - The slew ratio is stated as that of the top step's final tail,
+       an estimate of the sizing model. The top step itself is judged
+       by the step testbench.
+     - Documented (*Changes to the plan*, Section 3.2). The step
+       testbench finds no overshoot at the top step at any corner.
+   * - B5
+     - The supply row passes at every corner without mismatch (18.59 uA
+       at ff -40 C, 10 uA), but boost_x is only 1.74 um2 and its current
+       has 9 % of sigma: at ff -40 C and 10 uA the supply has a sigma of
+       0.68 uA, and 7 of 200 samples exceed 20 uA. The supply rises by
+       about 0.22 uA per uA of MS current, so a gain of 1.65 at 10 uA
+       draws 20.03 uA.
+     - minor (yield; the row is held at unity gain and without
+       mismatch)
+     - Not changed. Larger tail_x and boost_x at the same share of MS's
+       current would narrow the spread. The datasheet states the
+       supply's dependence on MS's current and gain.
+     - Open. The supply row is met at every corner in the sign-off run
+       (18.59 uA at most).
+   * - B6
+     - The clamp-offset budget of Section 3.1 of *Changes to the plan*
+       still used the 400 um2 pair. Over 200 samples at tt the row
+       gives -3.90/+3.10 mV at 1 nA, -3.87/+3.10 mV at 1 uA and
+       -3.63/+2.92 mV at 10 uA; the load mirror takes most of it (sigma
+       0.86 mV), then the input pair (0.55 mV), the fold sources
+       (0.23 mV) and the boost (0.09 mV to 0.16 mV).
+     - minor
+     - The budget and the attempt's evidence now give the 320 um2 pair
+       and the row's three currents over 40 samples. A load mirror of
+       twice the area would take about 1.8 mV at three sigma instead of
+       2.6 mV, at a cost in phase at the crossover, and is not drawn.
+     - Met. The row gives -4.38 mV to +3.15 mV at 1 nA over its 40
+       samples in the sign-off run.
+   * - B7
+     - The adaptive bias forms a local positive loop through tail_x,
+       boost_x and the fold nodes. With IN held, its dc return ratio at
+       X is +0.51 to +0.94, and with mismatch at 20 uA it spreads from
+       -2.2 to +2.4, so in some samples the first stage alone is
+       bistable. With the main loop closed it is at most 0.09 at every
+       corner, and all 200 mismatch samples gave sane dc points and
+       clean steps.
+     - minor
+     - Not changed. The main loop holds the local one in every sample
+       run. loop_gain.tcl breaks the main loop at the amplifier's input
+       only, so the local loop stays closed in its measurement.
+     - Open. Power-up with mismatch samples, where the main loop is
+       saturated for a while, is not run.
+   * - B8
+     - The plan's text gave the load mirror as one unit of 1/4 and the
+       PMOS cascodes as two units of 2/1, while the netlist holds two and
+       four devices.
+     - minor
+     - The text now says that a unit is two fingers.
+     - Documented.
+
+The review found sound the dc rows without mismatch (gain error at most
+0.002 %, clamp error at most 0.60 mV, supply at most 18.59 uA), the step
+rows at all 19 values of Ic and five corners (no overshoot, final error
+at most 0.003 %, settling at 10 nA of 19.7 us to 36.9 us), the
+saturation margins of MS, the load mirror, the PMOS cascodes, the fold
+sources and the boost, the first stage's current at both ends of the row
+(2.33 uA to 2.36 uA at 10 pA, 5.06 uA to 5.22 uA at 20 uA), the absence
+of a latched or starved bias after power-up, the gain mismatch (1.24 % at
+three sigma over its samples), the algebra of attempt 2, and the holds of
+the step testbench's operating point. It did not check the crossing
+corners, the loop-gain script itself, or any extracted layout.

@@ -93,10 +93,10 @@ typical corner (120 runs). The sizing script must give the whole
 amplifier an offset budget in two parts, added linearly. The mean takes
 at most 1 mV, the worst corner of the clamp error row. The random part
 takes the remaining 4 mV at three sigma. A pair of 141 um2 a device would
-spend 2.5 mV of it, but the default diff_pair has 400 um2 a device and
-spends 1.49 mV (from the kit's mismatch parameters in the sizing script),
-so the fold sources and the load mirror, referred to the input, get
-3.71 mV in quadrature.
+spend 2.5 mV of it. The block's input pair has 320 um2 a device and
+spends 1.66 mV (from the kit's mismatch parameters in the sizing script),
+so the fold sources, their boost and the load mirror, referred to the
+input, get 3.64 mV in quadrature.
 
 3.2 Amplifier
 ~~~~~~~~~~~~~
@@ -107,7 +107,7 @@ changes the plan's amplifier in the following points.
 * The first stage is a folded cascode without NMOS cascodes. Its input
   pair is the diff_pair primitive with sixteen fingers of 10/2 a side
   (320 um2 a device), its PMOS cascodes are two units of 2/1 a side, and
-  its load mirror is one unit of 1/4 a side. The fold sources and
+  its load mirror is one unit of 1/4 a side, a unit being two fingers. The fold sources and
   I_floor are PMOS of 1/10 in strong inversion, so their mismatch adds
   little to the clamp offset.
 * The bias of the first stage grows with the current of MS, as the plan
@@ -115,8 +115,11 @@ changes the plan's amplifier in the following points.
   of MS's current: tail_x (3.5/1) adds to the 2 uA tail, and boost_x
   (1.74/1) feeds a PMOS mirror whose outputs add to both 2 uA fold
   sources. At I_floor alone (5 uA in MS) the stage runs near 2.3 uA, and
-  at the top step (45 uA in MS) near 5 uA, with the fold sources above the
-  tail, so that X slews at the whole tail.
+  at the top step (45 uA in MS) near 5 uA. In dc the fold sources carry
+  7 % to 22 % more than the tail, so that X slews at the whole tail; in
+  the first 50 ns to 150 ns of the top step the boost lags and the folds
+  fall up to 0.9 uA below the tail (*Design review table*, Section 6,
+  finding B3).
 * MS is 60/1 in six fingers (plan: not sized, first drawn 40/1), I_floor
   is 5 uA (6 uA), C_c is 0.66 pF (0.55 pF) and C_A stays 3.0 pF.
 * Every bias current is mirrored from IBIAS or from MS's current, and no
@@ -126,16 +129,20 @@ changes the plan's amplifier in the following points.
 * The supply now grows with the input current, from about 13.4 uA at
   1 nA to at most 18.6 uA at 10 uA (ff -40 C), against the 20 uA limit.
 
-The slew ratio of the top step, I_tail C_A / (C_c 10 uA), is taken with
-the tail at the top step. The loop was changed because the first
-schematic, with a fixed 3 uA tail, long cascodes, a large load mirror and
-C_c of 0.39 pF, had a phase margin of -16 to +13 degrees and oscillated
-at ff -40 C (*Design review table*, Section 5, finding A1). The following
-attempts were made, each on a trial schematic typed out by netlist.tcl
-with other sizes, and each measured by blocks/clamped_mirror/loop_gain.tcl
-at every corner at 10 pA, 10 nA, 1 uA and 20 uA, by the step testbench at
-every corner at Ic of 10 nA and 10 uA, and by the dc testbench over 40
-mismatch samples at tt.
+The slew ratio of the top step, I_tail C_A / (C_c 10 uA), is the sizing
+model's estimate with the tail at the end of the top step. At the start of
+the step the tail is 3.7 uA and the ratio about 1.7, so the step itself is
+judged by the step testbench (*Design review table*, Section 6, finding
+B4).
+
+The loop was changed because the first schematic, with a fixed 3 uA tail,
+long cascodes, a large load mirror and C_c of 0.39 pF, had a phase margin
+of -16 to +13 degrees and oscillated at ff -40 C (*Design review table*,
+Section 5, finding A1). The following attempts were made, each on a trial
+schematic typed out by netlist.tcl with other sizes, and each measured by
+blocks/clamped_mirror/loop_gain.tcl at every corner at 10 pA, 10 nA, 1 uA
+and 20 uA, by the step testbench at every corner at Ic of 10 nA and 10 uA,
+and by the dc testbench over 40 mismatch samples at tt.
 
 .. list-table::
    :header-rows: 1
@@ -177,8 +184,10 @@ mismatch samples at tt.
      - Phase margin 36 to 46 degrees at every corner and current
        (*Clamped mirror loop gain*); the step rows are met at every
        corner (*Clamped mirror*, Section 6)
-     - Clamp offset -3.67 to +3.10 mV at 300 samples at 1 nA; supply at
-       most 18.6 uA
+     - Clamp offset over 40 samples -4.38 to +3.15 mV at 1 nA, -4.35 to
+       +3.15 mV at 1 uA and -4.08 to +2.96 mV at 10 uA (the row); over
+       300 samples at 1 nA -3.67 to +3.10 mV, with C_c of 0.70 pF;
+       supply at most 18.6 uA
 
 The step testbench holds IN, SRC and X at the levels of a dc sweep for
 the transient's operating point, because at picoamperes that operating
