@@ -8,7 +8,7 @@ namespace import ::tcltest::*
 
 set root   [file normalize [file join [file dirname [info script]] ..]]
 set folder [file join $root build tests power_up]
-set pdk    [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
+source [file join $root tests bench_cases.tcl]
 
 file delete -force $folder
 file mkdir $folder
@@ -30,47 +30,8 @@ set plain {
 # with the plain settings changed by changes, and returns the figure
 # name, or none where the bench printed no number under it.
 proc figure {netlist changes name} {
-    global root folder pdk plain
-    set settings [dict merge $plain $changes]
-    set here [file join $folder [incr ::run]]
-    file mkdir $here
-    file copy -force [file join $pdk ihp-sg13g2 libs.tech ngspice .spiceinit] $here
-
-    set handle [open [file join $root benches clamped_mirror power_up.sp]]
-    set lines [split [read $handle] \n]
-    close $handle
-    set deck [list [lindex $lines 0] \
-        ".lib cornerMOShv.lib mos_tt" \
-        ".include [file join $root $netlist]" \
-        ".temp 27" \
-        ".param vdd=3.3 ic=10u"]
-    dict for {key value} $settings {
-        lappend deck ".param $key=$value"
-    }
-    set deck [concat $deck [lrange $lines 1 end]]
-    set handle [open [file join $here deck.sp] w]
-    puts $handle [join $deck \n]
-    close $handle
-
-    catch {
-        exec env PDK=ihp-sg13g2 PDK_ROOT=$pdk OMP_NUM_THREADS=1 \
-            sh -c "cd '$here' && ngspice -b deck.sp" 2>@1
-    } output
-    if {[regexp -line "^$name\\s*=\\s*(\\S+)\\s*$" $output -> value]
-            && [string is double -strict $value]} {
-        return $value
-    }
-    return none
-}
-
-proc near {value expected tolerance} {
-    if {![string is double -strict $value]} {
-        return "no figure ($value)"
-    }
-    if {abs($value - $expected) <= $tolerance} {
-        return ok
-    }
-    return $value
+    set here [file join $::folder [incr ::run]]
+    printed_number [bench_case power_up.sp $netlist 10u [dict merge $::plain $changes] $here] $name
 }
 
 set ideal  tests/cases/clamped_mirror_ideal.spice

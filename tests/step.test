@@ -8,7 +8,7 @@ namespace import ::tcltest::*
 
 set root   [file normalize [file join [file dirname [info script]] ..]]
 set folder [file join $root build tests step]
-set pdk    [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
+source [file join $root tests bench_cases.tcl]
 
 file delete -force $folder
 file mkdir $folder
@@ -39,39 +39,14 @@ set figures {overshoot_pct settle_us final_error_pct in_excursion_mv tail_pct}
 # plain settings changed by changes, and returns what ngspice printed.
 # Equal runs are made once.
 proc output {netlist ic changes} {
-    global root folder pdk plain
-    set settings [dict merge $plain $changes]
+    set settings [dict merge $::plain $changes]
     set key [list $netlist $ic $settings]
-    if {[dict exists $::outputs $key]} {
-        return [dict get $::outputs $key]
+    if {![dict exists $::outputs $key]} {
+        set here [file join $::folder [incr ::run]]
+        dict set ::places $key $here
+        dict set ::outputs $key [bench_case step.sp $netlist $ic $settings $here]
     }
-    set here [file join $folder [incr ::run]]
-    dict set ::places $key $here
-    file mkdir $here
-    file copy -force [file join $pdk ihp-sg13g2 libs.tech ngspice .spiceinit] $here
-
-    set handle [open [file join $root benches clamped_mirror step.sp]]
-    set lines [split [read $handle] \n]
-    close $handle
-    set deck [list [lindex $lines 0] \
-        ".lib cornerMOShv.lib mos_tt" \
-        ".include [file join $root $netlist]" \
-        ".temp 27" \
-        ".param vdd=3.3 ic=$ic"]
-    dict for {name value} $settings {
-        lappend deck ".param $name=$value"
-    }
-    set deck [concat $deck [lrange $lines 1 end]]
-    set handle [open [file join $here deck.sp] w]
-    puts $handle [join $deck \n]
-    close $handle
-
-    catch {
-        exec env PDK=ihp-sg13g2 PDK_ROOT=$pdk OMP_NUM_THREADS=1 \
-            sh -c "cd '$here' && ngspice -b deck.sp" 2>@1
-    } text
-    dict set ::outputs $key $text
-    return $text
+    return [dict get $::outputs $key]
 }
 set outputs {}
 set places  {}
@@ -79,12 +54,7 @@ set places  {}
 # Returns the figure name of a run, or none where the bench printed no
 # number under it
 proc figure {netlist ic changes name} {
-    set text [output $netlist $ic $changes]
-    if {[regexp -line "^$name\\s*=\\s*(\\S+)\\s*$" $text -> value]
-            && [string is double -strict $value]} {
-        return $value
-    }
-    return none
+    printed_number [output $netlist $ic $changes] $name
 }
 
 # Returns the names of the bench's figures that a run printed at all
@@ -99,15 +69,6 @@ proc printed {netlist ic changes} {
     return $found
 }
 
-proc near {value expected tolerance} {
-    if {![string is double -strict $value]} {
-        return "no figure ($value)"
-    }
-    if {abs($value - $expected) <= $tolerance} {
-        return ok
-    }
-    return $value
-}
 
 # Returns the largest output current, or the largest distance of IN
 # from VCLAMP, in the data that a run wrote for one of its two runs
