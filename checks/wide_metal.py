@@ -59,35 +59,6 @@ def units(value, dbu):
 # Geometry
 # ----------------------------------------------------------------------
 
-def facing(piece, other):
-    # Facing part of other and its length
-    dx, dy = other.dx(), other.dy()
-    length = math.hypot(dx, dy)
-    if length == 0:
-        return None
-    ux, uy = dx / length, dy / length
-
-    def along(point):
-        return (point.x - other.p1.x) * ux + (point.y - other.p1.y) * uy
-
-    low  = max(0.0, min(along(piece.p1), along(piece.p2)))
-    high = min(length, max(along(piece.p1), along(piece.p2)))
-    if high <= low:
-        return None
-
-    def point(t):
-        return db.Point(int(round(other.p1.x + ux * t)), int(round(other.p1.y + uy * t)))
-
-    return db.Edge(point(low), point(high)), high - low
-
-
-# ----------------------------------------------------------------------
-# Rule check
-# ----------------------------------------------------------------------
-
-Violation = collections.namedtuple("Violation", "order rule space run box")
-
-
 def line_key(edge):
     dx, dy = edge.dx(), edge.dy()
     divisor = math.gcd(abs(dx), abs(dy)) or 1
@@ -95,6 +66,77 @@ def line_key(edge):
     if a < 0 or (a == 0 and b < 0):
         a, b = -a, -b
     return a, b, a * edge.p1.x + b * edge.p1.y
+
+
+def direction_key(edge):
+    divisor = math.gcd(abs(edge.dx()), abs(edge.dy())) or 1
+    return edge.dx() // divisor, edge.dy() // divisor
+
+
+def positions(edge, direction):
+    length = math.hypot(*direction)
+    return [(point.x * direction[0] + point.y * direction[1]) / length
+            for point in (edge.p1, edge.p2)]
+
+
+def cut(edge, direction, low, high):
+    # Part of an edge between two positions along a direction
+    start, end = positions(edge, direction)
+    if start == end:
+        return edge
+
+    def point(position):
+        share = (position - start) / (end - start)
+        return db.Point(int(round(edge.p1.x + edge.dx() * share)),
+                        int(round(edge.p1.y + edge.dy() * share)))
+
+    return db.Edge(point(low), point(high))
+
+
+def facing(piece, other, direction):
+    # Stretch of the wide piece that other faces, and both facing parts
+    piece_low, piece_high = sorted(positions(piece, direction))
+    other_low, other_high = sorted(positions(other, direction))
+    low  = max(piece_low, other_low)
+    high = min(piece_high, other_high)
+    if high <= low:
+        return None
+    return low, high, cut(piece, direction, low, high), cut(other, direction, low, high)
+
+
+def covered(stretches):
+    # Length of the union of stretches
+    total = 0.0
+    reach = -math.inf
+    for low, high in sorted(stretches):
+        low = max(low, reach)
+        if high > low:
+            total += high - low
+            reach  = high
+    return total
+
+
+# Merged shape that holds an edge piece, and the direction of its edge
+# there, which tells the side the shape faces
+class Owners:
+    def __init__(self, region):
+        self.lines = collections.defaultdict(list)
+        for index, polygon in enumerate(region.each()):
+            for edge in polygon.each_edge():
+                self.lines[line_key(edge)].append((index, edge))
+
+    def __call__(self, piece):
+        for index, edge in self.lines.get(line_key(piece), ()):
+            if edge.contains(piece.p1) and edge.contains(piece.p2):
+                return index, direction_key(edge)
+        raise CheckError(f"edge {piece} lies on no merged shape")
+
+
+# ----------------------------------------------------------------------
+# Rule check
+# ----------------------------------------------------------------------
+
+Violation = collections.namedtuple("Violation", "order rule space run box")
 
 
 def wide_lines(metal, width):
@@ -124,34 +166,40 @@ def judge_rule(order, rule, metal, dbu):
     lines = wide_lines(metal, width)
     if not lines:
         return []
+    owners = Owners(metal)
 
     # Spaces and notches both count, and the check is shielded, so a
     # line behind a nearer neighbour is not measured through it.
-    pairs = metal.space_check(space, False, db.Region.Projection, None, run + 1, None)
+    pairs = metal.space_check(space, False, db.Region.Projection, None, None, None)
 
-    violations = []
+    # Facing stretches per wide shape, edge direction and neighbour
+    groups = collections.defaultdict(list)
     for pair in pairs.each():
-        # Wide stretches over a long run
-        found = []
         for edge, other in ((pair.first, pair.second), (pair.second, pair.first)):
             for piece in wide_pieces(edge, lines):
-                match = facing(piece, other)
-                if match is not None and match[1] > run:
-                    found.append((piece, match[0], match[1]))
-        if not found:
+                wide, direction = owners(piece)
+                match = facing(piece, other, direction)
+                if match is not None:
+                    groups[(wide, direction, owners(other)[0])].append(match)
+
+    # Run of each neighbour as a whole
+    found = {}
+    for (wide, direction, neighbour), matches in groups.items():
+        length = covered([(low, high) for low, high, piece, part in matches])
+        if length <= run:
             continue
 
-        # Marker, space and run
-        box      = db.Box()
-        distance = None
-        longest  = 0.0
-        for piece, part, length in found:
+        # Two wide lines facing each other give one violation
+        mirror = (neighbour, (-direction[0], -direction[1]), wide)
+        key    = min((wide, direction, neighbour), mirror)
+        box, distance, longest = found.get(key, (db.Box(), math.inf, 0.0))
+        for low, high, piece, part in matches:
             box     += piece.bbox() + part.bbox()
-            gap      = db.EdgePair(piece, part).distance()
-            distance = gap if distance is None else min(distance, gap)
-            longest  = max(longest, length)
-        violations.append(Violation(order, rule, distance * dbu, longest * dbu, box))
-    return violations
+            distance = min(distance, db.EdgePair(piece, part).distance())
+        found[key] = (box, distance, max(longest, length))
+
+    return [Violation(order, rule, distance * dbu, length * dbu, box)
+            for box, distance, length in found.values()]
 
 
 def judge(regions, dbu):

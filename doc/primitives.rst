@@ -134,6 +134,7 @@ wide_metal  the wide-metal spacing rules of Metal1 to Metal5 and       no violat
 
 The kit's LVS cannot judge the lone guard_ring, because its schematic holds
 no device, so the ring check in its lone form stands in for it. The
-wide-metal check measures the parallel run one edge pair at a time, so a
-neighbour drawn in steps, each shorter than the run limit, is missed (the
-test case wide_metal-2.11, a listed miss).
+wide-metal check takes the parallel run of each neighbouring shape as a
+whole, as the length along the wide line's edge over which that shape lies
+closer than the space limit. A neighbour drawn in steps is therefore judged
+by its steps together, while the runs of separate shapes do not add up.

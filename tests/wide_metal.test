@@ -25,10 +25,12 @@ if {[info exists env(PYTHON_EXE)] && $env(PYTHON_EXE) ne ""} {
 set layouts {
     m1_wide_021 m1_wide_022 m1_limit_019 m1_above_021 m1_run_100 m1_run_110
     m1_both_021 m1_merged_021 m1_notch_021 layers_apart
+    m1_stepped m1_steps_101 m1_steps_100 m1_steps_near_top m1_steps_left m1_steps_left_100
+    m1_steps_drawn_first m1_steps_apart m1_stepped_line m2_steps_101 m2_steps_100
     m2_wide_023 m2_wide_024 m2_limit_023 m3_wide_023 m3_wide_024 m3_limit_023
     m4_wide_023 m4_wide_024 m4_limit_023 m5_wide_023 m5_wide_024 m5_limit_023
     m1_big_059 m1_big_060 m1_big_short_059 m1_big_short_021 m1_big_limit_059
-    m3_big_059 tm2_wide_49 tm2_wide_50 tm2_short_49
+    m3_big_059 m1_big_steps_1001 m1_big_steps_1000 m1_big_steps_width tm2_wide_49 tm2_wide_50 tm2_short_49
     order_first order_second order_layers placed two_tops no_metal no_cell
 }
 
@@ -105,6 +107,12 @@ proc spaces {args} {
         lappend values [lindex $violation 2]
     }
     return $values
+}
+
+# Reported runs in the order of the report
+proc runs {args} {
+    lassign [run $::check {*}$args] code text
+    return [regexp -all -inline -line {run [0-9.]+ um} $text]
 }
 
 # Exit code, an error line, a pass line
@@ -202,11 +210,44 @@ test wide_metal-2.10 {shapes of other layers are not neighbours} -constraints dr
     verdict [layout layers_apart]
 } -result {0 {wide_metal: PASS (2 layers, 2 shapes)}}
 
-# A neighbour in two steps of 0.6 um each still faces the wide line under
-# 0.22 um over 1.2 um; the check measures the run one edge at a time.
+# A neighbour in two steps of 0.6 um each faces the wide line under
+# 0.22 um over 1.2 um in all.
 test wide_metal-2.11 {stepped neighbour under 0.22 um over 1.2 um fails} -constraints drawn -body {
     lindex [verdict [layout m1_stepped]] 0
 } -result 1
+
+test wide_metal-2.12 {steps of 0.50 and 0.51 um under 0.22 um fail} -constraints drawn -body {
+    failures [layout m1_steps_101]
+} -result {1 {{Metal1 M1.e}} {wide_metal: FAIL (1 violations, 1 layers, 2 shapes)}}
+
+test wide_metal-2.13 {steps of 0.50 and 0.50 um under 0.22 um pass} -constraints drawn -body {
+    verdict [layout m1_steps_100]
+} -result {0 {wide_metal: PASS (1 layers, 2 shapes)}}
+
+test wide_metal-2.14 {steps with the nearer step second fail} -constraints drawn -body {
+    failures [layout m1_steps_near_top]
+} -result {1 {{Metal1 M1.e}} {wide_metal: FAIL (1 violations, 1 layers, 2 shapes)}}
+
+test wide_metal-2.15 {steps left of the line over 1.01 um fail} -constraints drawn -body {
+    failures [layout m1_steps_left]
+} -result {1 {{Metal1 M1.e}} {wide_metal: FAIL (1 violations, 1 layers, 2 shapes)}}
+
+test wide_metal-2.16 {steps left of the line over 1.00 um pass} -constraints drawn -body {
+    verdict [layout m1_steps_left_100]
+} -result {0 {wide_metal: PASS (1 layers, 2 shapes)}}
+
+test wide_metal-2.17 {steps drawn before the line fail} -constraints drawn -body {
+    failures [layout m1_steps_drawn_first]
+} -result {1 {{Metal1 M1.e}} {wide_metal: FAIL (1 violations, 1 layers, 2 shapes)}}
+
+# Each neighbour runs 0.6 um, and runs of separate shapes do not add.
+test wide_metal-2.18 {two separate neighbours of 0.6 um each pass} -constraints drawn -body {
+    verdict [layout m1_steps_apart]
+} -result {0 {wide_metal: PASS (1 layers, 3 shapes)}}
+
+test wide_metal-2.19 {line drawn in steps beside a straight neighbour fails} -constraints drawn -body {
+    failures [layout m1_stepped_line]
+} -result {1 {{Metal1 M1.e}} {wide_metal: FAIL (1 violations, 1 layers, 2 shapes)}}
 
 # ----------------------------------------------------------------------
 # Metal2 to Metal5
@@ -227,6 +268,14 @@ foreach number {2 3 4 5} {
         verdict [layout m${number}_limit_023]
     } -result {0 {wide_metal: PASS (1 layers, 2 shapes)}}
 }
+
+test wide_metal-3.13 {Metal2 steps of 0.50 and 0.51 um under 0.24 um fail} -constraints drawn -body {
+    failures [layout m2_steps_101]
+} -result {1 {{Metal2 M2.e}} {wide_metal: FAIL (1 violations, 1 layers, 2 shapes)}}
+
+test wide_metal-3.14 {Metal2 steps of 0.50 and 0.50 um under 0.24 um pass} -constraints drawn -body {
+    verdict [layout m2_steps_100]
+} -result {0 {wide_metal: PASS (1 layers, 2 shapes)}}
 
 # ----------------------------------------------------------------------
 # Lines wider than 10 um
@@ -255,6 +304,18 @@ test wide_metal-4.5 {10.0 um line over 11 um at 0.59 um passes} -constraints dra
 test wide_metal-4.6 {Metal3 10.5 um line over 11 um at 0.59 um fails} -constraints drawn -body {
     failures [layout m3_big_059]
 } -result {1 {{Metal3 M3.f}} {wide_metal: FAIL (1 violations, 1 layers, 2 shapes)}}
+
+test wide_metal-4.7 {10.01 um line, steps of 5.00 and 5.01 um at 0.59 um fail} -constraints drawn -body {
+    failures [layout m1_big_steps_1001]
+} -result {1 {{Metal1 M1.f}} {wide_metal: FAIL (1 violations, 1 layers, 2 shapes)}}
+
+test wide_metal-4.8 {10.01 um line, steps of 5.00 and 5.00 um at 0.59 um pass} -constraints drawn -body {
+    verdict [layout m1_big_steps_1000]
+} -result {0 {wide_metal: PASS (1 layers, 2 shapes)}}
+
+test wide_metal-4.9 {10.00 um line, steps of 5.00 and 5.01 um at 0.59 um pass} -constraints drawn -body {
+    verdict [layout m1_big_steps_width]
+} -result {0 {wide_metal: PASS (1 layers, 2 shapes)}}
 
 # ----------------------------------------------------------------------
 # TopMetal2
@@ -301,6 +362,27 @@ test wide_metal-6.5 {TopMetal2 space and box match the drawing} -constraints dra
 
 test wide_metal-6.6 {box of the worst violation drawn second} -constraints drawn -body {
     figures_agree 0.19 {10.50 0.00 10.69 2.00} [layout order_second]
+} -result ok
+
+test wide_metal-6.7 {least space of steps with the nearer step first} -constraints drawn -body {
+    spaces [layout m1_steps_101]
+} -result 0.210
+
+test wide_metal-6.8 {least space of steps with the nearer step second} -constraints drawn -body {
+    spaces [layout m1_steps_near_top]
+} -result 0.210
+
+test wide_metal-6.9 {run of a stepped neighbour is reported whole} -constraints drawn -body {
+    runs [layout m1_steps_101]
+} -result {{run 1.010 um}}
+
+# The gap spans 0.50 to 0.715 um, and the steps 0.40 to 1.41 um.
+test wide_metal-6.10 {box of a stepped neighbour covers both steps} -constraints drawn -body {
+    figures_agree 0.21 {0.50 0.40 0.715 1.41} [layout m1_steps_101]
+} -result ok
+
+test wide_metal-6.11 {box of a stepped neighbour left of the line} -constraints drawn -body {
+    figures_agree 0.21 {-0.715 0.40 -0.50 1.41} [layout m1_steps_left]
 } -result ok
 
 # ----------------------------------------------------------------------

@@ -23,6 +23,9 @@ LONG          = 5.00
 NEIGHBOUR     = 0.20
 TOP_NEIGHBOUR = 2.00
 
+# Start of a stepped neighbour along its line
+STEP_BOTTOM   = 0.40
+
 # Second pair of the two-violation cases
 OFFSET        = 10.00
 
@@ -112,18 +115,55 @@ def no_metal(name):
 
 
 # ----------------------------------------------------------------------
-# Cases
+# Stepped neighbours
 # ----------------------------------------------------------------------
 
-# Neighbour of two 0.6 um steps at 0.21 and 0.215 um, 1.2 um in all
-def stepped(name):
+# Line and a neighbour to its right in steps of one polygon, each step
+# at its own gap and over its own length, upwards from STEP_BOTTOM
+def draw_steps(drawing, layer, width, gaps, lengths, length, neighbour_first):
+    right  = width + min(gaps) + NEIGHBOUR
+    bottom = STEP_BOTTOM
+    steps  = []
+    for gap, step in zip(gaps, lengths):
+        steps.append((width + gap, bottom, right, bottom + step))
+        bottom += step
+
+    line = [(0.0, 0.0, width, length)]
+    for box in (steps + line if neighbour_first else line + steps):
+        drawing.box(layer, *box)
+
+
+def steps(name, layer, width, gaps, lengths, length=LENGTH, left=False, neighbour_first=False):
     layout, cell = new_layout(name)
-    drawing = Drawing(layout, cell)
-    drawing.box("metal1", 0.0, 0.0, 0.50, 2.0)
-    drawing.box("metal1", 0.71, 0.4, 0.71 + NEIGHBOUR, 1.0)
-    drawing.box("metal1", 0.715, 1.0, 0.71 + NEIGHBOUR, 1.6)
+    trans = db.DTrans.M90 if left else db.DTrans()
+    draw_steps(Drawing(layout, cell, trans=trans), layer, width, gaps, lengths, length, neighbour_first)
     return layout
 
+
+# Two neighbours of 0.6 um apart from each other, 1.2 um in all
+def steps_apart(name):
+    layout, cell = new_layout(name)
+    drawing = Drawing(layout, cell)
+    drawing.box("metal1", 0.00, 0.0, 0.50, 3.0)
+    drawing.box("metal1", 0.71, 0.4, 0.71 + NEIGHBOUR, 1.0)
+    drawing.box("metal1", 0.71, 1.3, 0.71 + NEIGHBOUR, 1.9)
+    return layout
+
+
+# Line drawn in two steps of 0.50 and 0.505 um beside a straight
+# neighbour, which it faces at 0.215 and 0.21 um over 0.6 um each
+def stepped_line(name):
+    layout, cell = new_layout(name)
+    drawing = Drawing(layout, cell)
+    drawing.box("metal1", 0.00, 0.0, 0.500, 1.0)
+    drawing.box("metal1", 0.00, 1.0, 0.505, 2.0)
+    drawing.box("metal1", 0.715, 0.4, 0.715 + NEIGHBOUR, 1.6)
+    return layout
+
+
+# ----------------------------------------------------------------------
+# Cases
+# ----------------------------------------------------------------------
 
 def cases():
     table = {
@@ -138,7 +178,21 @@ def cases():
         "m1_merged_021": merged_line("M1_MERGED_021"),
         "m1_notch_021":  notch("M1_NOTCH_021"),
         "layers_apart":  layers_apart("LAYERS_APART"),
-        "m1_stepped":    stepped("M1_STEPPED"),
+
+        # Stepped neighbours and lines, the run taken as a whole
+        "m1_stepped":        steps("M1_STEPPED", "metal1", 0.50, (0.21, 0.215), (0.60, 0.60)),
+        "m1_steps_101":      steps("M1_STEPS_101", "metal1", 0.50, (0.21, 0.215), (0.50, 0.51)),
+        "m1_steps_100":      steps("M1_STEPS_100", "metal1", 0.50, (0.21, 0.215), (0.50, 0.50)),
+        "m1_steps_near_top": steps("M1_STEPS_NEAR_TOP", "metal1", 0.50, (0.215, 0.21), (0.50, 0.51)),
+        "m1_steps_left":     steps("M1_STEPS_LEFT", "metal1", 0.50, (0.21, 0.215), (0.50, 0.51), left=True),
+        "m1_steps_left_100": steps("M1_STEPS_LEFT_100", "metal1", 0.50, (0.21, 0.215), (0.50, 0.50),
+                                   left=True),
+        "m1_steps_drawn_first": steps("M1_STEPS_DRAWN_FIRST", "metal1", 0.50, (0.21, 0.215), (0.50, 0.51),
+                                      neighbour_first=True),
+        "m1_steps_apart":    steps_apart("M1_STEPS_APART"),
+        "m1_stepped_line":   stepped_line("M1_STEPPED_LINE"),
+        "m2_steps_101":      steps("M2_STEPS_101", "metal2", 0.40, (0.23, 0.235), (0.50, 0.51)),
+        "m2_steps_100":      steps("M2_STEPS_100", "metal2", 0.40, (0.23, 0.235), (0.50, 0.50)),
 
         # Lines wider than 10 um over runs above 10 um
         "m1_big_059":       pair("M1_BIG_059", "metal1", 10.5, 0.59, run=11.0),
@@ -147,6 +201,14 @@ def cases():
         "m1_big_short_021": pair("M1_BIG_SHORT_021", "metal1", 10.5, 0.21, run=9.5),
         "m1_big_limit_059": pair("M1_BIG_LIMIT_059", "metal1", 10.0, 0.59, run=11.0),
         "m3_big_059":       pair("M3_BIG_059", "metal3", 10.5, 0.59, run=11.0),
+
+        # Lines just past 10 um beside stepped neighbours
+        "m1_big_steps_1001":  steps("M1_BIG_STEPS_1001", "metal1", 10.01, (0.59, 0.595), (5.00, 5.01),
+                                    length=11.0),
+        "m1_big_steps_1000":  steps("M1_BIG_STEPS_1000", "metal1", 10.01, (0.59, 0.595), (5.00, 5.00),
+                                    length=11.0),
+        "m1_big_steps_width": steps("M1_BIG_STEPS_WIDTH", "metal1", 10.00, (0.59, 0.595), (5.00, 5.01),
+                                    length=11.0),
 
         # TopMetal2 beside a line wider than 5 um over runs above 50 um
         "tm2_wide_49":  pair("TM2_WIDE_49", "topmetal2", 5.5, 4.9, run=55.0, neighbour=TOP_NEIGHBOUR),
