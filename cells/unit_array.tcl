@@ -64,6 +64,18 @@ namespace eval arnix::unit_array {
         return $row
     }
 
+    # Contact nets along a row: the common source at both ends and
+    # between units, each unit's drain between its two fingers. A lone
+    # unit would otherwise take the drain at both ends.
+    proc row_nets {columns} {
+        variable letters
+        set nets S
+        for {set c 0} {$c < $columns} {incr c} {
+            lappend nets D[string index $letters $c] S
+        }
+        return $nets
+    }
+
     # Port name of the drain of the unit in row r and column c
     proc drain {r c} {
         return D${r}_$c
@@ -117,7 +129,7 @@ namespace eval arnix::unit_array {
         set extra    [expr {$dummies > 0 ? 1 : 0}]
         set total    [expr {$rows + 2 * $extra}]
         set row      [row_pattern $columns]
-        set nets     [arnix::rows::contacts $row]
+        set nets     [row_nets $columns]
 
         arnix::start $name
         set centres {}

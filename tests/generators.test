@@ -228,8 +228,16 @@ test units-default {the default unit_array passes} -body {
 } -result {}
 
 test units-pattern {each unit has its own drain between two fingers} -body {
-    arnix::rows::contacts [arnix::unit_array::row_pattern 3]
+    arnix::unit_array::row_nets 3
 } -result {S Da S Db S Dc S}
+
+test units-pattern-lone {a lone unit has its drain between its fingers, not at both ends} -body {
+    arnix::unit_array::row_nets 1
+} -result {S Da S}
+
+test units-pattern-shared {the row nets agree with the shared drain rule where it has one answer} -body {
+    expr {[arnix::unit_array::row_nets 4] eq [arnix::rows::contacts [arnix::unit_array::row_pattern 4]]}
+} -result 1
 
 test units-w-edges {units of 0.6 um and 20 um pass} -body {
     arnix::unit_array::check [units w 0.6]
