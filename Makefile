@@ -12,7 +12,13 @@ export PDK_ROOT PYTHON_EXE
 
 CELLS      := mirror_pair mirror_pair_p guard_ring diff_pair diff_pair_p unit_array
 MATCHED    := mirror_pair mirror_pair_p diff_pair diff_pair_p unit_array
+
+# Matched arrays placed inside the clamped mirror, each an instance of a
+# primitive, judged inside the block's GDS
+BLOCK_MATCHED := pair_m1_m2 amp_input amp_bias_n amp_tail amp_load sink_ms \
+                 floor_p amp_fold amp_boost amp_casc_a amp_casc_b amp_stack_top
 CONFIGS    := primitives clamped_mirror weight_column
+BLOCKS     := clamped_mirror
 MAG        := build/mag
 
 .PHONY: all layouts schematics checks check-dummies check-rings check-latchup check-wide-metal unit sizing signoff test studies datasheets clean
@@ -23,12 +29,25 @@ all: layouts checks sizing signoff
 # Layouts
 # ----------------------------------------------------------------------
 
-layouts: $(CELLS:%=$(MAG)/%.mag) $(CELLS:%=$(MAG)/%.gds)
+layouts: $(CELLS:%=$(MAG)/%.mag) $(CELLS:%=$(MAG)/%.gds) $(BLOCKS:%=$(MAG)/%.mag) $(BLOCKS:%=$(MAG)/%.gds) \
+         $(BLOCKS:%=$(MAG)/%.lef)
 
 $(MAG)/%.mag: $(wildcard cells/*.tcl)
 	@mkdir -p $(MAG)
 	CELL=$* FOLDER=$(MAG) $(MAGIC) cells/build.tcl </dev/null >$(MAG)/$*.build.log 2>&1 \
 	    || { cat $(MAG)/$*.build.log; exit 1; }
+	@test -s $@
+
+# The block writes its parts' cells beside its own.
+$(MAG)/clamped_mirror.mag: blocks/clamped_mirror/layout.tcl $(wildcard cells/*.tcl)
+	@mkdir -p $(MAG)
+	FOLDER=$(MAG) $(MAGIC) blocks/clamped_mirror/layout.tcl </dev/null >$(MAG)/clamped_mirror.build.log 2>&1 \
+	    || { cat $(MAG)/clamped_mirror.build.log; exit 1; }
+	@test -s $@
+
+$(MAG)/%.lef: $(MAG)/%.mag cells/lef.tcl
+	CELL=$* FOLDER=$(MAG) $(MAGIC) cells/lef.tcl </dev/null >$(MAG)/$*.lef.log 2>&1 \
+	    || { cat $(MAG)/$*.lef.log; exit 1; }
 	@test -s $@
 
 $(MAG)/%.gds: $(MAG)/%.mag cells/gds.tcl
@@ -57,20 +76,27 @@ check-dummies: layouts
 	@for cell in $(MATCHED); do \
 	    $(PYTHON_EXE) checks/dummies.py $(MAG)/$$cell.gds --cell $$cell || exit 1; \
 	done
+	@for cell in $(BLOCK_MATCHED); do \
+	    $(PYTHON_EXE) checks/dummies.py $(MAG)/clamped_mirror.gds --cell $$cell || exit 1; \
+	done
 
 check-rings: layouts
 	@for cell in $(MATCHED); do \
 	    $(PYTHON_EXE) checks/rings.py $(MAG)/$$cell.gds --cell $$cell || exit 1; \
 	done
 	$(PYTHON_EXE) checks/rings.py $(MAG)/guard_ring.gds --cell guard_ring --lone B
+	@for cell in $(BLOCK_MATCHED); do \
+	    $(PYTHON_EXE) checks/rings.py $(MAG)/clamped_mirror.gds --cell $$cell || exit 1; \
+	done
+	$(PYTHON_EXE) checks/rings.py $(MAG)/clamped_mirror.gds --cell clamped_mirror
 
 check-latchup: layouts
-	@for cell in $(CELLS); do \
+	@for cell in $(CELLS) $(BLOCKS); do \
 	    $(PYTHON_EXE) checks/latchup.py $(MAG)/$$cell.gds --cell $$cell || exit 1; \
 	done
 
 check-wide-metal: layouts
-	@for cell in $(CELLS); do \
+	@for cell in $(CELLS) $(BLOCKS); do \
 	    $(PYTHON_EXE) checks/wide_metal.py $(MAG)/$$cell.gds --cell $$cell || exit 1; \
 	done
 
@@ -102,7 +128,7 @@ clean:
 # Datasheet tables and plots (outside CI, after `make signoff`)
 # ----------------------------------------------------------------------
 
-DATASHEET_TITLE ?= signoff run signoff/clamped_mirror.toml, schematic
+DATASHEET_TITLE ?= signoff run signoff/clamped_mirror.toml, extracted layout
 
 # Step plot: tt and the corner of least phase margin, the whole tail at
 # 10 pA and 10 nA and the first run's 6 us at 10 uA
@@ -116,6 +142,9 @@ datasheets:
 	    signoff/clamped_mirror.limits.toml signoff/clamped_mirror.toml
 	python3 doc/plots/clamped_mirror_dc.py build/signoff/clamped_mirror/spec/values.csv \
 	    doc/plots/clamped_mirror_dc.png --title "$(DATASHEET_TITLE)"
+	python3 doc/plots/clamped_mirror_layout.py $(MAG)/clamped_mirror.gds doc/plots/clamped_mirror_layout.png \
+	    --title "$(MAG)/clamped_mirror.gds, built by make layouts"
+	python3 doc/wiring_caps.py build/signoff/clamped_mirror/netlists/clamped_mirror.spice IN src x OUT
 	python3 doc/plots/clamped_mirror_step.py doc/plots/clamped_mirror_step.png --title "$(DATASHEET_TITLE)" \
 	    --run "tt 10 pA=$(STEP)/tt_ic_10p/step.txt" \
 	    --run "tt 10 nA=$(STEP)/tt_ic_10n/step.txt" \

@@ -93,6 +93,26 @@ namespace eval arnix {
         rect via2   [expr {$x - $v}] [expr {$y - $v}] [expr {$x + $v}] [expr {$y + $v}]
     }
 
+    # Via3 on a 0.3 um pad in Metal3 and Metal4, centred at x y
+    proc via3 {x y} {
+        variable rule
+        set h [expr {$rule(pad) / 2.0}]
+        set v [expr {$rule(via) / 2.0}]
+        rect metal3 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+        rect metal4 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+        rect via3   [expr {$x - $v}] [expr {$y - $v}] [expr {$x + $v}] [expr {$y + $v}]
+    }
+
+    # Via4 on a 0.3 um pad in Metal4 and Metal5, centred at x y
+    proc via4 {x y} {
+        variable rule
+        set h [expr {$rule(pad) / 2.0}]
+        set v [expr {$rule(via) / 2.0}]
+        rect metal4 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+        rect metal5 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+        rect via4   [expr {$x - $v}] [expr {$y - $v}] [expr {$x + $v}] [expr {$y + $v}]
+    }
+
     # Port label on metal, in the top cell
     variable ports 0
 
@@ -168,6 +188,12 @@ namespace eval arnix {
             cellname delete $name
         }
         load $name -silent
+
+        # a cell read back from an earlier run keeps its placed cells
+        foreach use [cellname list childinst $name] {
+            select cell $use
+            delete
+        }
         select top cell
         erase *
         select clear

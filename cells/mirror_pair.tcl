@@ -99,8 +99,10 @@ namespace eval arnix::mirror_pair {
     # Drawing
     # ------------------------------------------------------------------
 
-    # Channel plan: S, DA and DB below each row, GA and GB above it
-    variable below {S 0 DA 1 DB 2}
+    # Channel plan: DA, S and DB below each row, GA and GB above it. The
+    # source line and trunk lie between those of the two drains, so the
+    # drains of A and B never run side by side.
+    variable below {DA 0 S 1 DB 2}
     variable above {A 0 B 1}
 
     proc below_line {y0 net} {
@@ -167,8 +169,8 @@ namespace eval arnix::mirror_pair {
         # trunks in Metal3, gates on the left and diffusion nets on the right
         set trunk(GA) -1.0
         set trunk(GB) -1.6
-        set trunk(S)  [expr {$length + 1.0}]
-        set trunk(DA) [expr {$length + 1.6}]
+        set trunk(DA) [expr {$length + 1.0}]
+        set trunk(S)  [expr {$length + 1.6}]
         set trunk(DB) [expr {$length + 2.2}]
         foreach net {GA GB S DA DB} {
             set ys {}

@@ -120,6 +120,7 @@ namespace eval arnix::unit_array {
         set rows    [dict get $params rows]
         set columns [dict get $params columns]
         set dummies [dict get $params dummies]
+        set ring    [dict get $params ring]
         set line2   [expr {$rule(line) / 2.0}]
 
         # vertical plan: a dummy row below and above the array
@@ -141,16 +142,29 @@ namespace eval arnix::unit_array {
             arnix::rows::draw $type $finger $y0 $gates $contacts $length \
                 [namespace code side_of] [namespace code [list line_of $yt $dummy]] \
                 [namespace code [list contact_line_of $y0 $yt $dummy]]
-            lappend centres S [expr {$yt + [offset 1]}]
             if {!$dummy} {
-                lappend centres G [expr {$yt + [offset 0]}]
+                lappend centres S [expr {$yt + [offset 1]}] G [expr {$yt + [offset 0]}]
+            } elseif {!$ring} {
+                lappend centres S [expr {$yt + [offset 1]}]
             }
 
-            # A dummy row is all source, so one plate joins its bars and
-            # columns, which would otherwise stand too close in Metal1.
+            # A dummy row is tied whole by one plate, which joins its bars
+            # and columns that would otherwise stand too close in Metal1.
+            # Inside a ring the plate runs on to the ring, so the row sits
+            # at the bulk and loads no signal node of the common source.
             if {$dummy} {
-                arnix::rect metal1 0 [expr {$yt + $rule(polycut_low) - 0.05}] \
-                                   $length [expr {$yt + [offset 1] + $line2}]
+                set low  [expr {$yt + $rule(polycut_low) - 0.05}]
+                set high [expr {$yt + [offset 1] + $line2}]
+                if {$ring} {
+                    set yc [expr {$yt + [offset 1]}]
+                    arnix::rect metal2 0 [expr {$yc - $line2}] $length [expr {$yc + $line2}]
+                    if {$r == 0} {
+                        arnix::rect metal1 0 [expr {-$rule(tie_to_device)}] $length [expr {$y0 + 0.3}]
+                    } else {
+                        set high [expr {$total * $rowpitch + $rule(tie_to_device)}]
+                    }
+                }
+                arnix::rect metal1 0 $low $length $high
                 continue
             }
 

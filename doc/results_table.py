@@ -40,8 +40,17 @@ def read_rows(paths):
     return rows, corners
 
 
-# Values by row and corner, from a values.csv of signoff
-def read_values(path, corners):
+# Values by row and corner, from a values.csv of signoff. A row of a
+# cell's area has one value for the layout, filed under LAYOUT.
+LAYOUT = "layout"
+
+
+def is_area(spec):
+    return str(spec.get("figure", "")).endswith(".area_um2")
+
+
+def read_values(path, corners, rows=()):
+    areas = {spec["name"] for spec in rows if is_area(spec)}
     values = {}
     try:
         handle = open(path, newline="")
@@ -57,7 +66,9 @@ def read_values(path, corners):
                 raise TableError(f"{path} line {number}: {len(line)} fields, not 5")
             row, where, value, unit, netlist = line
             corner = where.split()[0] if where.strip() else ""
-            if corner not in corners:
+            if row in areas and where.startswith("the bounding box of "):
+                corner = LAYOUT
+            elif corner not in corners:
                 raise TableError(f"{path} line {number}: unknown corner in '{where}'")
             try:
                 number_value = float(value)
@@ -103,9 +114,14 @@ def limit_text(spec):
 def table(rows, corners, values):
     header = ["Row", "Limit"] + corners
     lines = [header]
+    areas = []
     for spec in rows:
         by_corner = values.get(spec["name"], {})
         if not by_corner:
+            continue
+        if is_area(spec):
+            areas.append(f"{spec['name']}: {cell(spec, by_corner.get(LAYOUT, []))} ({limit_text(spec)}), "
+                         f"bounding box of the layout")
             continue
         lines.append([spec["name"], limit_text(spec)] + [cell(spec, by_corner.get(c, [])) for c in corners])
     if len(lines) == 1:
@@ -117,7 +133,7 @@ def table(rows, corners, values):
     for line in lines[1:]:
         out.append("  ".join(text.ljust(width) for text, width in zip(line, widths)).rstrip())
     out.append(rule)
-    return "\n".join(out)
+    return "\n".join(out + areas)
 
 
 # ----------------------------------------------------------------------
@@ -131,7 +147,7 @@ def main(argv):
     options = parser.parse_args(argv)
     try:
         rows, corners = read_rows(options.limits)
-        print(table(rows, corners, read_values(options.values, corners)))
+        print(table(rows, corners, read_values(options.values, corners, rows)))
     except TableError as error:
         print(f"results_table: ERROR {error}", file=sys.stderr)
         return 2

@@ -18,7 +18,7 @@ namespace eval mirror {
     array set plan {
         cp            1e-12
         ca            3.0e-12
-        cc            0.66e-12
+        cc            0.50e-12
         wiring        0.1e-12
         floor         5e-6
         tail          2e-6

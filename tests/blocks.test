@@ -105,26 +105,44 @@ test generator-missing-primitive {a missing primitive schematic is an error} -bo
 # Fault patches
 # ----------------------------------------------------------------------
 
-test fault-missized {the output fault removes one string of three from M2 only} -body {
-    set copy [file join $work fault]
+# A copy of the block's schematic and layout script, patched
+proc patched {name patch} {
+    global work root schematic
+    set copy [file join $work $name]
+    file delete -force $copy
     file mkdir [file join $copy blocks clamped_mirror]
-    file copy -force $schematic [file join $copy blocks clamped_mirror]
-    exec patch -s -p1 -d $copy < [file join $root tests faults output_missized.patch]
-    set before [instances [slurp $schematic] mirror_pair]
-    set after  [instances [slurp [file join $copy blocks clamped_mirror clamped_mirror.spice]] mirror_pair]
-    list [llength [lsearch -all -regexp $before {^xa}]] [llength [lsearch -all -regexp $after {^xa}]] \
-        [llength [lsearch -all -regexp $before {^xb}]] [llength [lsearch -all -regexp $after {^xb}]]
-} -result {9 9 9 6}
+    file copy -force $schematic [file join $root blocks clamped_mirror layout.tcl] \
+        [file join $copy blocks clamped_mirror]
+    exec patch -s -p1 -d $copy < [file join $root tests faults $patch.patch]
+    return [file join $copy blocks clamped_mirror]
+}
 
-# The starved tail: the four fixed fingers go from W/L = 2/4 to 0.5/8
-# and tail_x from 3.5/1 to 0.44/1, an eighth each; nothing else changes
-test fault-starved {the starved-bias fault cuts the first-stage tail to an eighth only} -body {
-    set copy [file join $work starved]
-    file mkdir [file join $copy blocks clamped_mirror]
-    file copy -force $schematic [file join $copy blocks clamped_mirror]
-    exec patch -s -p1 -d $copy < [file join $root tests faults ota_bias_starved.patch]
+# Lines of a file in one that are not in the other
+proc added {old new} {
+    set lines {}
+    foreach line [split [slurp $new] \n] {
+        if {$line ni [split [slurp $old] \n]} {
+            lappend lines [string trim $line]
+        }
+    }
+    return $lines
+}
+
+test fault-missized {the output fault cuts one string of three off OUT in M2 only, in both views} -body {
+    set copy [patched missized output_missized]
+    set before [instances [slurp $schematic] mirror_pair]
+    set after  [instances [slurp [file join $copy clamped_mirror.spice]] mirror_pair]
+    list [llength [lsearch -all -regexp $before {^xa\d+ DA }]] [llength [lsearch -all -regexp $after {^xa\d+ DA }]] \
+        [llength [lsearch -all -regexp $before {^xb\d+ DB }]] [llength [lsearch -all -regexp $after {^xb\d+ DB }]] \
+        [added [file join $root blocks clamped_mirror layout.tcl] [file join $copy layout.tcl]]
+} -result {3 3 3 2 {{load pair_m1_m2} {box values 84.92um 12.05um 85.12um 12.25um} {erase via2} save}}
+
+# The starved tail: the four fixed fingers go from W/L = 2/4 to 0.3/4
+# and tail_x from 3.5/1 to 0.44/1; nothing else changes
+test fault-starved {the starved-bias fault cuts the first-stage tail only, in both views} -body {
+    set copy [patched starved ota_bias_starved]
     set before [instances [slurp $schematic] folded_cascode]
-    set after  [instances [slurp [file join $copy blocks clamped_mirror clamped_mirror.spice]] folded_cascode]
+    set after  [instances [slurp [file join $copy clamped_mirror.spice]] folded_cascode]
     set changed {}
     foreach old $before new $after {
         if {$old ne $new} {
@@ -133,13 +151,22 @@ test fault-starved {the starved-bias fault cuts the first-stage tail to an eight
             lappend changed [lindex $new 0] [format %.4f [expr {(double($w1) / $l1) / (double($w0) / $l0)}]]
         }
     }
-    list [llength $before] [llength $after] $changed
-} -match glob -result {* * {xtail_1_1 0.1250 xtail_1_2 0.1250 xtail_2_1 0.1250 xtail_2_2 0.1250 xtail_x 0.1257}}
+    list [llength $before] [llength $after] $changed \
+        [lmap line [added [file join $root blocks clamped_mirror layout.tcl] [file join $copy layout.tcl]] {lrange $line 0 5}]
+} -match glob -result {* * {xtail_1_1 0.1500 xtail_1_2 0.1500 xtail_2_1 0.1500 xtail_2_2 0.1500 xtail_x 0.1257} {{amp_tail unit_array {type n w 0.6 l 4 rows 2 columns 1}} {amp_tail_x sg13g2::sg13_hv_nmos {w 0.44 l 1 nf 1 guard 0 viasrc 0 viadrn 0}}}}
+
+test fault-layout-only {the layout faults leave the schematic as it is and change the pair's call} -body {
+    lmap patch {output_missized_layout block_guard_ring_removed block_dummies_removed} {
+        set copy [patched $patch $patch]
+        list [expr {[slurp $schematic] eq [slurp [file join $copy clamped_mirror.spice]]}] \
+            [lrange [lsearch -inline [added [file join $root blocks clamped_mirror layout.tcl] [file join $copy layout.tcl]] pair_m1_m2*] 0 end]
+    }
+} -result {{1 {pair_m1_m2 mirror_pair {w 2}}} {1 {pair_m1_m2 mirror_pair {ring 0}}} {1 {pair_m1_m2 mirror_pair {dummies 0}}}}
 
 test fault-first-lines {each fault patch says it is a deliberate test bug} -body {
-    lmap patch {output_missized ota_bias_starved} {
-        string match "Deliberate test bug:*" [lindex [split [slurp [file join $root tests faults $patch.patch]] \n] 0]
+    lmap patch [lsort [glob -tails -directory [file join $root tests faults] *.patch]] {
+        string match "Deliberate test bug:*" [lindex [split [slurp [file join $root tests faults $patch]] \n] 0]
     }
-} -result {1 1}
+} -result {1 1 1 1 1 1 1}
 
 cleanupTests

@@ -47,9 +47,20 @@ test worst-both {a row with both limits gives both ends} -body {
     cells $text offset
 } -result {{-5 to 5 mV} {-2.5 to 2.25} {not run}}
 
+# area: one value of the layout, past its limit of 100 um2
+test area {an area row gives its one value under the table} -body {
+    lassign [table values_area.csv] code text
+    list $code [lindex [split $text \n] end] [cells $text error]
+} -result {0 {area: 120.5 (at most 100 um2), bounding box of the layout} {{at most 1 %} 0.75 0.9}}
+
 # ----------------------------------------------------------------------
 # Errors
 # ----------------------------------------------------------------------
+
+test area-where-other-row {a bounding box as the place of a row that is no area is an error} -body {
+    lassign [table values_area_wrong.csv] code text
+    list $code [string match "*unknown corner*" $text]
+} -result {2 1}
 
 test garbled {a garbled value is an error} -body {
     lassign [table values_garbled.csv] code text

@@ -58,7 +58,7 @@ set sink {w=60u l=1u ng=6}
 # MIM capacitors: C_A of four units, C_c of one
 set cap_a_units 4
 set cap_a_side  22.3u
-set cap_c_side  20.9u
+set cap_c_side  18.2u
 
 # ----------------------------------------------------------------------
 # Netlist

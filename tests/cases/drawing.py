@@ -24,11 +24,13 @@ LAYERS = {
     "via2":        (29,  0),
     "metal3":      (30,  0),
     "nwell":       (31,  0),
+    "mim":         (36,  0),
     "thickgateox": (44,  0),
     "pwell_block": (46,  21),
     "via3":        (49,  0),
     "metal4":      (50,  0),
     "metal5":      (67,  0),
+    "topmetal1":   (126, 0),
     "topmetal2":   (134, 0),
 }
 

@@ -21,3 +21,9 @@ figure = "dc.offset_mv"
 min = -5
 max = 5
 unit = "mV"
+
+[[spec]]
+name = "area"
+figure = "block.area_um2"
+max = 100
+unit = "um2"

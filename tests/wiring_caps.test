@@ -1,0 +1,41 @@
+# ----------------------------------------------------------------------
+# wiring_caps.test
+# Tests of the wiring capacitance sum
+# ----------------------------------------------------------------------
+
+package require tcltest 2
+namespace import ::tcltest::*
+
+set root   [file dirname [file dirname [file normalize [info script]]]]
+set script [file join $root doc wiring_caps.py]
+set cases  [file join $root tests cases]
+
+proc caps {netlist args} {
+    set code [catch {exec python3 $::script $netlist {*}$args 2>@1} output options]
+    if {$code} {
+        set code [lindex [dict get $options -errorcode] 2]
+        regsub {\nchild process exited abnormally$} $output {} output
+    }
+    return [list $code $output]
+}
+
+# Sums written out by hand in the case's comment
+test sums {each net sums its capacitors, a coupling one on both nets} -body {
+    caps [file join $cases wiring_good.spice] IN src x
+} -result {0 {IN 512.5 fF
+src 42.5 fF
+x 3.0 fF}}
+
+test missing-net {a net with no capacitor is an error} -body {
+    caps [file join $cases wiring_good.spice] IN OUT
+} -result {2 {wiring_caps: ERROR no capacitor on net OUT}}
+
+test missing-file {a missing netlist is an error} -body {
+    lindex [caps [file join $cases no_such.spice] IN] 0
+} -result 2
+
+test garbled {a capacitor of no number is an error} -body {
+    caps [file join $cases wiring_garbled.spice] IN
+} -result {2 {wiring_caps: ERROR line 2: capacitance 'ten' is not a number}}
+
+cleanupTests
