@@ -45,13 +45,13 @@ $(MAG)/clamped_mirror.mag: blocks/clamped_mirror/layout.tcl $(wildcard cells/*.t
 	    || { cat $(MAG)/clamped_mirror.build.log; exit 1; }
 	@test -s $@
 
-$(MAG)/%.lef: $(MAG)/%.mag cells/lef.tcl
-	CELL=$* FOLDER=$(MAG) $(MAGIC) cells/lef.tcl </dev/null >$(MAG)/$*.lef.log 2>&1 \
+$(MAG)/%.lef: $(MAG)/%.mag cells/write.tcl
+	CELL=$* FOLDER=$(MAG) VIEW=lef $(MAGIC) cells/write.tcl </dev/null >$(MAG)/$*.lef.log 2>&1 \
 	    || { cat $(MAG)/$*.lef.log; exit 1; }
 	@test -s $@
 
-$(MAG)/%.gds: $(MAG)/%.mag cells/gds.tcl
-	CELL=$* FOLDER=$(MAG) $(MAGIC) cells/gds.tcl </dev/null >$(MAG)/$*.gds.log 2>&1 \
+$(MAG)/%.gds: $(MAG)/%.mag cells/write.tcl
+	CELL=$* FOLDER=$(MAG) VIEW=gds $(MAGIC) cells/write.tcl </dev/null >$(MAG)/$*.gds.log 2>&1 \
 	    || { cat $(MAG)/$*.gds.log; exit 1; }
 	@test -s $@
 

@@ -73,45 +73,19 @@ namespace eval arnix {
         paint $layer
     }
 
-    # Via1 on a 0.3 um pad in Metal1 and Metal2, centred at x y
-    proc via1 {x y} {
+    # A via on a 0.3 um pad in the metals below and above it, centred at
+    # x y
+    proc via {cut lower upper x y} {
         variable rule
         set h [expr {$rule(pad) / 2.0}]
         set v [expr {$rule(via) / 2.0}]
-        rect metal1 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-        rect metal2 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-        rect via1   [expr {$x - $v}] [expr {$y - $v}] [expr {$x + $v}] [expr {$y + $v}]
+        rect $lower [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+        rect $upper [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+        rect $cut   [expr {$x - $v}] [expr {$y - $v}] [expr {$x + $v}] [expr {$y + $v}]
     }
 
-    # Via2 on a 0.3 um pad in Metal2 and Metal3, centred at x y
-    proc via2 {x y} {
-        variable rule
-        set h [expr {$rule(pad) / 2.0}]
-        set v [expr {$rule(via) / 2.0}]
-        rect metal2 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-        rect metal3 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-        rect via2   [expr {$x - $v}] [expr {$y - $v}] [expr {$x + $v}] [expr {$y + $v}]
-    }
-
-    # Via3 on a 0.3 um pad in Metal3 and Metal4, centred at x y
-    proc via3 {x y} {
-        variable rule
-        set h [expr {$rule(pad) / 2.0}]
-        set v [expr {$rule(via) / 2.0}]
-        rect metal3 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-        rect metal4 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-        rect via3   [expr {$x - $v}] [expr {$y - $v}] [expr {$x + $v}] [expr {$y + $v}]
-    }
-
-    # Via4 on a 0.3 um pad in Metal4 and Metal5, centred at x y
-    proc via4 {x y} {
-        variable rule
-        set h [expr {$rule(pad) / 2.0}]
-        set v [expr {$rule(via) / 2.0}]
-        rect metal4 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-        rect metal5 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-        rect via4   [expr {$x - $v}] [expr {$y - $v}] [expr {$x + $v}] [expr {$y + $v}]
-    }
+    proc via1 {x y} { via via1 metal1 metal2 $x $y }
+    proc via2 {x y} { via via2 metal2 metal3 $x $y }
 
     # Port label on metal, in the top cell
     variable ports 0

@@ -25,8 +25,8 @@ proc drawn {cell tag params} {
     global folder magicrc root
     set here [file join $folder $tag]
     file mkdir $here
-    foreach script {build.tcl gds.tcl} {
-        exec env CELL=$cell FOLDER=$here PARAMS=$params \
+    foreach script {build.tcl write.tcl} {
+        exec env CELL=$cell FOLDER=$here PARAMS=$params VIEW=gds \
             magic -dnull -noconsole -rcfile $magicrc [file join $root cells $script] \
             << "" 2>@1
     }

@@ -7,9 +7,14 @@
 # Called as: python3 doc/plots/clamped_mirror_layout.py LAYOUT.gds OUTPUT.png --title TEXT [--cell NAME] [--no-outlines]
 
 import argparse
-import io
 import os
 import sys
+
+# The bytecode cache is not written, because git does not ignore it
+sys.dont_write_bytecode = True
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import packed_png
 
 # ----------------------------------------------------------------------
 # Contents
@@ -166,7 +171,6 @@ def draw(cell, bounds, drawn, placed, output, title):
     from matplotlib.colors import to_rgba
     from matplotlib.lines import Line2D
     from matplotlib.patches import Patch, PathPatch, Rectangle
-    from PIL import Image
 
     height_px = figure_height(bounds.width(), bounds.height())
     pyplot.rcParams.update({"font.size": 7})
@@ -202,21 +206,7 @@ def draw(cell, bounds, drawn, placed, output, title):
                 fontsize=6, frameon=False)
     figure.suptitle(title, fontsize=7, y=1 - TITLE_PX / height_px, va="top")
 
-    # Overlapping translucent layers give many shades, so the image is
-    # cut down to a palette to keep the PNG small.
-    buffer = io.BytesIO()
-    figure.savefig(buffer, format="png", dpi=DPI, metadata={"Software": None})
-    pyplot.close(figure)
-    image = Image.open(buffer).convert("RGB").quantize(colors=COLOURS)
-    packed = io.BytesIO()
-    image.save(packed, format="png", optimize=True)
-
-    # The size is checked before the file is written, so a refusal leaves no PNG behind.
-    size = len(packed.getvalue())
-    if size > LARGEST_PNG:
-        raise Refusal(f"{output} would be {size} bytes, more than {LARGEST_PNG}")
-    with open(output, "wb") as handle:
-        handle.write(packed.getvalue())
+    packed_png.save(figure, output, DPI, COLOURS, LARGEST_PNG, metadata={"Software": None})
 
 
 def main(argv):
@@ -233,7 +223,7 @@ def main(argv):
         drawn = shapes(layout, cell)
         placed = [] if arguments.no_outlines else outlines(layout, cell)
         draw(cell, bounds, drawn, placed, arguments.output, arguments.title)
-    except (Refusal, OSError, ImportError) as problem:
+    except (Refusal, packed_png.TooLarge, OSError, ImportError) as problem:
         print(f"clamped_mirror_layout: ERROR {problem}", file=sys.stderr)
         return 2
 

@@ -8,10 +8,15 @@
 
 import argparse
 import array
-import io
 import math
 import os
 import sys
+
+# The bytecode cache is not written, because git does not ignore it
+sys.dont_write_bytecode = True
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import packed_png
 
 # ----------------------------------------------------------------------
 # Contents
@@ -178,23 +183,7 @@ def draw(columns, output, title):
     figure.suptitle(title, fontsize=7)
     figure.tight_layout()
 
-    # Antialiased ringing fills whole bands with shades and can take the
-    # PNG past its size limit, so the image is cut down to a palette.
-    from PIL import Image
-
-    buffer = io.BytesIO()
-    figure.savefig(buffer, format="png", dpi=DPI)
-    pyplot.close(figure)
-    image = Image.open(buffer).convert("RGB").quantize(colors=COLOURS)
-    packed = io.BytesIO()
-    image.save(packed, format="png", optimize=True)
-
-    # The size is checked before the file is written, so a refusal leaves no PNG behind.
-    size = len(packed.getvalue())
-    if size > LARGEST_PNG:
-        raise Refusal(f"{output} would be {size} bytes, more than {LARGEST_PNG}")
-    with open(output, "wb") as handle:
-        handle.write(packed.getvalue())
+    packed_png.save(figure, output, DPI, COLOURS, LARGEST_PNG)
 
 
 def main(argv):
@@ -214,7 +203,7 @@ def main(argv):
                 raise Refusal(f"run label '{label}' given twice")
         columns = group([(label, read(path)) for label, path in pairs])
         draw(columns, arguments.output, arguments.title)
-    except (Refusal, OSError, UnicodeDecodeError, ImportError) as problem:
+    except (Refusal, packed_png.TooLarge, OSError, UnicodeDecodeError, ImportError) as problem:
         print(f"clamped_mirror_step: ERROR {problem}", file=sys.stderr)
         return 2
     for place, (level, runs) in enumerate(columns, start=1):
