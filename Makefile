@@ -130,8 +130,8 @@ clean:
 
 DATASHEET_TITLE ?= signoff run signoff/clamped_mirror.toml, extracted layout
 
-# Step plot: tt and the corner of least phase margin, the whole tail at
-# 10 pA and 10 nA and the first run's 6 us at 10 uA
+# Step plot: tt and the corner of the largest overshoot, the whole tail
+# at 10 pA and 10 nA and the first run's 6 us at 10 uA
 STEP_CORNER ?= ff_cold
 STEP        := build/signoff/clamped_mirror/spec/step
 
@@ -141,7 +141,7 @@ datasheets:
 	python3 doc/results_table.py build/signoff/clamped_mirror/spec/values.csv \
 	    signoff/clamped_mirror.limits.toml signoff/clamped_mirror.toml
 	python3 doc/plots/clamped_mirror_dc.py build/signoff/clamped_mirror/spec/values.csv \
-	    doc/plots/clamped_mirror_dc.png --title "$(DATASHEET_TITLE)"
+	    doc/plots/clamped_mirror_dc.png --title "$(DATASHEET_TITLE)" --netlist layout
 	python3 doc/plots/clamped_mirror_layout.py $(MAG)/clamped_mirror.gds doc/plots/clamped_mirror_layout.png \
 	    --title "$(MAG)/clamped_mirror.gds, built by make layouts"
 	python3 doc/wiring_caps.py build/signoff/clamped_mirror/netlists/clamped_mirror.spice IN src x OUT

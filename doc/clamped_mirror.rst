@@ -35,7 +35,7 @@ fed into IBIAS, and no bias loop feeds itself, so the block has no
 zero-current state and no start-up path.
 
 The loop is compensated by C_A (3.0 pF) from SRC to IN, which cancels the
-integrator at IN above g_m1 / C_A, and by C_c (0.66 pF) from X to SRC
+integrator at IN above g_m1 / C_A, and by C_c (0.50 pF) from X to SRC
 around MS. Both are MIM capacitors. The sizes follow *Sizing of the
 clamped mirror*, with the changes given in *Changes to the plan*
 (Section 3.2), which also records the attempts that led to this loop.
@@ -43,8 +43,12 @@ clamped mirror*, with the changes given in *Changes to the plan*
 The schematic is blocks/clamped_mirror/clamped_mirror.spice, typed out
 by blocks/clamped_mirror/netlist.tcl. It holds the kit's sg13_hv_nmos,
 sg13_hv_pmos and cap_cmim and the project's mirror_pair and diff_pair,
-and no ideal element. The layout is not drawn yet, so every figure below
-comes from the schematic.
+and no ideal element. The layout is drawn by
+blocks/clamped_mirror/layout.tcl (Section 5). The results of Sections 6
+and 7 come from the extracted layout, the loop gain of Section 8 from the
+schematic. Sections 9 to 11 were measured on the schematic with the
+earlier C_c of 0.66 pF and were not run again after C_c was cut to
+0.50 pF for the extracted layout (Section 5.4).
 
 2 Pins
 ------
@@ -63,6 +67,12 @@ IBIAS    bias       bias current fed into the block, 1 uA
 VDD      supply     3.3 V
 VSS      supply     ground, and the substrate of every NMOS device
 =======  =========  ==========================================================
+
+Every pin except VSS is a Metal4 line that ends at the left edge of the
+layout, where it is labelled. VSS is labelled on the Metal1 of the
+block's substrate ring. The LEF abstract (build/mag/clamped_mirror.lef,
+written by `make layouts` with Magic's lef write) gives the same pins and
+covers every other shape with obstructions.
 
 3 Devices
 ---------
@@ -89,7 +99,7 @@ PMOS reference            pmos         1 unit of 1/10, diode, pulled by 1 nmos u
 PMOS cascode stack        pmos         2/4 diode over 0.5/10, pulled by 1 nmos unit      1 uA
 I_floor                   pmos         5 units of 1/10                                   5 uA
 C_A                       cap_cmim     4 units of 22.3 x 22.3 um, 3.00 pF
-C_c                       cap_cmim     1 unit of 20.9 x 20.9 um, 0.66 pF
+C_c                       cap_cmim     1 unit of 18.2 x 18.2 um, 0.50 pF
 ========================  ===========  ================================================  ==================
 
 4 Operating point
@@ -118,7 +128,7 @@ boost, 1.02 uA through the PMOS cascode stack and 5.18 uA of I_floor.
 The branch sum and the current of the supply source agree within 0.002 %
 at every corner. With the 1 uA fed into IBIAS this is 13.91 uA at 1 uA.
 The supply grows with the input current through the fold boost, to 17.7
-uA at tt and 18.6 uA at ff -40 C at 10 uA (Section 5), by about 0.22 uA
+uA at tt and 18.6 uA at ff -40 C at 10 uA (Section 6), by about 0.22 uA
 a microampere of MS's current. A gain above unity therefore draws more:
 at 10 uA in and a gain of 1.65 the supply reaches 20 uA at ff -40 C
 (reviewer's run, *Design review table*, Section 6, finding B5), and the
@@ -126,57 +136,225 @@ mismatch of boost_x spreads it by 0.68 uA at one sigma there. The mirror
 current itself (up to 2 x 20 uA at the top of the step row) flows from
 IN and OUT through MS and is not drawn from VDD.
 
-5 Results
+5 Layout
+--------
+
+The layout is drawn whole in Magic by blocks/clamped_mirror/layout.tcl,
+which `make layouts` runs. It draws every part with the project's
+primitives, places the parts in three bands with the capacitors in a
+column on the right, routes the nets in Metal4 and Metal5 and closes a
+substrate ring around the block. The following figure shows the GDS that
+`make layouts` writes (build/mag/clamped_mirror.gds), drawn by
+doc/plots/clamped_mirror_layout.py, with the outline and name of each
+placed cell.
+
+.. image:: plots/clamped_mirror_layout.png
+
+5.1 Floorplan
+~~~~~~~~~~~~~
+
+The following table lists the placed parts from the bottom band up. Each
+part of a primitive carries its own tie ring. The single devices are
+drawn by the kit's generator with one finger each, inside a tie ring of
+the project's own, because two narrower fingers of a unit array would
+carry another current at the same gate voltage. The dummy rows of every
+unit array are tied to its ring, so that those of the cascodes do not
+sit on the folding nodes.
+
+================  ============  ========================================  ==========================
+Part              Drawn by      Contents                                  Size (um)
+================  ============  ========================================  ==========================
+pair_m1_m2        mirror_pair   M1 and M2, default pair                   90.3 x 21.3
+sink_ms           unit_array    MS, 3 units of 2 fingers of 10/1          17.0 x 41.7
+floor_p           unit_array    I_floor, 5 units of 2 fingers of 1/10     48.2 x 30.6
+amp_input         diff_pair     input pair, 16 fingers of 10/2 a side     86.9 x 17.5
+amp_bias_n        unit_array    PMOS reference pull, IBIAS reference,     23.5 x 27.3
+                                cascode bias pull, 3 units of 2/4
+amp_tail          unit_array    fixed tail, 2 units of 2/4                23.5 x 22.5
+amp_load          mirror_pair   load mirror, 2 strings of 1/4 a side      25.3 x 12.3
+amp_tail_x        kit device    tail_x, 3.5/1                             5.0 x 7.6
+amp_boost_x       kit device    boost_x, 1.74/1                           5.0 x 5.8
+amp_fold          unit_array    PMOS reference and fold sources, 1/10     48.2 x 30.6
+amp_boost         unit_array    boost reference and fold boost, 1/10      48.2 x 30.6
+amp_casc_a/b      unit_array    PMOS cascodes, 2 units of 2/1 each        14.9 x 8.8
+amp_stack_top     unit_array    cascode bias stack, top device 2/4        24.2 x 15.4
+amp_stack_bottom  kit device    cascode bias stack, bottom device 0.5/10  16.0 x 5.8
+C_A               cap_cmim      2 x 2 units of 22.3 x 22.3 um             47.6 x 48.2
+C_c               cap_cmim      1 unit of 18.2 x 18.2 um                  19.4 x 19.4
+================  ============  ========================================  ==========================
+
+The units of a unit array that belong to different devices are placed
+about one centre where the devices must match. In amp_fold the fold
+sources take the rows a b R b a (fold_a, fold_b and the PMOS reference),
+and amp_boost the same order with its reference in the middle.
+
+IN runs from the M1 drain to the input pair and to the bottom plates of
+C_A in the channel above the pair. SRC and X share that channel with IN
+and reach C_A and C_c there, while OUT leaves the pair on the other side,
+in the channel below it. Every port is labelled on Metal4 at the left
+edge of the block, except VSS, which is labelled on the substrate ring.
+The parts' own labels are erased in the block, because the flattened
+layout would otherwise join their like-named ports (the B of an NMOS
+ring and of a PMOS ring).
+
+5.2 Area
+~~~~~~~~
+
+The block measures 242.9 x 136.0 um, 33034 um2, against the 10000 um2
+of the stretch row area, which it misses by a factor of 3.3. The parts
+alone take about 13500 um2. The long PMOS of 1/10, chosen so that their
+mismatch adds little to the clamp offset, fill three arrays of 48 x 31 um,
+and C_A and C_c take 2700 um2. The rest is the channels and the gaps
+between bands of unequal height, which a denser floorplan would reclaim.
+
+5.3 M1 and M2
+~~~~~~~~~~~~~
+
+M1 and M2 are the default mirror_pair: three strings of three 2.5/10
+units a device, in the rows AB, BA, AB, with a dummy at each row end.
+The two centroids lie on the middle row, one third of a string pitch
+(10.3 um) apart along the rows. Four strings of four 1.875/7.5 units
+would give the same 7.5/30 device with one exact centroid, but the
+default pair is kept, because its mismatch and offset are the ones
+signed off for the primitive and used by the sizing and the gain_mismatch
+row. A linear threshold gradient g along the rows shifts the gate
+voltages of M1 and M2 against each other by g x 10.3 um. In weak
+inversion the gain then moves by that shift over n U_T (n of 1.3, U_T of
+25.9 mV at 27 C), which is 0.031 % for each 1 mV/mm of gradient, and
+0.039 % at -40 C. A gradient of the current factor enters at every
+current, 0.010 % for each 1 %/mm. In strong inversion near 10 uA the
+threshold term shrinks with g_m / I_D. A threshold gradient of 10 mV/mm
+thus costs at most 0.4 % against the 1 % of gain_error. A gradient
+across the rows cancels, because both centroids lie on the middle row.
+No row of the specification sees a gradient.
+
+5.4 Extraction
+~~~~~~~~~~~~~~
+
+The rows are judged on the netlist that `signoff run` extracts with
+parasitics = "c", the capacitance of the wiring without its resistance.
+The nets whose wiring could matter are IN, SRC and X, which carry the
+mirror currents of up to 40 uA and set the loop's poles. A trial run
+with parasitics = "rc" on the same layout (`signoff sim` of the dc bench
+at ff 125 C and 10 uA, and of the step bench at ff 125 C and Ic of
+10 uA) gave a gain error of 0.00011 % against 0.00009 % with "c", a clamp
+error of 0.36 mV against 0.49 mV, and an overshoot of 0.46 % against
+2.83 %. The resistance moves the dc rows by far less than their
+resolution and damps the step, so "c" is the more demanding choice, and
+it is the faster one.
+
+The wiring capacitance of the sensitive nets, summed from the C elements
+of the netlist extracted in the sign-off run of Section 6 by
+doc/wiring_caps.py, is given in the following table. A coupling capacitor between two named nets counts on both.
+
+========  ============  ========================================================
+Net       Wiring (fF)   Largest part
+========  ============  ========================================================
+IN        198.5         Metal5 bottom plates of C_A and the Metal5 rise to them
+SRC       141.9         routes from the pair, MS, I_floor and both capacitors,
+                        and the pair's source lines between IN and OUT
+X         67.6          routes from MS's gate to the load mirror, the cascodes
+                        and C_c
+OUT       97.7          Metal4 trunk from M2's drain to the left edge
+========  ============  ========================================================
+
+IN carries the 1 pF of Cp of the step bench and C_A, so its wiring adds
+20 % to Cp. IN couples to OUT by 1.8 fF, to SRC by 63 fF (in parallel
+with C_A) and to X by 11 fF. The wiring of the folding nodes FA and FB
+(55 fF and 56 fF) and the junctions of the input pair's drains, which
+the schematic leaves out, lower the amplifier's second pole. With C_c of
+0.66 pF the first extracted layouts overshot on the top step by up to
+18.1 % at ff 125 C and 13.0 % at ff -40 C, where the schematic did not
+overshoot. Taking the cascodes' dummy rows off FA and FB brought it to
+12.8 % at ff 125 C (single run of the step bench at 10 uA), cutting C_c
+to 0.50 pF, which also raises the slew ratio of the top step, to 2.8 %,
+and setting the pair's source line between IN and OUT to 0.81 % in the
+sign-off run (*Changes to the plan*, Section 3.4). The sizing script
+holds every target with C_c of 0.50 pF (`make sizing`, "sizing: every
+target met"). The cut costs phase margin at the lowest currents
+(Section 8).
+
+6 Results
 ---------
 
 The following table gives the worst figure of every row of the
-specification at every corner, on the schematic, from the run of
-`signoff run signoff/clamped_mirror.toml` on the committed sources of
-2026-12-25, which ended SIGNOFF OPEN. The table is typed out from that
-run's values by doc/results_table.py. A mismatch row runs its 40 samples
-at tt only, and gives the mean minus and plus three sigma. The area row
-has no layout, so it is not in the table.
+specification at every corner on the extracted layout, from the run of
+`signoff run signoff/clamped_mirror.toml` on the sources of commit
+fc55572 with parasitics = "c", which ended SIGNOFF PASS with drc,
+lvs, pex, lef, every spec row and all five faults passed (the stretch
+rows gate nothing). The table is typed out from that run's values by
+doc/results_table.py. A mismatch row runs its 40 samples
+at tt only, and gives the mean minus and plus three sigma.
 
-==============  =============  ==============  =========  =========  =========  =========
-Row             Limit          tt              ss_cold    ss_hot     ff_cold    ff_hot
-==============  =============  ==============  =========  =========  =========  =========
-gain_error      at most 1 %    0.0002856       0.000257   0.0002959  0.0003248  0.0004055
-clamp_error     at most 5 mV   0.3654          0.2824     0.5039     0.3165     0.6039
-gain_mismatch   -2 to 2 %      -1.17 to 1.169  not run    not run    not run    not run
-overshoot       at most 10 %   4.105e-05       2.214e-05  6.251e-06  2.624e-05  1.214e-05
-settling        at most 50 us  26.41           24.79      36.89      19.68      29.63
-final_error     at most 1 %    0.0002842       0.0002569  0.0002968  0.0003249  0.0004062
-supply_current  at most 20 uA  17.71           18.4       17.01      18.59      17.13
-gain_max        at least 1000  1               1          1          1          1
-gain_min        at most 0.001  1               1          1          1          1
-clamp_offset    -5 to 5 mV     -4.38 to 3.153  not run    not run    not run    not run
-==============  =============  ==============  =========  =========  =========  =========
+==============  =============  ===============  =========  =========  =========  =======
+Row             Limit          tt               ss_cold    ss_hot     ff_cold    ff_hot
+==============  =============  ===============  =========  =========  =========  =======
+gain_error      at most 1 %    0.002915         0.0002548  0.3216     0.0003244  0.2845
+clamp_error     at most 5 mV   0.3652           0.2823     0.504      0.3164     0.6039
+gain_mismatch   -2 to 2 %      -1.467 to 1.433  not run    not run    not run    not run
+overshoot       at most 10 %   0.0005066        0.000218   0.0002127  1.058      0.812
+settling        at most 50 us  26.94            25.33      37.43      20.22      30.17
+final_error     at most 1 %    0.001398         0.0002552  0.1608     0.0003246  0.1422
+supply_current  at most 20 uA  17.71            18.4       17.01      18.59      17.13
+gain_max        at least 1000  1                1          0.9968     1          0.9972
+gain_min        at most 0.001  1                1          0.9968     1          0.9972
+clamp_offset    -5 to 5 mV     -3.917 to 2.611  not run    not run    not run    not run
+==============  =============  ===============  =========  =========  =========  =======
 
-Every binding row, the step rows and the own row clamp_offset are met on
-the schematic at every corner. Without mismatch M1 and M2 see the same
-voltages, so the gain error of the nominal schematic lies at the
-resolution of the solver. The clamp error is the amplifier's systematic
-offset, which comes from the different drain voltages of the two sides
-of the load mirror (the diode near 0.9 V, X near 0.6 V). The real error
-of the gain is its mismatch, 1.17 % at three sigma against the 2 % of the
-gain_mismatch row, and the real error of the clamp is the amplifier's
-offset, -4.38 mV to +3.15 mV about a mean of -0.61 mV at 1 nA against
-the 5 mV of clamp_offset. A 300-sample run of the same row at 1 nA
-(`signoff sim signoff/clamped_mirror.toml dc --corner tt --schematic
---samples 300 --at iin=1n` on a trial schematic with C_c of 0.70 pF,
-whose amplifier and bias are those drawn) gave -3.67 mV to +3.10 mV, a
-sigma of 1.13 mV. The following figure plots the gain error and the clamp
-error of the same run against the input current, one curve a corner. It
-is drawn by doc/plots/clamped_mirror_dc.py from the run's values.
+The area row gives 33034 um2 against its 10000 um2 (Section 5.2). The
+following table gives the same rows on the schematic, from runs of
+`signoff sim signoff/clamped_mirror.toml BENCH --schematic` of the dc,
+step and tune benches on the same sources, so that the two tables show
+what the extraction moves.
+
+==============  =============  ==============  ========  =========  =========  =========
+Row             Limit          tt              ss_cold   ss_hot     ff_cold    ff_hot
+==============  =============  ==============  ========  =========  =========  =========
+gain_error      at most 1 %    0.0002856       0.000257  0.0002959  0.0003248  0.0004055
+clamp_error     at most 5 mV   0.3654          0.2824    0.5039     0.3165     0.6039
+gain_mismatch   -2 to 2 %      -1.17 to 1.169  not run   not run    not run    not run
+overshoot       at most 10 %   4.088e-05       2.42e-05  6.251e-06  2.463e-05  1.205e-05
+settling        at most 50 us  26.41           24.79     36.89      19.95      29.63
+final_error     at most 1 %    0.0002842       0.000257  0.0002967  0.0003249  0.000406
+supply_current  at most 20 uA  17.71           18.4      17.01      18.59      17.13
+gain_max        at least 1000  1               1         1          1          1
+gain_min        at most 0.001  1               1         1          1          1
+clamp_offset    -5 to 5 mV     -4.38 to 3.153  not run   not run    not run    not run
+==============  =============  ==============  ========  =========  =========  =========
+
+Every row is met after extraction at every corner. The extraction moves
+three things. The top step now overshoots, by up to 1.06 % at ff -40 C
+and 0.81 % at ff 125 C, where the schematic shows none, because the
+wiring and junctions of the folding nodes lower the amplifier's second
+pole (Section 5.4). At 125 C the gain error at 1 nA rises from 0.0003 %
+to 0.32 % (ss) and 0.28 % (ff), and the final error at 1 nA to 0.16 %,
+both falling as 1/Iin, so a current of about 3 pA flows out of IN that
+OUT does not match. The extracted netlist gives IN 39.6 um2 and OUT
+17.1 um2 of n+ junction on its devices, although the drawn n+ diffusion
+of both nets is 5.4 um2 each (a probe of the flattened GDS with KLayout);
+the cause of that difference in the extraction was not found. The gain
+mismatch widens from +-1.17 % to -1.47 % to +1.43 %, and the clamp
+offset narrows to -3.92 mV to +2.61 mV, both from 40 samples, within
+their 2 % and 5 mV.
+
+Without mismatch M1 and M2 see the same voltages, so the gain error of
+the nominal schematic lies at the resolution of the solver. The clamp
+error is the amplifier's systematic offset, which comes from the
+different drain voltages of the two sides of the load mirror (the diode
+near 0.9 V, X near 0.6 V). The following figure plots the gain error and
+the clamp error of the sign-off run against the input current, one curve
+a corner. It is drawn by doc/plots/clamped_mirror_dc.py from the run's
+values.
 
 .. image:: plots/clamped_mirror_dc.png
 
 The sizing script's budget gives the input pair 1.66 mV and the fold
 sources, their boost and the load mirror at most 3.26 mV at three sigma
 (*Sizing of the clamped mirror*, Section 7), 3.66 mV in quadrature,
-against 3.77 mV at three sigma of the 40-sample run at 1 nA.
+against 3.26 mV at three sigma about a mean of -0.65 mV in the 40-sample
+run at 1 nA of the sign-off run.
 
-6 Step response
+7 Step response
 ---------------
 
 The step testbench (benches/clamped_mirror/step.sp) steps the input from
@@ -195,76 +373,91 @@ The overshoot, the settling and the excursion of IN take the larger of
 the two runs. tests/step.test checks the figures on an ideal mirror whose
 response follows in closed form from its parameters.
 
-The following table gives, from the same run of Section 5, the largest
-overshoot over the 19 values of Ic, the 1 % settling at 10 nA, the
-largest final error from 1 nA to 10 uA and the largest excursion of IN
-from VCLAMP over all 19 steps.
+The following table gives, from the sign-off run of Section 6 on the
+extracted layout, the largest overshoot over the 19 values of Ic, the 1 %
+settling at 10 nA, the largest final error from 1 nA to 10 uA and the
+largest excursion of IN from VCLAMP over all 19 steps, the last read from
+the runs' printed figures.
 
-========  ==============  ==============  ===============  ==============
-Corner    Overshoot       Settling        Final error      IN excursion
-          (at most 10 %)  (at most 50 us) (at most 1 %)
-========  ==============  ==============  ===============  ==============
-tt        0.00004 %       26.4 us         0.0003 %         58.9 mV
-ss -40 C  0.00002 %       24.8 us         0.0003 %         48.4 mV
-ss 125 C  0.00001 %       36.9 us         0.0003 %         74.2 mV
-ff -40 C  0.00003 %       19.7 us         0.0003 %         49.7 mV
-ff 125 C  0.00001 %       29.6 us         0.0004 %         76.4 mV
-========  ==============  ==============  ===============  ==============
+========  ================  ================  ================  ==============
+Corner    Overshoot         Settling          Final error       IN excursion
+          (at most 10 %)    (at most 50 us)   (at most 1 %)
+========  ================  ================  ================  ==============
+tt        0.0005 %          26.9 us           0.0014 %          57.1 mV
+ss -40 C  0.0002 %          25.3 us           0.0003 %          47.2 mV
+ss 125 C  0.0002 %          37.4 us           0.161 %           72.1 mV
+ff -40 C  1.06 %            20.2 us           0.0003 %          48.4 mV
+ff 125 C  0.81 %            30.2 us           0.142 %           74.0 mV
+========  ================  ================  ================  ==============
 
-No step overshoots. At every current the output follows a real pole near
+Only the top step (10 uA to 20 uA) at the ff corners overshoots, by about
+1 %. At every other current the output follows a real pole near
 g_ms1 / C_A, well below the loop's crossover, so the ringing of the loop
 stays at IN and SRC and does not reach the output. The excursion of IN
-is largest at the top step (10 uA to 20 uA), where IN rises by 48 mV to
-76 mV for about 0.1 us while the first stage slews. The settling at
-10 nA is set by the same real pole, and ss 125 C, where it is slowest,
-keeps 1.36 times margin. The final errors at 10 pA (not a row) reach
-0.003 % at ss -40 C.
+is largest at the top step, where IN rises by 47 mV to 74 mV for about
+0.1 us while the first stage slews. The settling at 10 nA is set by the
+same real pole, and ss 125 C, where it is slowest, keeps 1.34 times
+margin. The final errors at 1 nA at 125 C come from the leakage of IN
+(Section 6). At 10 pA, which no final-error row holds, the same leakage
+gives final errors of 16.1 % (ss 125 C) and 14.2 % (ff 125 C), against
+0.16 % at tt.
 
 The following figure shows IN and the output current against time after
 the step at Ic of 10 pA, 10 nA and 10 uA, at tt and at ff -40 C (the
-corner of least phase margin), drawn by doc/plots/clamped_mirror_step.py
-from the wave files of the same run (the whole tail at 10 pA and 10 nA,
-the first run's 6 us at 10 uA).
+corner of the largest overshoot), drawn by doc/plots/clamped_mirror_step.py
+from the wave files of the sign-off run (the whole tail at 10 pA and
+10 nA, the first run's 6 us at 10 uA).
 
 .. image:: plots/clamped_mirror_step.png
 
-7 Loop gain
+At 10 pA at tt the output current swings down by about one Ic for a
+moment at the edge, before it rises towards its final value. Its cause
+in the extracted layout was not traced. It lies below the final value,
+so the overshoot row does not count it.
+
+8 Loop gain
 -----------
 
-The loop gain is measured by blocks/clamped_mirror/loop_gain.tcl, which
-breaks the loop at the amplifier's input gate by Middlebrook's double
-injection and keeps the operating point, at every corner at 10 pA,
-10 nA, 1 uA and 20 uA with 1 pF on IN (*Clamped mirror loop gain*, the
-whole table). The following table gives the least phase margin and gain
-margin of each corner and the range of the crossover.
+The loop gain is measured on the schematic by
+blocks/clamped_mirror/loop_gain.tcl, which breaks the loop at the
+amplifier's input gate by Middlebrook's double injection and keeps the
+operating point, at every corner at 10 pA, 10 nA, 1 uA and 20 uA with
+1 pF on IN (*Clamped mirror loop gain*, the whole table, typed out by
+the run of `make datasheets` with C_c of 0.50 pF). The following table
+gives the least phase margin and gain margin of each corner and the
+range of the crossover.
 
 ========  ==================  ====================  ===================
 Corner    Crossover (MHz)     Least phase margin    Least gain margin
 ========  ==================  ====================  ===================
-tt        4.4 to 8.5          39.6 deg at 20 uA     7.3 dB at 10 pA
-ss -40 C  5.2 to 10.0         39.8 deg at 20 uA     6.9 dB at 10 pA
-ss 125 C  3.2 to 6.2          42.9 deg at 20 uA     7.8 dB at 10 pA
-ff -40 C  5.8 to 11.0         35.6 deg at 20 uA     6.6 dB at 10 pA
-ff 125 C  3.5 to 6.9          38.5 deg at 20 uA     7.5 dB at 10 pA
+tt        5.4 to 10.5         32.6 deg at 10 pA     5.9 dB at 10 pA
+ss -40 C  6.4 to 12.3         30.9 deg at 10 pA     5.5 dB at 10 pA
+ss 125 C  3.9 to 7.6          35.7 deg at 10 pA     6.4 dB at 10 pA
+ff -40 C  7.1 to 13.4         28.0 deg at 10 pA     5.0 dB at 10 pA
+ff 125 C  4.3 to 8.4          32.8 deg at 10 pA     6.1 dB at 10 pA
 ========  ==================  ====================  ===================
 
 The crossover is lowest at 1 uA and highest at 20 uA, where the adaptive
-bias has doubled the first stage's transconductance. The sizing script
-(*Sizing of the clamped mirror*, Section 7) gives at tt with the
-measured amplifier w_a = g_m,in / C_c = 5.26e7 /s at I_floor, so a
-crossover w_t = w_a C_A / (C_A + C_p) of 3.95e7 /s (6.28 MHz) at the
-lowest currents, against 5.14 MHz measured at 10 pA: the measurement
-lies 18 % below the model, which leaves out the input pair's gate and
-M1's drain on IN. The model's lowest-current damping, 0.96 from the MS
-pole alone, does not hold: the measured phase margin of 41.4 degrees
-corresponds to a damping of about 0.38 of a two-pole loop. The model
-leaves out the poles of the folded cascode itself (the fold nodes and the
-load mirror), which take most of the phase at the crossover, so the
-loop is judged on the measured margins and on the step testbench, not on
-the model's damping. loop_gain.tcl itself is checked on a toy loop of
-known margin by tests/loop_gain.test.
+bias has doubled the first stage's transconductance. With C_c of
+0.66 pF the least phase margin was 35.6 degrees and the least gain
+margin 6.6 dB, both at ff -40 C (the earlier run of the same script).
+The cut of C_c to 0.50 pF, which the extracted top step needs (Section
+5.4), raises the crossover at the lowest currents by about a quarter and
+costs 7 to 8 degrees there. Trial runs on the same sources with C_c of
+0.55 pF and 0.60 pF gave a least phase margin of 31.3 and 34.2 degrees
+(ff -40 C, 10 pA) and a top-step overshoot on the extracted layout of
+3.7 % and 6.9 % at ff 125 C, against 28.0 degrees and 0.81 % with
+0.50 pF. The low-current steps do not ring at the output at any of these
+values, because the output follows the real pole near g_ms1 / C_A, so
+0.50 pF is kept for the margin of the overshoot row. The loop on the
+extracted layout is not measured, because loop_gain.tcl breaks the loop
+in the schematic's hierarchy. The model of the sizing script leaves out
+the poles of the folded cascode itself (the fold nodes and the load
+mirror), which take most of the phase at the crossover, so the loop is
+judged on the measured margins and on the step testbench. loop_gain.tcl
+itself is checked on a toy loop of known margin by tests/loop_gain.test.
 
-8 Power-up
+9 Power-up
 ----------
 
 The power-up testbench (benches/clamped_mirror/power_up.sp) starts from
@@ -291,8 +484,8 @@ ramp, I_floor lifts SRC towards VDD, and SRC then falls only at
 Ic / C_A, about 3 mV/us at 10 nA, until M1 takes the input current. At
 10 uA the same fall takes a fraction of a microsecond.
 
-9 Leakage
----------
+10 Leakage
+----------
 
 1 % of 1 nA is 10 pA, so the leakage of IN and OUT at 125 C counts
 against the gain row. The following table gives the leakage at 1 nA from
@@ -312,14 +505,14 @@ IN and OUT sit at the same voltage, so their leakages are equal and
 cancel in Iout / Iin at unity gain. At 10 pA each is about 4 % of the
 input.
 
-10 Gain range
+11 Gain range
 -------------
 
 The tune testbench sweeps VG2 from VG1 = 2.54 V up to VDD (+0.76 V) and
 down to 1.84 V (-0.70 V) in 5 mV steps at Iin of 1 nA and of 10 nA. The
 upper end is set by VDD. At the lower end M2 carries about 16 fA at tt at
 both input currents, a floor of leakage that VG2 no longer moves, and at
-125 C the drain leakage of M2 (Section 9) lies higher still. The gain
+125 C the drain leakage of M2 (Section 10) lies higher still. The gain
 range is the widest run of steps around unity gain whose two gains agree
 within 1 %.
 
@@ -332,38 +525,58 @@ their gain at 10 nA follows the exponential law less steeply than at
 gain range of 1000 at both currents needs M1 and M2 in weak inversion up
 to 10 uA, which the gain mismatch row does not allow at this area.
 
-11 Faults
+12 Faults
 ---------
 
-The fault output_missized removes one string of three from M2 in a copy
-of the schematic (tests/faults/output_missized.patch). The gain falls to
-two thirds, and spec:gain_error fails on it in every run of `signoff run
-signoff/clamped_mirror.toml`. The layout half of the fault comes with the
-layout.
+Five faults of the block are planted in copies of the project by
+`signoff run signoff/clamped_mirror.toml`, each by a patch under
+tests/faults/ whose first lines say that it is a deliberate test bug.
+The faults that a spec row must catch change the schematic and the
+layout alike, because the rows are judged on the extracted layout. The
+following table gives each fault, its catch and the figure of the fault
+run in the sign-off run of Section 6, which ended SIGNOFF PASS for the
+block with all five faults caught.
 
-The fault ota_bias_starved cuts the first stage's tail, its four fixed
-fingers and tail_x, to an eighth of its W/L in a copy of the schematic
-(tests/faults/ota_bias_starved.patch). spec:overshoot fails on it in
-every run, at the top step (10 uA to 20 uA) and below it. The starved
-stage slews X at an eighth of its current, so IN rises by 224 mV to
-405 mV before MS takes the new current, and X then overshoots its final
-level, which carries the output 74 % to 89 % past its final value at the
-top step (the fault run of the same sign-off run; at tt the step from
-4.64 uA overshoots by 67 % and the step from 1 uA by 24 %). The steps at
-10 nA and below do not move, because there the loop needs little slew.
+========================  ==========================================  ================  ==========================================
+Fault                     Planted as                                  Caught by         Figure of the fault run
+========================  ==========================================  ================  ==========================================
+output_missized           one string of M2 cut off OUT, its drain on  spec:gain_error   33.3 % to 33.6 %, 65 of 65 values out
+                          a net of its own in the schematic and its
+                          row's Via2 to the OUT trunk erased
+ota_bias_starved          fixed tail fingers 0.3/4 instead of 2/4     spec:overshoot    up to 55.1 % (ff 125 C, top step), 14 of
+                          and tail_x 0.44/1 instead of 3.5/1, in                        95 values out
+                          both views
+output_missized_layout    the layout's mirror_pair call draws units   lvs               units of M1 and M2 W=2 against 2.5
+                          of 2.0 um instead of 2.5 um
+guard_ring_removed        the M1/M2 pair drawn without its ring       own ring check    3 of 3 arrays of the pair: no ring
+dummies_removed           the M1/M2 pair drawn without dummies        own dummy check   3 of 3 rows of the pair end in no dummy
+========================  ==========================================  ================  ==========================================
 
-12 Open items
+The ring check judges every matched array of the block in its own cell,
+so the pair without its ring fails it although the block's substrate
+ring still ties the bulk. In this floorplan the latch-up check fails on
+that fault as well (`make check-latchup` on a patched copy), because the
+middle of the pair's rows lies 25.5 um from the nearest tie.
+
+13 Open items
 -------------
 
-The layout with its DRC, LVS, extraction and LEF, and every row after
-extraction, are not built yet. They stay on the pending list, as do the
-stretch rows gain_max and gain_min (Section 10) and the area row.
+The stretch rows gain_max and gain_min (Section 11) and area (Section
+5.2) are missed. They gate nothing and are printed in every sign-off run.
+Sections 9 to 11 were measured on the schematic with C_c of 0.66 pF and
+are not run again with 0.50 pF or on the extracted layout. loop_gain.tcl
+measures the schematic only. The least phase margin of the loop is
+28.0 degrees at ff -40 C and 10 pA (Section 8).
 
 The review of the adaptive amplifier (*Design review table*, Section 6)
 left three findings open. The power-up at 10 nA takes about 0.5 ms,
 because only the input current discharges C_A after the ramp (B1, stated
-in Section 8). The supply, met at every corner, spreads with the
+in Section 9). The supply, met at every corner, spreads with the
 mismatch of boost_x and rises with the gain, so that some samples at
 ff -40 C and 10 uA exceed 20 uA (B5). The adaptive bias forms a local
 positive loop that the main loop holds in every sample run, but
-power-up with mismatch samples is not run (B7).
+power-up with mismatch samples is not run (B7). The review of the layout
+(Section 7 of the same table) left open that loop_gain.tcl does not
+measure the extracted netlist (C2) and that a tie ring removed from one
+of the three single kit devices would not be caught, because the block's
+outer ring encloses it (C3).

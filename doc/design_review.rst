@@ -512,3 +512,104 @@ of a latched or starved bias after power-up, the gain mismatch (1.24 % at
 three sigma over its samples), the algebra of attempt 2, and the holds of
 the step testbench's operating point. It did not check the crossing
 corners, the loop-gain script itself, or any extracted layout.
+
+7 Findings of the review of the layout
+--------------------------------------
+
+One reviewer read the specification, the locked limits of the clamped
+mirror and the changed plan (*Changes to the plan*, Section 3.4), and
+worked out its findings from those alone, with no run of its own. The
+following table gives its findings, what was done, and their state. The
+runs named are those of this change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 25 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its state
+   * - C1
+     - The cascodes were first drawn without the unit array's dummy
+       rows, which the own dummy check cannot see, because it judges row
+       ends only. A fault that removed the dummy rows of any array would
+       pass.
+     - serious
+     - The parameter that left the rows out is gone. Every unit array
+       keeps its dummy rows and ties them to its tie ring (the bulk),
+       so those of the cascodes no longer sit on FA and FB.
+     - Fixed. The block's step at ff 125 C and 10 uA overshot by
+       2.79 % with the rows tied to the ring (`signoff sim` of the step
+       bench), as with the rows left out (2.83 %), and by 0.81 % in the
+       sign-off run once the pair's lines were reordered (C6). The dummy check still
+       judges row ends only, as the specification defines it, so a
+       missing dummy row is not caught by it.
+   * - C2
+     - C_c of 0.50 pF was chosen on one corner and one current. The
+       crossover rises by 1.32 with the cut while the second pole rises
+       less, so the low-current damping could fall under 0.75, and the
+       worst case ff -40 C was not run at 0.50 pF.
+     - serious
+     - Every step row at all 19 values of Ic and the settling and
+       final-error rows were run on the extracted layout at every
+       corner with 0.50 pF, and the sizing script at every corner.
+     - Done for the rows: the sign-off run met every row (*Clamped
+       mirror*, Section 6). The sizing's least damping over the row is
+       0.67 (ff -40 C), under the 0.75 of the top and low ends, as the
+       middle of the row was before (0.73 to 0.80). The finding holds
+       for the loop gain: on the schematic the least phase margin fell
+       from 35.6 to 28.0 degrees and the least gain margin from 6.6 to
+       5.0 dB, both at ff -40 C and 10 pA. Trials with 0.55 pF and
+       0.60 pF gave 31.3 and 34.2 degrees with a top-step overshoot of
+       3.7 % and 6.9 % at ff 125 C; 0.50 pF is kept (*Clamped mirror*,
+       Section 8). Open: loop_gain.tcl measures the schematic only, not
+       the extracted netlist.
+   * - C3
+     - tail_x, boost_x and the 0.5/10 stack device are single kit
+       devices with no dummies, outside both own checks' matched
+       arrays, and the supply margin is small.
+     - serious
+     - Kept as single devices, because two half-width fingers carried
+       another current (the supply rose to 21.3 uA at ff -40 C). The
+       block's whole-cell ring check judges them, and their rings are
+       their own.
+     - Partly. The supply on the extracted layout is met at every corner
+       (Section 6). A ring removed from one of them would still pass,
+       because the block's outer ring encloses it. The mismatch of
+       boost_x is not in the supply row, as review finding B5 says.
+   * - C4
+     - The faults name no catching row value; a crash could count as a
+       catch. The starved-bias fault leaves boost_x, and the slew ratio
+       rose with the C_c cut.
+     - serious
+     - signoff counts a fault only when the named item fails on a run
+       that finished. The datasheet gives the figures of each fault run.
+     - Done in the sign-off run (*Clamped mirror*, Section 12).
+   * - C5
+     - The gradient error of M1 and M2 leaves out -40 C, where n U_T is
+       smaller, and a gradient of the current factor.
+     - minor
+     - The datasheet adds both: 0.039 % per mV/mm at -40 C and 0.010 %
+       per %/mm of current factor.
+     - Documented (*Clamped mirror*, Section 5.3). No row of the
+       specification sees a gradient.
+   * - C6
+     - IN and OUT run side by side under every row of the pair, because
+       the primitive orders its channel lines S, DA, DB.
+     - minor
+     - The pair's lines and trunks are now ordered DA, S, DB, so SRC
+       lies between IN and OUT.
+     - Fixed. The extracted coupling from IN to OUT fell from 41 fF to
+       1.8 fF, with 63 fF from IN to SRC and 11 fF from IN to X
+       (extractions of `signoff run` before and after). The primitives
+       are signed off again with the new order in every CI run.
+   * - C7
+     - The drain rule of unit_array was only fixed for one column.
+     - minor
+     - The rule is one for every column count: the source at the row
+       ends and between units, each drain between its unit's fingers.
+     - tests/generators.test holds one column and compares four columns
+       with the shared-drain rule. The primitives are signed off again
+       in every CI run.

@@ -64,15 +64,17 @@ following table, counted from the row outwards.
 =======  ============  ==================================================
 Side     Lines         Reached by
 =======  ============  ==================================================
-below    S, DA, DB     Metal1 columns from the diffusion contacts
+below    DA, S, DB     Metal1 columns from the diffusion contacts
 above    GA, GB        Metal1 bars over the poly contact of each string
 =======  ============  ==================================================
 
 The poly of the units of a string is joined above the row in one strip
 with one poly contact. The columns reach down and the bars reach up, so
 the two never share a stretch of a channel. Metal3 trunks join the lines of
-each net, the gates on the left and the diffusion nets on the right. The
-ports are labelled on the Metal3 trunks, and the bulk B on the guard ring.
+each net, the gates on the left and the diffusion nets on the right, in
+the order DA, S, DB. The source line and trunk thus lie between those of
+the two drains, which in the clamped mirror are IN and OUT. The ports are
+labelled on the Metal3 trunks, and the bulk B on the guard ring.
 
 The plan's primitive table and its sizing section call the pair
 common-centroid. For three strings a device this holds across the rows
@@ -208,6 +210,65 @@ at all four points. At 60 mV the transistors give 4.04 at 10 nA and 1.16
 at 8 uA (benches/studies/gain_law.sp), so a pure exponential law (5.97)
 fails at both. The datasheet states the range of the exponential law.
 
+3.4 Layout
+~~~~~~~~~~
+
+The plan lays the block out from the primitives (its Section 4.6). The
+layout keeps that and adds the following.
+
+- The block is drawn in three bands of parts with a channel of Metal4
+  trunks below, between and above them, and C_A and C_c in a column on
+  the right. Pins reach their trunk in Metal5. IN, SRC and X share the
+  channel above M1 and M2, OUT leaves by the channel below them.
+- tail_x, boost_x and the 0.5/10 device of the cascode bias stack are
+  single devices of the kit's generator inside a tie ring of the
+  project's own. A unit array splits a device into two fingers of half
+  the width, and the two adaptive devices carry another current that
+  way at the same gate voltage, which raised the supply at ff -40 C and
+  10 uA to 21.3 uA on the first extracted layout. The 0.5/10 device is
+  below the unit array's least width.
+- The fixed tail is a unit array of its own, so that the starved-bias
+  fault can be planted in the layout through the array's call.
+- unit_array ties its dummy rows above and below the array to its tie
+  ring (the bulk) instead of to the array's common source. For the PMOS
+  cascodes the common source is the folding node FA or FB, which the
+  rows loaded with about 48 um2 of p+ diffusion each. The rows' ends in
+  each device row stay dummies tied to the source.
+- A unit_array of one column now puts each unit's drain between its two
+  fingers, as the primitive's definition asks. Before, the shared-drain
+  rule of the rows put the drain at both row ends.
+- C_c is cut from 0.66 pF to 0.50 pF. On the extracted layout the top
+  step (10 uA to 20 uA) overshot by 14.3 % to 18.1 % at ff with 0.66 pF
+  and the cascodes' dummy rows on FA and FB. With those rows off FA and
+  FB (left out in that trial) it overshot by 12.8 % at ff 125 C, by
+  21.0 % with 0.80 pF and by 2.8 % with 0.50 pF, and with the rows tied
+  to the ring and 0.50 pF by 2.79 % (runs of the step bench alone at
+  ff 125 C and Ic of 10 uA). With the pair's lines reordered as below,
+  the sign-off run gives 0.81 % at ff 125 C and 1.06 % at ff -40 C.
+  The cut costs phase margin at the lowest currents: the least margin of
+  the schematic's loop falls from 35.6 to 28.0 degrees (ff -40 C,
+  10 pA). Trials with 0.55 pF and 0.60 pF gave 31.3 and 34.2 degrees
+  with 3.7 % and 6.9 % of top-step overshoot at ff 125 C, and 0.50 pF
+  is kept for the margin of the overshoot row. The wiring and junction capacitance at the
+  folding nodes lowers the amplifier's second pole, and the smaller C_c
+  raises the crossover less than it raises the slew ratio of the top
+  step. The sizing script holds every target with 0.50 pF.
+- The mirror_pair orders its lines and trunks DA, S, DB instead of S,
+  DA, DB, so that IN and OUT never run side by side. The extracted
+  coupling from IN to OUT fell from 41 fF to 1.8 fF (extraction of
+  `signoff run` before and after the change).
+- The M1/M2 pair stays the default pattern with its centroids one third
+  of a string pitch apart (10.3 um), a gain error of 0.031 % for each
+  1 mV/mm of threshold gradient along the rows in weak inversion. The
+  exact common centroid of four strings of four 1.875/7.5 units would
+  cancel it at the same area, but would leave the pair whose mismatch
+  the primitive's sign-off measured.
+- The faults that a spec row catches are planted in the schematic and
+  the layout alike, because the rows are judged on the extracted layout.
+  output_missized cuts one string of M2 off OUT in both (its drain on a
+  net of its own, and the Via2 of its row erased), and ota_bias_starved
+  cuts the fixed tail's fingers to 0.3/4 and tail_x to 0.44/1 in both.
+
 4 Weight column
 ---------------
 
@@ -237,7 +298,7 @@ Value                  Plan                Now                 Reason
 VG1                    about 2.55 V        2.54 V              SRC keeps 0.3 V at 20 uA, ss 125 C
 VCLAMP                 about 2.35 V        2.20 V              0.2 V above SRC at 10 pA, ff 125 C (1.99 V)
 C_A                    2.5 pF to 3 pF      3.0 pF              slew ratio of the top step of at least 2
-C_c                    0.55 pF             0.66 pF             slew ratio at the top step's tail
+C_c                    0.55 pF             0.50 pF             overshoot of the extracted layout (3.4)
 I_floor                about 6 uA          5 uA                supply with the adaptive bias
 MS                     not sized           6 fingers of 10/1   saturated at 0.3 V with 2 x 20 uA + I_floor
 Settling at 10 nA      about 25 us         38.6 us             ss 125 C with wcs, C_A of 3.0 pF

@@ -18,7 +18,8 @@ drain and the common source. Each row ends in dummy gates (one by default)
 whose gate and both diffusion sides are strapped to the terminal beside
 them. Gate poly is joined above or below the row in one strip a group with
 one poly contact. Metal2 lines run along the rows, and Metal3 trunks join
-them at the cell's sides. A device primitive is wrapped in a guard ring by
+them at the cell's sides. In mirror_pair the lines below a row and the
+trunks are ordered DA, S, DB, so the two drains never run side by side. A device primitive is wrapped in a guard ring by
 default, which is then its only substrate or well tie.
 
 2 Cells
@@ -44,7 +45,11 @@ The pattern of mirror_pair is a list of rows of the letters A and B, one
 letter a string, first row at the bottom. A drain contact may only join two
 strings of one device, and the centroids of A and B must lie at most half a
 string pitch and half a row pitch apart. The fingers of diff_pair must be a
-multiple of 4. The unit W of unit_array is split into two fingers of W/2.
+multiple of 4. The unit W of unit_array is split into two fingers of W/2,
+and every unit has its drain between its two fingers, also where a row
+holds one unit. Its dummy rows are tied by Metal1 to its tie ring, so
+they sit at the bulk and load no node of the common source. Without a
+ring they are tied to the common source.
 
 3 Ports
 -------
@@ -68,18 +73,21 @@ all           B (bulk)                                     Metal1 of the ring
 The default instances are signed off in signoff/primitives.toml. The
 following table gives their sizes and areas. The areas and wiring
 capacitances are those of the run of `signoff run signoff/primitives.toml`
-that closed with SIGNOFF OPEN, with only the lone ring's LVS open.
+in the CI run of commit fc55572, which closed with SIGNOFF
+OPEN, with only the lone ring's LVS open. The unit array's wiring fell
+from 156.3 fF when its dummy rows were tied to the ring instead of the
+source line.
 
 ==============  =====  ====================================  =========  =========
 Instance        Type   Devices                               Area um2   Wiring fF
 ==============  =====  ====================================  =========  =========
-mirror_pair     n      A and B each 3 strings of 3 units     1926.1     292.2
+mirror_pair     n      A and B each 3 strings of 3 units     1926.1     291.4
                        of 2.5/10, pattern AB BA AB
-mirror_pair_p   p      A and B each 2 strings of 2 units     518.3      66.6
+mirror_pair_p   p      A and B each 2 strings of 2 units     518.3      66.4
                        of 2/4, pattern AB BA
 diff_pair       n      A and B each 8 fingers of 10/5        1802.8     198.2
 diff_pair_p     p      A and B each 8 fingers of 5/2         655.1      78.2
-unit_array      p      4 by 4 units of 4/4 (2 fingers of     1656.4     156.3
+unit_array      p      4 by 4 units of 4/4 (2 fingers of     1656.4     116.2
                        2/4)
 guard_ring      p+     ring of 0.4 um around 12 by 6 um      97.9       0
 ==============  =====  ====================================  =========  =========

@@ -156,7 +156,7 @@ Input pair       diff_pair, 16 fingers of 10/2 a side        pair offset, speed
 First stage      folded cascode, 2 uA tail and 2 uA folds,   crossover at low currents,
                  both grown by 0.058 of MS's current         slew at the top step
 C_A              3.0 pF (MIM)                                slew ratio of the top step
-C_c              0.66 pF (MIM, 20.9 x 20.9 um)               slew ratio of the top step
+C_c              0.50 pF (MIM, 18.2 x 18.2 um)               overshoot of the extracted layout
 I_floor          5 uA                                        supply with the adaptive bias
 ===============  ==========================================  ==============================
 
@@ -164,14 +164,16 @@ The first stage's bias grows with MS's current (*Changes to the plan*,
 Section 3.2). The model takes g_m,in of one half of the input pair at
 half the fixed 2 uA tail for the whole step row, and the slew current as
 the tail at the top step, 2 uA plus 0.0583 of 2 x 20 uA + I_floor,
-4.62 uA. C_c is the largest that keeps the slew ratio C_A I / (C_c
-10 uA) at 2 or more with that current (2.10 at 0.66 pF). The measured
-amplifier of Section 7 takes g_m,in at both ends of the row instead. The
-low-current damping then comes from the lower g_m,in, the top damping
-from the higher. In the middle of the row (Ic of 100 nA to 215 nA) the
-complex poles of the model have a damping of only 0.73 to 0.80, but a
-real pole near z lies much closer to the origin and governs the step, so
-the modelled step does not overshoot there.
+4.62 uA. The slew ratio C_A I / (C_c 10 uA) must be 2 or more with that
+current, which C_c of up to 0.69 pF would keep. C_c was first the 0.66 pF
+nearest that bound; it is 0.50 pF now (slew ratio 2.77), because the top
+step of the extracted layout overshot with 0.66 pF (*Changes to the
+plan*, Section 3.4). The measured amplifier of Section 7 takes g_m,in at
+both ends of the row instead. The low-current damping then comes from the
+lower g_m,in, the top damping from the higher. In the middle of the row
+(Ic of 100 nA to 215 nA) the complex poles of the model have a damping of
+only 0.67 to 0.74, but a real pole near z lies much closer to the origin
+and governs the step, so the modelled step does not overshoot there.
 
 5 Sizing table
 --------------
@@ -192,20 +194,20 @@ currents at Iin of 10 uA. The slew ratio takes the tail at the top step.
 ========  ========  =======  =======  ======  ========  ========  ========  =========  =====  ========  ========  ========  ====
 Corner    SRC 20u   SRC 1n   SRC 10p  M1 VDS  Zeta top  Zeta low  Zeta row  Overshoot  Slew   Settle    3 sigma   Supply    Met
 ========  ========  =======  =======  ======  ========  ========  ========  =========  =====  ========  ========  ========  ====
-tt        0.538 V   1.681 V  1.801 V  1.66 V  0.79      1.03      0.78      1.53 %     2.10   28.0 us   1.52 %    15.8 uA   yes
-ss_cold   0.558 V   1.575 V  1.669 V  1.64 V  0.83      1.00      0.76      0.65 %     2.10   26.6 us   1.64 %    15.8 uA   yes
-ss_hot    0.303 V   1.733 V  1.896 V  1.90 V  0.79      1.03      0.80      1.53 %     2.10   38.6 us   1.24 %    15.8 uA   yes
-ff_cold   0.700 V   1.672 V  1.765 V  1.50 V  0.79      1.01      0.73      1.40 %     2.10   21.3 us   1.73 %    15.8 uA   yes
-ff_hot    0.463 V   1.828 V  1.990 V  1.74 V  0.75      1.04      0.76      2.60 %     2.10   31.1 us   1.32 %    15.8 uA   yes
+tt        0.538 V   1.681 V  1.801 V  1.66 V  0.91      1.00      0.71      0.02 %     2.77   28.0 us   1.52 %    15.8 uA   yes
+ss_cold   0.558 V   1.575 V  1.669 V  1.64 V  0.96      0.97      0.70      0.00 %     2.77   26.6 us   1.64 %    15.8 uA   yes
+ss_hot    0.303 V   1.733 V  1.896 V  1.90 V  0.91      1.00      0.74      0.03 %     2.77   38.6 us   1.24 %    15.8 uA   yes
+ff_cold   0.700 V   1.672 V  1.765 V  1.50 V  0.91      0.98      0.67      0.01 %     2.77   21.3 us   1.73 %    15.8 uA   yes
+ff_hot    0.463 V   1.828 V  1.990 V  1.74 V  0.87      1.01      0.71      0.24 %     2.77   31.1 us   1.32 %    15.8 uA   yes
 ========  ========  =======  =======  ======  ========  ========  ========  =========  =====  ========  ========  ========  ====
 
 Every target of the sizing is met in this model: zeta of at least 0.75 at
 both limits, a modelled overshoot within 2.8 % (that of a second-order
 loop at zeta 0.75), a slew ratio of at least 2, settling within 50 us,
-three sigma within 2 % and supply within 20 uA. The top damping at
-ff 125 C meets its target with no room, because the model keeps the low
-g_m,in of the fixed tail at the top step. The modelled overshoot is that
-of the top step. Section 8 sets these figures beside the step testbench.
+three sigma within 2 % and supply within 20 uA. The least top damping,
+0.87 at ff 125 C, comes from the low g_m,in of the fixed tail that the
+model keeps at the top step. The modelled overshoot is that of the top
+step. Section 8 sets these figures beside the step testbench.
 
 The gain mismatch row holds the mean plus and minus three sigma within
 2 %, so with three sigma of 1.52 % at tt the mean gain error at 1 uA must
@@ -272,16 +274,16 @@ the mismatch do not depend on the amplifier and stay as in Section 5.
 ========  ===========  ============  ===========  ===========  ===========  ===========  ===========  ===========  ========
 Corner    w_a (/s)     Slew current  Slew ratio   Zeta top     Zeta low     Zeta row     Overshoot    Supply       Met
 ========  ===========  ============  ===========  ===========  ===========  ===========  ===========  ===========  ========
-tt        4.61e7 /     4.62 /        2.10 / 2.30  0.79 / 1.21  1.03 / 0.96  0.78 / 0.50  1.53 /       15.8 /       yes / yes
-          5.26e7       5.05 uA                                                           0.48 %       17.5 uA
-ss_cold   5.27e7 /     4.62 /        2.10 / 2.38  0.83 / 1.27  1.00 / 0.94  0.76 / 0.50  0.65 /       15.8 /       yes / yes
-          5.99e7       5.23 uA                                                           0.09 %       18.2 uA
-ss_hot    3.14e7 /     4.62 /        2.10 / 2.30  0.79 / 1.22  1.03 / 0.96  0.80 / 0.52  1.53 /       15.8 /       yes / yes
-          3.58e7       5.05 uA                                                           0.50 %       16.8 uA
-ff_cold   6.57e7 /     4.62 /        2.10 / 2.38  0.79 / 1.21  1.01 / 0.95  0.73 / 0.48  1.40 /       15.8 /       yes / yes
-          7.51e7       5.23 uA                                                           0.38 %       18.3 uA
-ff_hot    3.91e7 /     4.62 /        2.10 / 2.27  0.75 / 1.16  1.04 / 0.97  0.76 / 0.50  2.60 /       15.8 /       yes / yes
-          4.47e7       4.99 uA                                                           1.16 %       16.9 uA
+tt        6.08e7 /     4.62 /        2.77 / 3.03  0.91 / 1.39  1.00 / 0.93  0.71 / 0.46  0.02 /       15.8 /       yes / yes
+          6.94e7       5.05 uA                                                           0.00 %       17.5 uA
+ss_cold   6.96e7 /     4.62 /        2.77 / 3.14  0.96 / 1.46  0.97 / 0.91  0.70 / 0.46  0.00 /       15.8 /       yes / yes
+          7.90e7       5.23 uA                                                           0.00 %       18.2 uA
+ss_hot    4.15e7 /     4.62 /        2.77 / 3.03  0.91 / 1.40  1.00 / 0.94  0.74 / 0.48  0.03 /       15.8 /       yes / yes
+          4.72e7       5.05 uA                                                           0.00 %       16.8 uA
+ff_cold   8.67e7 /     4.62 /        2.77 / 3.14  0.91 / 1.39  0.98 / 0.92  0.67 / 0.44  0.01 /       15.8 /       yes / yes
+          9.91e7       5.23 uA                                                           0.00 %       18.3 uA
+ff_hot    5.16e7 /     4.62 /        2.77 / 2.99  0.87 / 1.33  1.01 / 0.94  0.71 / 0.46  0.24 /       15.8 /       yes / yes
+          5.90e7       4.99 uA                                                           0.00 %       16.9 uA
 ========  ===========  ============  ===========  ===========  ===========  ===========  ===========  ===========  ========
 
 The measured g_m,in at I_floor's gate lies 14 % above the modelled one,
@@ -290,7 +292,7 @@ doubles at the top step's gate. The tests compare the top step's g_m,in
 at tt with one half of the input pair at half the measured tail, within
 15 %, and check that the slew current is the tail, or both folds less
 the tail where that is smaller. X sources and sinks 4.99 uA to 5.29 uA at
-the top step, so the slew ratio is 2.27 to 2.38 and meets its target of
+the top step, so the slew ratio is 2.99 to 3.14 and meets its target of
 2 at every corner. The devices on X keep at least 0.17 V of saturation
 margin (the load mirror at ff 125 C). The fold sources, their boost and
 the load mirror take at most 3.26 mV of the 3.64 mV left to them in the
@@ -304,31 +306,29 @@ they give 3.66 mV at three sigma. The supply at Iin of 10 uA rises to
 The following table sets, corner by corner, the modelled overshoot (the
 largest over the step row, with the modelled and with the measured
 amplifier) and the modelled settling at 10 nA beside those of the step
-testbench of the block (*Clamped mirror*, Section 6, run of `signoff run
-signoff/clamped_mirror.toml`).
+testbench of the block on its extracted layout (*Clamped mirror*,
+Section 7, run of `signoff run signoff/clamped_mirror.toml`).
 
 ========  ==============================  ==============  =============  =============
 Corner    Overshoot modelled (plan /      Overshoot       Settling       Settling
           measured amplifier)             simulated       modelled       simulated
 ========  ==============================  ==============  =============  =============
-tt        1.53 % / 0.48 %                 0.00004 %       28.0 us        26.4 us
-ss_cold   0.65 % / 0.09 %                 0.00002 %       26.6 us        24.8 us
-ss_hot    1.53 % / 0.50 %                 0.00001 %       38.6 us        36.9 us
-ff_cold   1.40 % / 0.38 %                 0.00003 %       21.3 us        19.7 us
-ff_hot    2.60 % / 1.16 %                 0.00001 %       31.1 us        29.6 us
+tt        0.02 % / 0.00 %                 0.0005 %        28.0 us        26.9 us
+ss_cold   0.00 % / 0.00 %                 0.0002 %        26.6 us        25.3 us
+ss_hot    0.03 % / 0.00 %                 0.0002 %        38.6 us        37.4 us
+ff_cold   0.01 % / 0.00 %                 1.06 %          21.3 us        20.2 us
+ff_hot    0.24 % / 0.00 %                 0.81 %          31.1 us        30.2 us
 ========  ==============================  ==============  =============  =============
 
-The settling is modelled within 7 % at every corner, always a little
+The settling is modelled within 6 % at every corner, always a little
 long: it is set by the real pole near g_ms1 / C_A, which the model holds
-well. The overshoot is where the model fails. It predicts a small
-overshoot of the top step, from the complex poles of a one-pole
-amplifier, an MS pole and the zero of C_A, while the block's output does
-not overshoot at any step. The model leaves out the folded cascode's own
-poles, which bring the loop's phase margin down to 36 to 46 degrees
-(*Clamped mirror loop gain*) where the model's dampings near 1 would
-suggest far more. The ringing of that loop stays at IN and SRC (IN moves
-by up to 76 mV on the top step), and the output current, which follows
-M1 through the real pole, does not show it. The model also takes one
-g_m,in for the whole row and cannot show the first stage's slewing on the
-top step. The model therefore sizes the settling and the slew ratio, and
-the loop is judged on its measured loop gain and on the step testbench.
+well. The overshoot is where the model fails. It leaves out the folded
+cascode's own poles, which bring the loop's phase margin down to 28 to
+41 degrees (*Clamped mirror loop gain*) where the model's dampings near
+1 would suggest far more, and it leaves out the wiring and junctions of
+the layout, which make the top step at the ff corners overshoot by about
+1 %. The ringing of the loop stays mostly at IN and SRC (IN moves by up
+to 74 mV on the top step). The model also takes one g_m,in for the whole
+row and cannot show the first stage's slewing on the top step. The model
+therefore sizes the settling and the slew ratio, and the loop is judged
+on its measured loop gain and on the step testbench.

@@ -19,7 +19,7 @@ proc caps {netlist args} {
     return [list $code $output]
 }
 
-# Sums written out by hand in the case's comment
+# Expected sums: the hand calculation in the case's comment
 test sums {each net sums its capacitors, a coupling one on both nets} -body {
     caps [file join $cases wiring_good.spice] IN src x
 } -result {0 {IN 512.5 fF

@@ -52,8 +52,8 @@ namespace eval arnix::clamped_mirror {
     # Floorplan
     # ------------------------------------------------------------------
 
-    # Bands from the bottom up, parts from the left, and the channel
-    # below each band by its number of tracks
+    # Bands from the bottom up, parts from the left, and the channels
+    # below each band and above the last by their numbers of tracks
     variable bands {
         {pair_m1_m2 sink_ms floor_p}
         {amp_input amp_bias_n amp_tail amp_load amp_tail_x amp_boost_x}
@@ -84,7 +84,9 @@ namespace eval arnix::clamped_mirror {
     # of a Metal3 trunk, ring for the top side of a tie ring, lead for a
     # line in the pin's own layer to a tap beside a kit device's contact,
     # jog for a Metal4 line before the Metal5 drop). A port runs its
-    # trunk in the named channel to the left edge.
+    # trunk in the named channel to the left edge. The ring tap of a
+    # single device shares the drop of its source lead (dx 1.44), so the
+    # two never stand a notch apart in Metal5.
     variable nets {
         OUT {
             port 0 trunks {0 2}

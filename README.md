@@ -7,11 +7,11 @@ block is a voltage-clamped current read-out (the source-driven
 active-input current mirror), and the second a 16-cell weight column that
 feeds it. The repository holds the four layout primitives (mirror
 pair, differential pair, unit array and guard ring), described in
-doc/primitives.rst, and the transistor-level schematic of the clamped
-mirror with its dc, step, power-up and tune testbenches and its loop-gain
-measurement, described in doc/clamped_mirror.rst. The clamped mirror has
-no layout yet, and the weight column is not designed yet. Their open rows
-stand in signoff/pending.
+doc/primitives.rst, and the clamped mirror with its schematic, its Magic
+layout built from the primitives, its LEF abstract, its dc, step,
+power-up and tune testbenches and its loop-gain measurement, described in
+doc/clamped_mirror.rst. The weight column is not designed yet. Its open
+rows stand in signoff/pending.
 
 ## Set-up
 
@@ -59,7 +59,7 @@ The IHP SG13G2 kit is read from `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`).
 | Path | Contents |
 |---|---|
 | cells/ | primitive generators, drawing helpers, default instances and their schematics |
-| blocks/ | block schematics, the scripts that type them out, operating-point tables |
+| blocks/ | block schematics and the scripts that type them out, layout scripts, loop-gain and operating-point scripts |
 | benches/ | ngspice decks of the sign-off benches |
 | checks/ | own layout checks (KLayout Python) |
 | sizing/ | the paper's equations, their comparison with ngspice, and the clamped mirror's sizing (doc/sizing.rst) |
