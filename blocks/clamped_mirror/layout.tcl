@@ -426,7 +426,6 @@ namespace eval arnix::clamped_mirror {
 
     proc place {} {
         variable cell
-        variable own
         variable offset
         foreach name [array names offset] {
             lassign $offset($name) dx dy
@@ -592,7 +591,6 @@ namespace eval arnix::clamped_mirror {
     # rise in Metal5 to their trunk; trunks run in Metal4.
     proc route {} {
         variable nets
-        variable ports
         variable width
         variable left
         set reach {}
