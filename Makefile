@@ -157,13 +157,13 @@ datasheets:
 # Studies (outside CI)
 # ----------------------------------------------------------------------
 
-STUDIES := gain_law
+STUDIES := gain_law dummy_tie_ss_hot dummy_tie_ff_hot
 
 studies: $(STUDIES:%=build/studies/%/run.txt)
 
-build/studies/%/run.txt: benches/studies/%.sp cells/mirror_pair.spice
+build/studies/%/run.txt: benches/studies/%.sp cells/mirror_pair.spice benches/studies/dummy_tie.inc
 	@mkdir -p $(@D)
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(@D)/
 	cd $(@D) && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b $(CURDIR)/$< >run.log 2>&1 || { cat run.log; exit 1; }
-	grep -E '^iin = ' $(@D)/run.log > $@
+	grep -E '^[a-z_]+ = ' $(@D)/run.log > $@
 	cat $@

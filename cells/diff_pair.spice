@@ -26,4 +26,9 @@ xb6 DB GB S B sg13_hv_nmos w=10u l=5u ng=1
 xb7 DB GB S B sg13_hv_nmos w=10u l=5u ng=1
 xb8 DB GB S B sg13_hv_nmos w=10u l=5u ng=1
 
+* dummies at both row ends, gate on the bulk and both diffusions on
+* the common source
+xds1 S B S B sg13_hv_nmos w=10u l=5u ng=1
+xds2 S B S B sg13_hv_nmos w=10u l=5u ng=1
+
 .ends diff_pair

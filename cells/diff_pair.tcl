@@ -102,13 +102,15 @@ namespace eval arnix::diff_pair {
         set y0 [expr {[offset 2] + $line2}]
         set yt [expr {$y0 + $w}]
         lassign [arnix::rows::layout $row $nets $l 1 $dummies] gates contacts length
-        arnix::rows::draw $type $w $y0 $gates $contacts $length \
-            [namespace code side_of] [namespace code [list line_of $y0 $yt]] \
-            [namespace code [list contact_line_of $y0 $yt]]
-
-        # lines, labelled at their left ends
         set trunk(left)  -1.0
         set trunk(right) [expr {$length + 1.0}]
+        set box [list [expr {$trunk(left) - $line2}] 0.0 \
+                      [expr {$trunk(right) + $line2}] [expr {$yt + [offset 2] + $line2}]]
+        arnix::rows::draw $type $w $y0 $gates $contacts $length \
+            [namespace code side_of] [namespace code [list line_of $y0 $yt]] \
+            [namespace code [list contact_line_of $y0 $yt]] [arnix::rows::rail $box]
+
+        # lines, labelled at their left ends
         foreach {net yc} [list GA [expr {$yt + [offset 0]}] DB [expr {$yt + [offset 2]}] \
                                GB [expr {$y0 - [offset 0]}] DA [expr {$y0 - [offset 2]}]] {
             arnix::rect metal2 0 [expr {$yc - $line2}] $length [expr {$yc + $line2}]
@@ -127,9 +129,7 @@ namespace eval arnix::diff_pair {
         arnix::rect metal3 [expr {$trunk(left) - $line2}] $low [expr {$trunk(left) + $line2}] $high
 
         # guard ring
-        set box [list [expr {$trunk(left) - $line2}] 0.0 \
-                      [expr {$trunk(right) + $line2}] [expr {$yt + [offset 2] + $line2}]]
-        arnix::rows::enclose $type [dict get $params ring] $box
+        arnix::rows::enclose $type [dict get $params ring] $box $dummies
         arnix::finish $name $folder
     }
 }

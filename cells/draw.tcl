@@ -27,6 +27,9 @@ namespace eval arnix {
         polycut_high    0.33
         polycut_inset   0.14
         metal1_over_cut 0.05
+        strap_low       0.17
+        bridge_low      0.30
+        bridge_high     0.10
         line            0.30
         line_pitch      0.60
         pad             0.30

@@ -28,4 +28,13 @@ xb31 DB  GB b32 B sg13_hv_nmos w=2.5u l=10u ng=1
 xb32 b32 GB b33 B sg13_hv_nmos w=2.5u l=10u ng=1
 xb33 b33 GB S   B sg13_hv_nmos w=2.5u l=10u ng=1
 
+* dummies, one at each row end, gate on the bulk and both diffusions on
+* the drain beside them
+xda1 DA B DA B sg13_hv_nmos w=2.5u l=10u ng=1
+xda2 DA B DA B sg13_hv_nmos w=2.5u l=10u ng=1
+xda3 DA B DA B sg13_hv_nmos w=2.5u l=10u ng=1
+xdb1 DB B DB B sg13_hv_nmos w=2.5u l=10u ng=1
+xdb2 DB B DB B sg13_hv_nmos w=2.5u l=10u ng=1
+xdb3 DB B DB B sg13_hv_nmos w=2.5u l=10u ng=1
+
 .ends mirror_pair

@@ -149,6 +149,18 @@ namespace eval arnix::mirror_pair {
         set rows [llength $plan]
         set centres {}
 
+        # trunks in Metal3, gates on the left and diffusion nets on the right
+        lassign [lindex $plan 0] row nets
+        set length [lindex [arnix::rows::layout $row $nets $l $series $dummies] 2]
+        set trunk(GA) -1.0
+        set trunk(GB) -1.6
+        set trunk(DA) [expr {$length + 1.0}]
+        set trunk(S)  [expr {$length + 1.6}]
+        set trunk(DB) [expr {$length + 2.2}]
+        set box [list [expr {$trunk(GB) - $line2}] 0.0 \
+                      [expr {$trunk(DB) + $line2}] [expr {$rows * $rowpitch}]]
+        set rail [arnix::rows::rail $box]
+
         # rows with their channels
         for {set r 0} {$r < $rows} {incr r} {
             lassign [lindex $plan $r] row nets
@@ -157,7 +169,7 @@ namespace eval arnix::mirror_pair {
             set yt [expr {$y0 + $w}]
             arnix::rows::draw $type $w $y0 $gates $contacts $length \
                 [namespace code side_of] [namespace code [list line_of $yt]] \
-                [namespace code [list below_line $y0]]
+                [namespace code [list below_line $y0]] $rail
             foreach net {S DA DB} {
                 lappend centres $net [below_line $y0 $net]
             }
@@ -166,12 +178,7 @@ namespace eval arnix::mirror_pair {
             }
         }
 
-        # trunks in Metal3, gates on the left and diffusion nets on the right
-        set trunk(GA) -1.0
-        set trunk(GB) -1.6
-        set trunk(DA) [expr {$length + 1.0}]
-        set trunk(S)  [expr {$length + 1.6}]
-        set trunk(DB) [expr {$length + 2.2}]
+        # lines to the trunks
         foreach net {GA GB S DA DB} {
             set ys {}
             foreach {which yc} $centres {
@@ -187,9 +194,7 @@ namespace eval arnix::mirror_pair {
         }
 
         # guard ring around the whole pair
-        set box [list [expr {$trunk(GB) - $line2}] 0.0 \
-                      [expr {$trunk(DB) + $line2}] [expr {$rows * $rowpitch}]]
-        arnix::rows::enclose $type [dict get $params ring] $box
+        arnix::rows::enclose $type [dict get $params ring] $box $dummies
         arnix::finish $name $folder
     }
 }

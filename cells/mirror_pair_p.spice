@@ -18,4 +18,11 @@ xb12 b12 GB S   B sg13_hv_pmos w=2u l=4u ng=1
 xb21 DB  GB b22 B sg13_hv_pmos w=2u l=4u ng=1
 xb22 b22 GB S   B sg13_hv_pmos w=2u l=4u ng=1
 
+* dummies, one at each row end, gate on the bulk and both diffusions on
+* the drain beside them
+xda1 DA B DA B sg13_hv_pmos w=2u l=4u ng=1
+xda2 DA B DA B sg13_hv_pmos w=2u l=4u ng=1
+xdb1 DB B DB B sg13_hv_pmos w=2u l=4u ng=1
+xdb2 DB B DB B sg13_hv_pmos w=2u l=4u ng=1
+
 .ends mirror_pair_p

@@ -137,7 +137,14 @@ namespace eval arnix::rows {
     # its bar reaches ("" for a dummy group), and for a terminal contact the
     # centres of the Metal2 lines that its columns reach. Dummy straps lie
     # on the upper side.
-    proc draw {type w y0 gates contacts length side_of line_of contact_line_of} {
+    #
+    # With a rail, given as the x of its left and right Metal1 bars, each
+    # dummy's gate is strapped out to the rail and its outer diffusion is
+    # bridged below the row to the terminal beside it, so the dummy holds
+    # no channel across the terminal's net and adds only its own diffusion
+    # to it. Without a rail the dummy's gate and contacts are strapped
+    # together, for rows that the caller ties whole.
+    proc draw {type w y0 gates contacts length side_of line_of contact_line_of {rail {}}} {
         variable ::arnix::rule
         variable ::arnix::layers
         set diff $layers($type,diff)
@@ -201,12 +208,15 @@ namespace eval arnix::rows {
                     arnix::via1 $xc $yc
                 }
             }
-            if {$side ne "T"} {
+            if {$side eq "T"} continue
+            if {[llength $rail] == 2} {
+                arnix::rect metal1 $x0 [expr {$y0 - $rule(bridge_low)}] $x1 [expr {$yt - 0.02}]
+            } else {
                 arnix::rect metal1 $x0 [expr {$y0 + 0.02}] $x1 [expr {$yt + $rule(strip_high) + 0.05}]
             }
         }
 
-        # dummy straps join the gate strip to the contacts beside it
+        # dummy straps
         foreach {group sides} {DL {L LT} DR {RT R}} {
             if {![dict exists $groups $group]} continue
             set xs {}
@@ -215,8 +225,25 @@ namespace eval arnix::rows {
                 if {$side in $sides} { lappend xs $x0 $x1 }
             }
             set xs [lsort -real $xs]
-            arnix::rect metal1 [lindex $xs 0] [expr {$yt + $rule(polycut_low) - 0.05}] \
-                               [lindex $xs end] [expr {$yt + $rule(strip_high) + 0.05}]
+            set low  [lindex $xs 0]
+            set high [lindex $xs end]
+            if {[llength $rail] != 2} {
+                arnix::rect metal1 $low [expr {$yt + $rule(polycut_low) - 0.05}] \
+                                   $high [expr {$yt + $rule(strip_high) + 0.05}]
+                continue
+            }
+
+            # outer diffusion bridged to the terminal below the row
+            arnix::rect metal1 $low [expr {$y0 - $rule(bridge_low)}] \
+                               $high [expr {$y0 - $rule(bridge_high)}]
+
+            # gate strip strapped out to the rail, clear of the contact columns
+            lassign [dict get $groups $group] g0 g1
+            set strip [expr {$group eq "DL" ? $g1 - $rule(polycut_inset) + $rule(metal1_over_cut)
+                                            : $g0 + $rule(polycut_inset) - $rule(metal1_over_cut)}]
+            set end   [lindex $rail [expr {$group eq "DL" ? 0 : 1}]]
+            arnix::rect metal1 $end [expr {$yt + $rule(strap_low)}] \
+                               $strip [expr {$yt + $rule(strip_high) + 0.05}]
         }
     }
 
@@ -247,19 +274,48 @@ namespace eval arnix::rows {
     # Ring or well around the drawn box
     # ------------------------------------------------------------------
 
-    proc enclose {type ring box} {
+    # Inner box of the ring around the drawn box
+    proc ring_box {box} {
         variable ::arnix::rule
         lassign $box x0 y0 x1 y1
+        set margin $rule(tie_to_device)
+        return [lmap value [list [expr {$x0 - $margin}] [expr {$y0 - $margin}] \
+                                 [expr {$x1 + $margin}] [expr {$y1 + $margin}]] {arnix::snap $value}]
+    }
+
+    # Centres of the ring's left and right bars, where dummy straps end
+    proc rail {box} {
+        variable ::arnix::rule
+        lassign [ring_box $box] x0 y0 x1 y1
+        set half [expr {$rule(tie_width) / 2.0}]
+        return [list [arnix::snap [expr {$x0 - $half}]] [arnix::snap [expr {$x1 + $half}]]]
+    }
+
+    # A cell without its ring keeps the ring's Metal1 as the rail B of its
+    # dummies' gates, with no tie under it.
+    proc enclose {type ring box {dummies 0}} {
+        variable ::arnix::rule
+        lassign $box x0 y0 x1 y1
+        set inner [ring_box $box]
         if {$ring} {
-            set margin $rule(tie_to_device)
-            set inner [lmap value [list [expr {$x0 - $margin}] [expr {$y0 - $margin}] \
-                                        [expr {$x1 + $margin}] [expr {$y1 + $margin}]] {arnix::snap $value}]
             set kind [expr {$type eq "n" ? "substrate" : "well"}]
             arnix::guard_ring::paint_ring [list type $kind box $inner width $rule(tie_width) port B]
-        } elseif {$type eq "p"} {
+            return
+        }
+        if {$type eq "p"} {
             set grow $rule(well_over_pdiff)
             arnix::rect nwell [expr {$x0 - $grow}] [expr {$y0 - $grow}] \
                               [expr {$x1 + $grow}] [expr {$y1 + $grow}]
+        }
+        if {$dummies > 0} {
+            lassign $inner i0 j0 i1 j1
+            set width $rule(tie_width)
+            arnix::rect metal1 [expr {$i0 - $width}] [expr {$j0 - $width}] [expr {$i1 + $width}] $j0
+            arnix::rect metal1 [expr {$i0 - $width}] $j1 [expr {$i1 + $width}] [expr {$j1 + $width}]
+            arnix::rect metal1 [expr {$i0 - $width}] $j0 $i0 $j1
+            arnix::rect metal1 $i1 $j0 [expr {$i1 + $width}] $j1
+            set mid [expr {($i0 + $i1) / 2.0}]
+            arnix::port B metal1 [expr {$mid - 0.1}] [expr {$j0 - $width}] [expr {$mid + 0.1}] $j0
         }
     }
 }

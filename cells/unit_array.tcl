@@ -134,6 +134,14 @@ namespace eval arnix::unit_array {
 
         arnix::start $name
         set centres {}
+        set length [lindex [arnix::rows::layout $row $nets $l 1 $dummies] 2]
+        set trunk(G) -1.0
+        set trunk(S) [expr {$length + 1.0}]
+        set box [list [expr {$trunk(G) - $line2}] 0.0 \
+                      [expr {$trunk(S) + $line2}] [expr {$total * $rowpitch}]]
+
+        # A dummy row is tied whole by its plate, so only the units' rows
+        # take the rail.
         for {set r 0} {$r < $total} {incr r} {
             set dummy [expr {$r < $extra || $r >= $rows + $extra}]
             set y0 [expr {$bottom + $r * $rowpitch}]
@@ -141,7 +149,8 @@ namespace eval arnix::unit_array {
             lassign [arnix::rows::layout $row $nets $l 1 $dummies] gates contacts length
             arnix::rows::draw $type $finger $y0 $gates $contacts $length \
                 [namespace code side_of] [namespace code [list line_of $yt $dummy]] \
-                [namespace code [list contact_line_of $y0 $yt $dummy]]
+                [namespace code [list contact_line_of $y0 $yt $dummy]] \
+                [expr {$dummy ? {} : [arnix::rows::rail $box]}]
             if {!$dummy} {
                 lappend centres S [expr {$yt + [offset 1]}] G [expr {$yt + [offset 0]}]
             } elseif {!$ring} {
@@ -182,8 +191,6 @@ namespace eval arnix::unit_array {
         }
 
         # gate trunk on the left, source trunk on the right
-        set trunk(G) -1.0
-        set trunk(S) [expr {$length + 1.0}]
         foreach net {G S} {
             set ys {}
             foreach {which yc} $centres {
@@ -199,9 +206,7 @@ namespace eval arnix::unit_array {
         }
 
         # guard ring
-        set box [list [expr {$trunk(G) - $line2}] 0.0 \
-                      [expr {$trunk(S) + $line2}] [expr {$total * $rowpitch}]]
-        arnix::rows::enclose $type [dict get $params ring] $box
+        arnix::rows::enclose $type [dict get $params ring] $box $dummies
         arnix::finish $name $folder
     }
 }

@@ -32,4 +32,12 @@ foreach drain $drains {
     }
 }
 puts ""
+puts "* dummies at both ends of each row, gate on the bulk and both"
+puts "* diffusions on the common source; the dummy rows lie on the bulk"
+for {set r 0} {$r < $rows} {incr r} {
+    foreach side {1 2} {
+        puts "xd${r}_$side S B S B sg13_hv_pmos w=$finger l=$length ng=1"
+    }
+}
+puts ""
 puts ".ends unit_array"

@@ -226,12 +226,19 @@ def joined(gate, side, other, pieces):
 # Rows
 # ----------------------------------------------------------------------
 
+# A dummy holds no channel between two nets: its diffusion on both sides
+# lies on one net. Its gate must reach a diffusion somewhere (the rail's
+# ties or that same net), so a gate left on a strap of its own fails.
 def is_dummy(netlist, gatpoly, diffusion, gate, row_sides):
-    gate_net = net_of(netlist, gatpoly, gate)
     touching = list(row_sides.interacting(db.Region(gate)).each())
     if len(touching) < 2:
         return False
-    return all(net_of(netlist, diffusion, side) == gate_net for side in touching)
+    if len({net_of(netlist, diffusion, side) for side in touching}) != 1:
+        return False
+    net = netlist.probe_net(gatpoly, interior_point(gate))
+    if net is None:
+        return False
+    return not netlist.shapes_of_net(net, diffusion, True).is_empty()
 
 
 def chains(gates, pieces):

@@ -58,18 +58,18 @@ test schematic-primitives {the mirror pair is copied unchanged} -body {
 
 # The input pair is the diff_pair primitive with other fingers: the same
 # pins and instance lines, sixteen of 10/2 a device
-test schematic-input-pair {the input pair has the primitive's pins and 16 fingers of 10/2 a device} -body {
+test schematic-input-pair {the input pair has the primitive's pins, 16 fingers of 10/2 a device and two dummies on S} -body {
     set text [slurp $schematic]
     set primitive [slurp [file join $root cells diff_pair.spice]]
     set header {^\.subckt diff_pair .*$}
     set same [expr {[regexp -line -inline $header $text] eq [regexp -line -inline $header $primitive]}]
     set shapes {}
     foreach line [instances $text diff_pair] {
-        regsub {^x([ab])\d+ } $line {x\1 } shape
+        regsub {^x([a-z]+)\d+ } $line {x\1 } shape
         dict incr shapes $shape
     }
     list $same $shapes
-} -result {1 {{xa DA GA S B sg13_hv_nmos w=10u l=2u ng=1} 16 {xb DB GB S B sg13_hv_nmos w=10u l=2u ng=1} 16}}
+} -result {1 {{xa DA GA S B sg13_hv_nmos w=10u l=2u ng=1} 16 {xb DB GB S B sg13_hv_nmos w=10u l=2u ng=1} 16 {xds S B S B sg13_hv_nmos w=10u l=2u ng=1} 2}}
 
 test schematic-no-m {no instance of an own subcircuit carries m=} -body {
     set text [slurp $schematic]

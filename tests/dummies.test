@@ -26,6 +26,7 @@ set orientations {r0 r90 r180 r270 m0 m45 m90 m135}
 set layouts {
     all_dummies left_missing right_missing top_missing via_metal2 via_metal4
     via_open floating_side single_dummy single_device no_rows placed no_cell
+    signal_sides signal_open rail_source
     loop u_dummies u_lower_inner u_upper_inner h_lower_outer h_upper_outer
 }
 foreach orientation $orientations {
@@ -178,6 +179,18 @@ test dummies-2.9 {single dummy gate passes} -constraints drawn -body {
 
 test dummies-2.10 {single active gate fails at both ends} -constraints drawn -body {
     failures [layout single_device]
+} -result {1 {{left and right}} {dummies: FAIL (1 of 1 rows)}}
+
+test dummies-2.12 {dummies with the gate on the rail and both sides on the drain net pass} -constraints drawn -body {
+    verdict [layout signal_sides]
+} -result {0 {dummies: PASS (1 rows)}}
+
+test dummies-2.13 {a gate on the rail with its two sides on two nets is no dummy} -constraints drawn -body {
+    failures [layout signal_open]
+} -result {1 right {dummies: FAIL (1 of 1 rows)}}
+
+test dummies-2.14 {an end device from the rail to another net is no dummy} -constraints drawn -body {
+    failures [layout rail_source]
 } -result {1 {{left and right}} {dummies: FAIL (1 of 1 rows)}}
 
 test dummies-2.11 {tie ring alone is nothing to judge} -constraints drawn -body {

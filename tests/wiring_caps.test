@@ -38,4 +38,31 @@ test garbled {a capacitor of no number is an error} -body {
     caps [file join $cases wiring_garbled.spice] IN
 } -result {2 {wiring_caps: ERROR line 2: capacitance 'ten' is not a number}}
 
+# ----------------------------------------------------------------------
+# Junctions
+# ----------------------------------------------------------------------
+
+# Expected sums: the hand calculation in the case's comment
+test junction-sums {each net sums the areas and perimeters of its drains and sources} -body {
+    caps [file join $cases junction_good.spice] IN OUT src --junctions
+} -result {0 {IN 37.35 um2 192.14 um
+OUT 1.90 um2 10.38 um
+src 0.31 um2 2.75 um}}
+
+test junction-missing-net {a net with no device terminal is an error} -body {
+    caps [file join $cases junction_good.spice] VG --junctions
+} -result {2 {wiring_caps: ERROR no junction on net VG}}
+
+test junction-no-area {a device without a source area is an error} -body {
+    caps [file join $cases junction_garbled.spice] IN --junctions
+} -result {2 {wiring_caps: ERROR line 2: device X0 has no as or ps}}
+
+test junction-garbled {a drain area of no number is an error} -body {
+    caps [file join $cases junction_number.spice] IN --junctions
+} -result {2 {wiring_caps: ERROR line 2: ad 'large' is not a number}}
+
+test junction-no-device {a netlist without a MOS device is an error} -body {
+    caps [file join $cases wiring_garbled.spice] IN --junctions
+} -result {2 {wiring_caps: ERROR no MOS device in */wiring_garbled.spice}} -match glob
+
 cleanupTests

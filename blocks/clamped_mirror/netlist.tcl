@@ -42,6 +42,20 @@ set adaptive {
     boost_x  BP    1.74u  1u
 }
 
+# Dummies of the amplifier's arrays at the row ends that lie on a signal
+# net: name, type, net, count, finger width and length. Each has its gate
+# on the bulk and both diffusions on the net. The dummies of arrays whose
+# common source is a supply have every terminal on that supply and are
+# left out, as LVS drops them.
+set dummies {
+    load_a    n  CA  2  1u  4u
+    load_b    n  X   2  1u  4u
+    casc_p_a  p  FA  2  2u  1u
+    casc_p_b  p  FB  2  2u  1u
+    stack_p   p  MP  2  1u  4u
+}
+set pair_dummies 2
+
 # Units of I_floor into SRC, biased from the amplifier's VBP
 set floor_units 5
 set floor_size  {1u 10u}
@@ -105,6 +119,11 @@ foreach {side drain gate} {a DA GA b DB GB} {
     }
 }
 puts ""
+puts "* dummies at both row ends"
+for {set k 1} {$k <= $pair_dummies} {incr k} {
+    puts [format "xds%d S B S B sg13_hv_nmos w=%s l=%s ng=1" $k {*}$pair_size]
+}
+puts ""
 puts ".ends diff_pair"
 
 proc unit {name u f type drain gate source width length} {
@@ -132,6 +151,14 @@ foreach {name type drain gate middle source top bottom} $stacks {
     puts "* $name"
     puts [format "x%s_top %s %s %s %s %s %s ng=1" $name $drain $gate $middle [body $type] [device $type] $top]
     puts [format "x%s_bottom %s %s %s %s %s %s ng=1" $name $middle $gate $source [body $type] [device $type] $bottom]
+}
+puts ""
+puts "* dummies on signal nets"
+foreach {name type net count width length} $dummies {
+    for {set k 1} {$k <= $count} {incr k} {
+        puts [format "x%s_dummy_%d %s %s %s %s %s w=%s l=%s ng=1" \
+            $name $k $net [body $type] $net [body $type] [device $type] $width $length]
+    }
 }
 puts ""
 puts "* adaptive bias"

@@ -36,6 +36,7 @@ PAD_TOP     = -0.20
 
 CONT_ROWS   = (0.30, 0.70)
 STRAP_INSET = 0.15
+BRIDGE      = 0.20
 RING_WIDTH  = 0.40
 
 PITCH       = GAP + GATE_LENGTH
@@ -45,6 +46,11 @@ PAD_MIDDLE  = (PAD_BOTTOM + PAD_TOP) / 2
 # Matched row: dummy, two devices of two fingers each, dummy
 GATES = ["rail", "a", "a", "b", "b", "rail"]
 SIDES = ["rail", "rail", "da", "rail", "db", "rail", "rail"]
+
+# Dummies with the gate on the rail and both sides on the drain beside
+# them, and dummies whose outer side is on the rail and inner side apart
+SIGNAL_SIDES = ["xa", "xa", "da", "rail", "db", "xb", "xb"]
+RAIL_SOURCE  = ["rail", "xa", "da", "rail", "db", "xb", "rail"]
 
 X_ROW = db.DCplxTrans(1, 0,  False, 0.0, 0.0)
 Y_ROW = db.DCplxTrans(1, 90, False, 8.0, 0.0)
@@ -145,7 +151,7 @@ def draw_gate(drawing, x, net, route=None):
 
 
 def draw_row(drawing, gates=GATES, sides=SIDES, open_sides=(), routes=None,
-             implant="nsd"):
+             implant="nsd", bridges=()):
     routes = routes or {}
     length = len(gates) * PITCH + GAP
 
@@ -161,6 +167,11 @@ def draw_row(drawing, gates=GATES, sides=SIDES, open_sides=(), routes=None,
     # Diffusion contacts and straps
     for index, net in enumerate(sides):
         draw_side(drawing, side_centre(index), net, index not in open_sides)
+
+    # Sides joined across a gate by Metal1 over the channel
+    for first, second in bridges:
+        drawing.box("metal1", side_centre(first) - STRIP / 2, STRAP_INSET,
+                    side_centre(second) + STRIP / 2, STRAP_INSET + BRIDGE)
 
     # Gates
     for index, net in enumerate(gates):
@@ -308,6 +319,9 @@ def cases():
         "via_open":      two_rows("VIA_OPEN", x_row={"routes": {5: "metal2_open"}}),
         "floating_side": two_rows("FLOATING_SIDE", x_row={"open_sides": (0,)}),
         "single_dummy":  one_row("SINGLE_DUMMY", gates=["rail"], sides=["rail", "rail"]),
+        "signal_sides":  one_row("SIGNAL_SIDES", sides=SIGNAL_SIDES, bridges=((0, 1), (5, 6))),
+        "signal_open":   one_row("SIGNAL_OPEN", sides=SIGNAL_SIDES, bridges=((0, 1),)),
+        "rail_source":   one_row("RAIL_SOURCE", sides=RAIL_SOURCE),
         "single_device": one_row("SINGLE_DEVICE", gates=["a"], sides=["rail", "da"]),
         "no_rows":       ring_only("NO_ROWS"),
         "placed":        placed("PLACED"),
