@@ -17,6 +17,12 @@ MATCHED    := mirror_pair mirror_pair_p diff_pair diff_pair_p unit_array
 # primitive, judged inside the block's GDS
 BLOCK_MATCHED := pair_m1_m2 amp_input amp_bias_n amp_tail amp_load sink_ms \
                  floor_p amp_fold amp_boost amp_casc_a amp_casc_b amp_stack_top
+
+# Single kit devices of the clamped mirror, each judged inside the cell
+# that holds it and its ring, so that the block's substrate ring around
+# them does not count
+BLOCK_KIT     := amp_tail_x amp_boost_x amp_stack_bottom
+
 CONFIGS    := primitives clamped_mirror weight_column
 BLOCKS     := clamped_mirror
 MAG        := build/mag
@@ -85,7 +91,7 @@ check-rings: layouts
 	    $(PYTHON_EXE) checks/rings.py $(MAG)/$$cell.gds --cell $$cell || exit 1; \
 	done
 	$(PYTHON_EXE) checks/rings.py $(MAG)/guard_ring.gds --cell guard_ring --lone B
-	@for cell in $(BLOCK_MATCHED); do \
+	@for cell in $(BLOCK_MATCHED) $(BLOCK_KIT); do \
 	    $(PYTHON_EXE) checks/rings.py $(MAG)/clamped_mirror.gds --cell $$cell || exit 1; \
 	done
 	$(PYTHON_EXE) checks/rings.py $(MAG)/clamped_mirror.gds --cell clamped_mirror

@@ -167,6 +167,6 @@ test fault-first-lines {each fault patch says it is a deliberate test bug} -body
     lmap patch [lsort [glob -tails -directory [file join $root tests faults] *.patch]] {
         string match "Deliberate test bug:*" [lindex [split [slurp [file join $root tests faults $patch]] \n] 0]
     }
-} -result {1 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1}
 
 cleanupTests

@@ -31,9 +31,11 @@ set layouts {
     two_windows windows_middle windows_lower windows_strap windows_frame
     corner_bars corner_closed corner_one corner_reach corner_strap
     l_ring l_ring_bare l_ring_right octagon octagon_bare
+    kit_nmos kit_pmos kit_pmos_p_ring
 }
 
-set cells {mirror_pair mirror_pair_p guard_ring}
+set cells {mirror_pair mirror_pair_p guard_ring clamped_mirror}
+set block [file join $root blocks clamped_mirror layout.tcl]
 
 # ----------------------------------------------------------------------
 # Helpers
@@ -147,6 +149,17 @@ set garbled [file join $work garbled.gds]
 set channel [open $garbled w]
 puts $channel "This is a text file and no GDS stream."
 close $channel
+
+# Kit device block cut off in the middle of its stream
+set truncated [file join $work truncated.gds]
+if {[file isfile [layout kit_nmos]]} {
+    set channel [open [layout kit_nmos] rb]
+    set stream [read $channel]
+    close $channel
+    set channel [open $truncated wb]
+    puts -nonewline $channel [string range $stream 0 [expr {[string length $stream] / 2}]]
+    close $channel
+}
 
 test rings-1.1 {drawing script writes every layout} -body {
     set missing {}
@@ -465,5 +478,98 @@ test rings-8.6 {mirror pair fails as a lone ring} -body {
     lassign [lone_faults B [real mirror_pair] --cell mirror_pair] code faults line
     list $code [string match {holds * arrays *} [lindex $faults 0]] $line
 } -result {1 1 {rings: FAIL (lone ring B)}}
+
+# The single kit devices of the clamped mirror as its layout script
+# lists them: name and the kit's device
+set reader [interp create]
+$reader eval [list source $block]
+set kit [lmap {name device params} [$reader eval {set arnix::clamped_mirror::kit}] {list $name $device}]
+interp delete $reader
+
+test rings-8.7 {each kit device of the block passes in its own cell with its own ring} -body {
+    set judged {}
+    foreach pair $kit {
+        lassign $pair name device
+        if {[string match *nmos $device]} {
+            set pattern {^array BOX, NMOS, 1 gates: ok in p\+ substrate ring}
+        } else {
+            set pattern {^array BOX, PMOS, 1 gates: ok in n\+ well ring}
+        }
+        lappend judged [list $name \
+            [verdict [real clamped_mirror] --cell $name] \
+            [llength [boxes $pattern [real clamped_mirror] --cell $name]]]
+    }
+    set judged
+} -result {{amp_tail_x {0 {rings: PASS (1 arrays)}} 1} {amp_boost_x {0 {rings: PASS (1 arrays)}} 1} {amp_stack_bottom {0 {rings: PASS (1 arrays)}} 1}}
+
+test rings-8.8 {make check-rings judges every kit device of the block} -body {
+    lassign [run_command make -s --no-print-directory -C $root \
+                 --eval {kit-names: ; @echo $(BLOCK_KIT)} kit-names] code names
+    set unjudged {}
+    foreach pair $kit {
+        if {[lindex $pair 0] ni $names} {
+            lappend unjudged [lindex $pair 0]
+        }
+    }
+    list $code $unjudged [llength $names]
+} -result {0 {} 3}
+
+# ----------------------------------------------------------------------
+# Single kit devices
+# ----------------------------------------------------------------------
+
+# A kit device is one gate across its diffusion, 1.68 um by 3.50 um, in
+# a cell of its own beside its like at a pitch of 6 um. Its own ring hole
+# is the device grown by 1.00 um, so the 0.40 um ring spans -1.40 to 3.08
+# by -1.40 to 4.90. The block's outer ring encloses every cell.
+test rings-9.1 {kit NMOS in its own p+ ring passes in its cell} -body {
+    list \
+        [verdict [layout kit_nmos] --cell KIT_NMOS] \
+        [boxes_agree {{-1.40 -1.40 3.08 4.90}} \
+             [boxes {NMOS, 1 gates: ok in p\+ substrate ring BOX} [layout kit_nmos] --cell KIT_NMOS]]
+} -result {{0 {rings: PASS (1 arrays)}} ok}
+
+test rings-9.2 {kit NMOS without its ring fails in its cell inside the outer ring} -body {
+    failures [layout kit_nmos] --cell KIT_NMOS_BARE
+} -result {1 {{no ring}} {rings: FAIL (1 of 1 arrays)}}
+
+test rings-9.3 {kit NMOS with an open ring fails in its cell inside the outer ring} -body {
+    failures [layout kit_nmos] --cell KIT_NMOS_OPEN
+} -result {1 {{ring open}} {rings: FAIL (1 of 1 arrays)}}
+
+# Judged flattened, the bare and the open device lie in the outer ring,
+# so only their own cells tell them.
+test rings-9.4 {whole NMOS block passes on its outer ring} -body {
+    verdict [layout kit_nmos] --cell KIT_NMOS_BLOCK
+} -result {0 {rings: PASS (3 arrays)}}
+
+test rings-9.5 {kit PMOS in its own n+ ring passes in its cell} -body {
+    list \
+        [verdict [layout kit_pmos] --cell KIT_PMOS] \
+        [boxes_agree {{-1.40 -1.40 3.08 4.90}} \
+             [boxes {PMOS, 1 gates: ok in n\+ well ring BOX} [layout kit_pmos] --cell KIT_PMOS]]
+} -result {{0 {rings: PASS (1 arrays)}} ok}
+
+test rings-9.6 {kit PMOS without its ring fails in its cell inside an n+ outer ring} -body {
+    list \
+        [failures [layout kit_pmos] --cell KIT_PMOS_BARE] \
+        [verdict [layout kit_pmos] --cell KIT_PMOS_BLOCK]
+} -result {{1 {{no ring}} {rings: FAIL (1 of 1 arrays)}} {0 {rings: PASS (2 arrays)}}}
+
+# Inside a p+ outer ring, as in the clamped mirror, the whole block
+# reports the bare PMOS only as of the wrong type.
+test rings-9.7 {kit PMOS without its ring fails in its cell inside a p+ outer ring} -body {
+    list \
+        [failures [layout kit_pmos_p_ring] --cell KIT_PMOS_BARE] \
+        [failures [layout kit_pmos_p_ring] --cell KIT_PMOS_P_RING]
+} -result {{1 {{no ring}} {rings: FAIL (1 of 1 arrays)}} {1 {{wrong type (p+ substrate ring, PMOS needs an n+ well ring)}} {rings: FAIL (1 of 2 arrays)}}}
+
+test rings-9.8 {truncated kit block is an error} -body {
+    refusal $truncated --cell KIT_NMOS
+} -result {2 1 0}
+
+test rings-9.9 {kit cell missing from the layout is an error} -body {
+    refusal [layout kit_nmos] --cell amp_tail_x
+} -result {2 1 0}
 
 cleanupTests

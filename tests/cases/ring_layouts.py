@@ -57,6 +57,16 @@ REACH       = 0.01
 # Corner cut of the octagonal ring, along each axis
 CHAMFER     = 0.50
 
+# Single device as the kit's generator draws a 3.5/1 sg13_hv_nmos, one
+# gate across its diffusion, and the pitch of such cells in a block
+KIT_WIDTH     = 3.50
+KIT_LENGTH    = 1.00
+KIT_DIFFUSION = 0.34
+KIT_ENDCAP    = 0.37
+KIT_OXIDE     = 0.27
+KIT_STRIP     = 0.26
+KIT_PITCH     = 6.00
+
 
 # ----------------------------------------------------------------------
 # Drawing
@@ -163,6 +173,31 @@ def draw_bars(drawing, bars, bare=(), strap=None):
 
     for bar in bars if strap is None else strap:
         drawing.box("metal1", bar.left, bar.bottom, bar.right, bar.top)
+
+
+def kit_box():
+    return db.DBox(0.0, 0.0, 2 * KIT_DIFFUSION + KIT_LENGTH, KIT_WIDTH)
+
+
+# Kit device without a tie of its own: source and drain contacts under
+# Metal1, thick gate oxide, and pSD and NWell for a PMOS
+def draw_kit_device(drawing, device="n"):
+    box = kit_box()
+    drawing.box("activ", box.left, box.bottom, box.right, box.top)
+    drawing.box("gatpoly", KIT_DIFFUSION, -KIT_ENDCAP, KIT_DIFFUSION + KIT_LENGTH, KIT_WIDTH + KIT_ENDCAP)
+    oxide = box.enlarged(KIT_OXIDE, KIT_OXIDE + KIT_ENDCAP)
+    drawing.box("thickgateox", oxide.left, oxide.bottom, oxide.right, oxide.top)
+    if device == "p":
+        implant = box.enlarged(IMPLANT, IMPLANT)
+        drawing.box("psd", implant.left, implant.bottom, implant.right, implant.top)
+        nwell = box.enlarged(WELL, WELL)
+        drawing.box("nwell", nwell.left, nwell.bottom, nwell.right, nwell.top)
+
+    # Source and drain
+    for x in (KIT_DIFFUSION / 2, box.right - KIT_DIFFUSION / 2):
+        drawing.box("metal1", x - KIT_STRIP / 2, box.bottom, x + KIT_STRIP / 2, box.top)
+        for y in steps(box.bottom + CONT, box.top - CONT):
+            drawing.square("cont", x, y, CONT)
 
 
 def label_point(around):
@@ -387,6 +422,28 @@ def octagon(name, slanted_contacts=True):
     return layout
 
 
+# Block of kit device cells side by side inside one outer ring, as the
+# clamped mirror places them: each device in a cell with its own ring,
+# or with none, or with an open one
+def kit_block(name, cells, device="n", outer="p"):
+    layout, top = new_layout(name)
+    tie  = "p" if device == "n" else "n"
+    well = None if device == "n" else "box"
+    for index, (cell_name, ring) in enumerate(cells):
+        cell = layout.create_cell(cell_name)
+        draw_kit_device(Drawing(layout, cell), device)
+        if ring is not None:
+            draw_ring(Drawing(layout, cell), kit_box(), tie=tie, well=well, **ring)
+        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(index * KIT_PITCH, 0.0)))
+
+    # Outer ring around every cell
+    edge   = RING_SPACE + RING_WIDTH
+    around = db.DBox(-edge, -edge, (len(cells) - 1) * KIT_PITCH + kit_box().right + edge,
+                     KIT_WIDTH + edge)
+    draw_ring(Drawing(layout, top), around, tie=outer, well=None if outer == "p" else "box")
+    return layout
+
+
 def cases():
     return {
         "nmos_ring":       nmos("NMOS_RING"),
@@ -422,6 +479,12 @@ def cases():
         "l_ring_right":    l_ring("L_RING_RIGHT", bare=["inner right"]),
         "octagon":         octagon("OCTAGON"),
         "octagon_bare":    octagon("OCTAGON_BARE", slanted_contacts=False),
+        "kit_nmos":        kit_block("KIT_NMOS_BLOCK", [("KIT_NMOS", {}), ("KIT_NMOS_BARE", None),
+                                                        ("KIT_NMOS_OPEN", {"gap": True})]),
+        "kit_pmos":        kit_block("KIT_PMOS_BLOCK", [("KIT_PMOS", {}), ("KIT_PMOS_BARE", None)],
+                                     device="p", outer="n"),
+        "kit_pmos_p_ring": kit_block("KIT_PMOS_P_RING", [("KIT_PMOS", {}), ("KIT_PMOS_BARE", None)],
+                                     device="p", outer="p"),
         "no_cell":         db.Layout(),
     }
 
