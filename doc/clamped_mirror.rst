@@ -159,7 +159,10 @@ drawn by the kit's generator with one finger each, inside a tie ring of
 the project's own, because two narrower fingers of a unit array would
 carry another current at the same gate voltage. The dummy rows of every
 unit array are tied to its ring, so that those of the cascodes do not
-sit on the folding nodes.
+sit on the folding nodes. The dummy at each end of a row has its gate on
+the part's ring (VSS for NMOS, VDD for PMOS) and both its diffusions on
+the net of the terminal beside it, so it carries no channel current and
+adds only its own drawn diffusion to that net (Section 5.5).
 
 ================  ============  ========================================  ==========================
 Part              Drawn by      Contents                                  Size (um)
@@ -274,27 +277,133 @@ holds every target with C_c of 0.50 pF (`make sizing`, "sizing: every
 target met"). The cut costs phase margin at the lowest currents
 (Section 8).
 
+5.5 Dummies and junctions
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A dummy shares its inner diffusion with the edge device of its row, and
+its outer diffusion is tied either to the rail or to the net beside it.
+The following table gives the leakage of one dummy of M1 (2.5/10, gate on
+VSS, the shared side at 2.35 V) for both ties at 125 C, from
+`make studies` (benches/studies/dummy_tie_ss_hot.sp and
+dummy_tie_ff_hot.sp). Tied to the rail, the dummy is an off device across
+the whole drain voltage. Tied to the net beside it, it holds no voltage
+across its channel and leaks through its 1.325 um2 of junction only.
+
+=========  ============  ==============  ===========================
+Corner     Rail tie      Net tie         Net tie, extracted as below
+=========  ============  ==============  ===========================
+ss 125 C   2.37 pA       0.203 pA        7.03 pA
+ff 125 C   12.0 pA       0.184 pA        5.93 pA
+=========  ============  ==============  ===========================
+
+Every dummy is therefore tied to the net beside it. A dummy whose gate
+lies on another net than its diffusions is a device that LVS keeps, so
+the schematics of the primitives and of the block hold every such dummy
+(xda, xdb and xds in cells/*.spice, and the dummies on CA, X, FA, FB, MP
+and TAIL in the block). Dummies whose diffusions lie on a supply have
+every terminal on that supply and are dropped by LVS on both sides.
+
+The extraction of `signoff` gives a device whose source and drain are one
+net the area and perimeter of that net's Metal1 in place of the
+diffusion of one of its sides. A probe layout shows it
+(tests/cases/junction_probe.tcl, extracted by `signoff extract` in
+tests/junction_probe.test): a 1/1 device with 0.34 um2 on each side and
+its two sides joined by 11.03 um2 of Metal1 is given as = 11.03 um2 and
+ps = 21.92 um, while an ordinary device beside it is given its drawn
+0.34 um2. Every dummy has its two sides on one net, so each net with
+dummies carries its Metal1 as junction in the simulated netlist. This is
+listed in signoff/pending as arnix:miss:junction-shorted-device, with a
+reason that starts with 'tool:'. The earlier dummies, with gate, source
+and drain on the net beside them, had the same error, which gave IN
+39.6 um2 of junction in the first extracted layout.
+
+The following table gives the junction area of the sensitive nets in the
+netlist of `signoff extract signoff/clamped_mirror.toml clamped_mirror`
+before and after the change of the dummies, summed over the drains and
+sources on each net by `python3 doc/wiring_caps.py NETLIST IN OUT src x
+--junctions`, against the drawn n+ and p+ diffusion. The drawn figure is
+the hand calculation from the rule table of cells/draw.tcl (IN and OUT
+each three row ends of 0.95 um2 shared and 0.85 um2 outer diffusion; X
+two row ends of the load mirror of 0.38 and 0.34 um2 and the drains of
+casc_p_b of 0.76 um2 each) and equals the sum that doc/wiring_caps.py
+gives for the netlist whose dummies carry their drawn junctions
+(doc/drawn_junctions.py, below).
+
+=====  ===========  ====================  ====================
+Net    Drawn (um2)  Extracted before      Extracted after
+=====  ===========  ====================  ====================
+IN     5.40         39.62 um2, 206.5 um   35.32 um2, 203.1 um
+OUT    5.40         17.11 um2, 127.7 um   12.82 um2, 124.7 um
+SRC    16.15        16.15 um2, 93.4 um    16.15 um2, 93.4 um
+X      2.96         12.22 um2, 91.1 um    10.92 um2, 89.1 um
+=====  ===========  ====================  ====================
+
+SRC has no dummy and is extracted as drawn. To show what the drawn
+junctions give, doc/drawn_junctions.py reruns a run folder of `signoff`
+with each dummy's source side set to the rest of its drawn diffusion,
+0.53 W um2 less the drain side that the extraction gives. The following
+table gives the leakage out of IN and OUT at zero input at 125 C from the
+leak testbench (benches/clamped_mirror/leak.sp, IN and OUT held at
+2.20 V with VCLAMP 50 mV above, so that M1 and M2 are cut off), by
+`signoff sim signoff/clamped_mirror.toml leak --corner CORNER --samples 0`
+on the extracted layout before and after the change of the dummies, and
+by `python3 doc/drawn_junctions.py rerun` of the run after it.
+
+=========  =========  ==================  ==================  ==================
+Corner     Net        Extracted before    Extracted after     Drawn junctions
+=========  =========  ==================  ==================  ==================
+ss 125 C   IN         7.40 pA             7.00 pA             0.945 pA
+ss 125 C   OUT        4.18 pA             3.79 pA             0.944 pA
+ff 125 C   IN         6.42 pA             6.04 pA             0.886 pA
+ff 125 C   OUT        3.58 pA             3.20 pA             0.886 pA
+=========  =========  ==================  ==================  ==================
+
+As a hand check, the net-tied dummy of the study leaks 0.203 pA through
+1.325 um2 at ss 125 C, 0.153 pA per um2, so the 5.40 um2 of IN give
+0.83 pA, 12 % below the 0.945 pA of the rerun, whose M1 drains sit at
+2.20 V with their gates at 2.54 V. With the drawn junctions IN and OUT
+leak alike and cancel at unity gain. The following table gives the
+gain error at 1 nA and the final error at 10 pA at 125 C, from the
+sign-off run of Section 6 (after), from runs of `signoff sim` of the dc
+and step testbenches at the same points on the layout before the change,
+and from `python3 doc/drawn_junctions.py rerun` of the sign-off run's
+folders.
+
+=========  ======================  ========  ========  ===============
+Corner     Figure                  Before    After     Drawn junctions
+=========  ======================  ========  ========  ===============
+ss 125 C   gain error at 1 nA      0.322 %   0.321 %   0.00016 %
+ff 125 C   gain error at 1 nA      0.285 %   0.284 %   0.00021 %
+ss 125 C   final error at 10 pA    16.1 %    16.0 %    0.0027 %
+ff 125 C   final error at 10 pA    14.2 %    14.2 %    0.00042 %
+=========  ======================  ========  ========  ===============
+
+The rows of the specification are judged on the extracted netlist, so
+they carry the Metal1 junctions and are still met at every corner. The
+error at 1 nA and at 10 pA at 125 C is that of the extraction, not of the
+drawn layout.
+
 6 Results
 ---------
 
 The following table gives the worst figure of every row of the
 specification at every corner on the extracted layout, from the run of
 `signoff run signoff/clamped_mirror.toml` on the sources of commit
-fc55572 with parasitics = "c", which ended SIGNOFF PASS with drc,
-lvs, pex, lef, every spec row and all five faults passed (the stretch
-rows gate nothing). The table is typed out from that run's values by
+eb658e7 (the dummies of Section 5.5) with parasitics = "c", in which drc,
+lvs, pex, lef and every spec row passed (the stretch rows gate nothing;
+the faults are in Section 12). The table is typed out from that run's values by
 doc/results_table.py. A mismatch row runs its 40 samples
 at tt only, and gives the mean minus and plus three sigma.
 
 ==============  =============  ===============  =========  =========  =========  =======
 Row             Limit          tt               ss_cold    ss_hot     ff_cold    ff_hot
 ==============  =============  ===============  =========  =========  =========  =======
-gain_error      at most 1 %    0.002915         0.0002548  0.3216     0.0003244  0.2845
+gain_error      at most 1 %    0.002884         0.0002549  0.3206     0.0003246  0.2838
 clamp_error     at most 5 mV   0.3652           0.2823     0.504      0.3164     0.6039
 gain_mismatch   -2 to 2 %      -1.467 to 1.433  not run    not run    not run    not run
-overshoot       at most 10 %   0.0005066        0.000218   0.0002127  1.058      0.812
+overshoot       at most 10 %   5.465e-05        0.0001131  3.685e-05  0.2763     0.159
 settling        at most 50 us  26.94            25.33      37.43      20.22      30.17
-final_error     at most 1 %    0.001398         0.0002552  0.1608     0.0003246  0.1422
+final_error     at most 1 %    0.001372         0.0002544  0.1603     0.0003249  0.1418
 supply_current  at most 20 uA  17.71            18.4       17.01      18.59      17.13
 gain_max        at least 1000  1                1          0.9968     1          0.9972
 gain_min        at most 0.001  1                1          0.9968     1          0.9972
@@ -323,19 +432,18 @@ clamp_offset    -5 to 5 mV     -4.38 to 3.153  not run   not run    not run    n
 ==============  =============  ==============  ========  =========  =========  =========
 
 Every row is met after extraction at every corner. The extraction moves
-three things. The top step now overshoots, by up to 1.06 % at ff -40 C
-and 0.81 % at ff 125 C, where the schematic shows none, because the
+three things. The top step now overshoots, by up to 0.28 % at ff -40 C
+and 0.16 % at ff 125 C, where the schematic shows none, because the
 wiring and junctions of the folding nodes lower the amplifier's second
-pole (Section 5.4). At 125 C the gain error at 1 nA rises from 0.0003 %
-to 0.32 % (ss) and 0.28 % (ff), and the final error at 1 nA to 0.16 %,
-both falling as 1/Iin, so a current of about 3 pA flows out of IN that
-OUT does not match. The extracted netlist gives IN 39.6 um2 and OUT
-17.1 um2 of n+ junction on its devices, although the drawn n+ diffusion
-of both nets is 5.4 um2 each (a probe of the flattened GDS with KLayout);
-the cause of that difference in the extraction was not found. The gain
-mismatch widens from +-1.17 % to -1.47 % to +1.43 %, and the clamp
-offset narrows to -3.92 mV to +2.61 mV, both from 40 samples, within
-their 2 % and 5 mV.
+pole (Section 5.4). With the earlier dummies, whose gates sat on X, CA,
+FA and FB, the same step overshot by 1.06 % and 0.81 %. At 125 C the
+gain error at 1 nA rises from 0.0003 % to 0.32 % (ss) and 0.28 % (ff),
+and the final error at 1 nA to 0.16 %, both falling as 1/Iin. That is
+the leakage of the Metal1 that the extraction puts on IN and OUT as
+junction (Section 5.5), about 7 pA out of IN against 4 pA out of OUT; the
+drawn junctions give 0.0002 % at 1 nA. The gain mismatch widens from
++-1.17 % to -1.47 % to +1.43 %, and the clamp offset narrows to
+-3.92 mV to +2.61 mV, both from 40 samples, within their 2 % and 5 mV.
 
 Without mismatch M1 and M2 see the same voltages, so the gain error of
 the nominal schematic lies at the resolution of the solver. The clamp
@@ -383,24 +491,25 @@ the runs' printed figures.
 Corner    Overshoot         Settling          Final error       IN excursion
           (at most 10 %)    (at most 50 us)   (at most 1 %)
 ========  ================  ================  ================  ==============
-tt        0.0005 %          26.9 us           0.0014 %          57.1 mV
-ss -40 C  0.0002 %          25.3 us           0.0003 %          47.2 mV
-ss 125 C  0.0002 %          37.4 us           0.161 %           72.1 mV
-ff -40 C  1.06 %            20.2 us           0.0003 %          48.4 mV
-ff 125 C  0.81 %            30.2 us           0.142 %           74.0 mV
+tt        0.00005 %         26.9 us           0.0014 %          56.6 mV
+ss -40 C  0.0001 %          25.3 us           0.0003 %          46.8 mV
+ss 125 C  0.00004 %         37.4 us           0.160 %           71.3 mV
+ff -40 C  0.28 %            20.2 us           0.0003 %          47.9 mV
+ff 125 C  0.16 %            30.2 us           0.142 %           73.3 mV
 ========  ================  ================  ================  ==============
 
-Only the top step (10 uA to 20 uA) at the ff corners overshoots, by about
-1 %. At every other current the output follows a real pole near
+Only the top step (10 uA to 20 uA) at the ff corners overshoots, by under
+0.3 %. At every other current the output follows a real pole near
 g_ms1 / C_A, well below the loop's crossover, so the ringing of the loop
 stays at IN and SRC and does not reach the output. The excursion of IN
 is largest at the top step, where IN rises by 47 mV to 74 mV for about
 0.1 us while the first stage slews. The settling at 10 nA is set by the
 same real pole, and ss 125 C, where it is slowest, keeps 1.34 times
-margin. The final errors at 1 nA at 125 C come from the leakage of IN
-(Section 6). At 10 pA, which no final-error row holds, the same leakage
-gives final errors of 16.1 % (ss 125 C) and 14.2 % (ff 125 C), against
-0.16 % at tt.
+margin. The final errors at 1 nA at 125 C come from the leakage of the
+Metal1 that the extraction puts on IN (Section 5.5). At 10 pA, which no
+final-error row holds, the same leakage gives final errors of 16.0 %
+(ss 125 C) and 14.2 % (ff 125 C), against 0.0027 % and 0.0004 % with
+the drawn junctions.
 
 The following figure shows IN and the output current against time after
 the step at Ic of 10 pA, 10 nA and 10 uA, at tt and at ff -40 C (the

@@ -576,9 +576,14 @@ runs named are those of this change.
        block's whole-cell ring check judges them, and their rings are
        their own.
      - Partly. The supply on the extracted layout is met at every corner
-       (Section 6). A ring removed from one of them would still pass,
-       because the block's outer ring encloses it. The mismatch of
-       boost_x is not in the supply row, as review finding B5 says.
+       (Section 6). The ring check now judges each of the three devices
+       inside the cell that holds it and its ring, so the block's outer
+       ring does not count for it (`make check-rings`; tests/rings.test
+       9.1 to 9.9 on drawn cases, 8.7 and 8.8 on the block). The fault
+       kit_ring_removed draws tail_x without its ring and is caught by
+       that check in the sign-off run; boost_x and the stack device have
+       no fault of their own. The mismatch of boost_x is not in the
+       supply row, as review finding B5 says.
    * - C4
      - The faults name no catching row value; a crash could count as a
        catch. The starved-bias fault leaves boost_x, and the slew ratio

@@ -9,8 +9,8 @@ feeds it. The repository holds the four layout primitives (mirror
 pair, differential pair, unit array and guard ring), described in
 doc/primitives.rst, and the clamped mirror with its schematic, its Magic
 layout built from the primitives, its LEF abstract, its dc, step,
-power-up and tune testbenches and its loop-gain measurement, described in
-doc/clamped_mirror.rst. The weight column is not designed yet. Its open
+power-up, leak and tune testbenches and its loop-gain measurement,
+described in doc/clamped_mirror.rst. The weight column is not designed yet. Its open
 rows stand in signoff/pending.
 
 ## Set-up
