@@ -532,18 +532,19 @@ blocks/clamped_mirror/loop_gain.tcl, which breaks the loop at the
 amplifier's input gate by Middlebrook's double injection and keeps the
 operating point, at every corner at 10 pA, 10 nA, 1 uA and 20 uA with
 1 pF on IN (*Clamped mirror loop gain*, the whole table, typed out by
-the run of `make datasheets` with C_c of 0.50 pF). The following table
-gives the least phase margin and gain margin of each corner and the
-range of the crossover.
+the run of `make datasheets` with C_c of 0.50 pF and the dummies of
+Section 5.5, whose gates on the rails take about 0.6 degrees off every
+point). The following table gives the least phase margin and gain margin
+of each corner and the range of the crossover.
 
 ========  ==================  ====================  ===================
 Corner    Crossover (MHz)     Least phase margin    Least gain margin
 ========  ==================  ====================  ===================
-tt        5.4 to 10.5         32.6 deg at 10 pA     5.9 dB at 10 pA
-ss -40 C  6.4 to 12.3         30.9 deg at 10 pA     5.5 dB at 10 pA
-ss 125 C  3.9 to 7.6          35.7 deg at 10 pA     6.4 dB at 10 pA
-ff -40 C  7.1 to 13.4         28.0 deg at 10 pA     5.0 dB at 10 pA
-ff 125 C  4.3 to 8.4          32.8 deg at 10 pA     6.1 dB at 10 pA
+tt        5.4 to 10.4         32.0 deg at 10 pA     5.8 dB at 10 pA
+ss -40 C  6.4 to 12.2         30.3 deg at 10 pA     5.3 dB at 10 pA
+ss 125 C  3.9 to 7.6          35.1 deg at 10 pA     6.3 dB at 10 pA
+ff -40 C  7.0 to 13.3         27.4 deg at 10 pA     4.9 dB at 10 pA
+ff 125 C  4.3 to 8.4          32.8 deg at 10 nA     6.1 dB at 10 nA
 ========  ==================  ====================  ===================
 
 The crossover is lowest at 1 uA and highest at 20 uA, where the adaptive
@@ -556,7 +557,7 @@ costs 7 to 8 degrees there. Trial runs on the same sources with C_c of
 0.55 pF and 0.60 pF gave a least phase margin of 31.3 and 34.2 degrees
 (ff -40 C, 10 pA) and a top-step overshoot on the extracted layout of
 3.7 % and 6.9 % at ff 125 C, against 28.0 degrees and 0.81 % with
-0.50 pF. The low-current steps do not ring at the output at any of these
+0.50 pF (all with the earlier dummies). The low-current steps do not ring at the output at any of these
 values, because the output follows the real pole near g_ms1 / C_A, so
 0.50 pF is kept for the margin of the overshoot row. The loop on the
 extracted layout is not measured, because loop_gain.tcl breaks the loop
@@ -597,22 +598,27 @@ Ic / C_A, about 3 mV/us at 10 nA, until M1 takes the input current. At
 ----------
 
 1 % of 1 nA is 10 pA, so the leakage of IN and OUT at 125 C counts
-against the gain row. The following table gives the leakage at 1 nA from
-*Clamped mirror operating point* (Section 3). It is the drain junction
-current of the three drain units of M1 (IN) or M2 (OUT), plus the gate
-currents of the input pair at IN. The HV models give no gate current and
-no gate-induced drain leakage at these corners.
+against the gain row. The following table gives the leakage at 1 nA on
+the schematic from *Clamped mirror operating point* (Section 3). It is
+the drain junction current of the three drain units of M1 (IN) or M2
+(OUT) and of both sides of the three dummies beside them, plus the gate
+currents of the input pair at IN. The schematic gives no junction areas,
+so the model's default areas apply. The HV models give no gate current
+and no gate-induced drain leakage at these corners.
 
 ========  ========  ========  ============
 Corner    IN        OUT       Share of Iin
 ========  ========  ========  ============
-ss 125 C  0.414 pA  0.414 pA  0.041 %
-ff 125 C  0.370 pA  0.370 pA  0.037 %
+ss 125 C  1.24 pA   1.24 pA   0.12 %
+ff 125 C  1.11 pA   1.11 pA   0.11 %
 ========  ========  ========  ============
 
 IN and OUT sit at the same voltage, so their leakages are equal and
-cancel in Iout / Iin at unity gain. At 10 pA each is about 4 % of the
-input.
+cancel in Iout / Iin at unity gain. At 10 pA each is about 12 % of the
+input. The extracted layout carries more on IN than on OUT, because the
+extraction puts the Metal1 of each net on its dummies as junction; the
+leakage out of both nets at zero input, extracted and with the drawn
+junctions, is given in Section 5.5.
 
 11 Gain range
 -------------
@@ -675,7 +681,7 @@ The stretch rows gain_max and gain_min (Section 11) and area (Section
 Sections 9 to 11 were measured on the schematic with C_c of 0.66 pF and
 are not run again with 0.50 pF or on the extracted layout. loop_gain.tcl
 measures the schematic only. The least phase margin of the loop is
-28.0 degrees at ff -40 C and 10 pA (Section 8).
+27.4 degrees at ff -40 C and 10 pA (Section 8).
 
 The review of the adaptive amplifier (*Design review table*, Section 6)
 left three findings open. The power-up at 10 nA takes about 0.5 ms,

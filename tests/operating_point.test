@@ -17,7 +17,8 @@ file mkdir $work
 # ----------------------------------------------------------------------
 
 # A small block with every device the tables read: two drain units of
-# M1, one of M2, two input gates on IN, and twelve PMOS units from VDD
+# M1 and a dummy beside them, one of M2, two input gates on IN, and
+# twelve PMOS units from VDD
 set small_block {
 .subckt mirror_pair DA DB GA GB S B
 xa11 DA  GA a12 B sg13_hv_nmos w=2.5u l=10u ng=1
@@ -27,6 +28,7 @@ xa22 a22 GA S   B sg13_hv_nmos w=2.5u l=10u ng=1
 xb11 DB  GB b12 B sg13_hv_nmos w=2.5u l=10u ng=1
 xb12 b12 GB S   B sg13_hv_nmos
 + w=2.5u l=10u ng=1
+xda1 DA  B  DA  B sg13_hv_nmos w=2.5u l=10u ng=1
 .ends mirror_pair
 .subckt diff_pair DA DB GA GB S B
 xa1 DA GA S B sg13_hv_nmos w=10u l=5u ng=1
@@ -123,8 +125,9 @@ test op-parse {instances are read with their nodes and model, across a continued
 test op-units {the units of a group and the devices on IN and OUT come from the schematic} -body {
     list [operating_point::branch_paths fold_a] [operating_point::branch_paths floor] \
          [operating_point::branch_paths stack_p] [operating_point::touching_paths IN drain] \
-         [operating_point::touching_paths IN gate] [operating_point::touching_paths OUT drain]
-} -result {{xamp.xfold_a_1_1 xamp.xfold_a_1_2} {xfloor_1_1 xfloor_1_2 xfloor_2_1} xamp.xstack_p_bottom {xpair.xa11 xpair.xa21} {xamp.xinput.xa1 xamp.xinput.xa2} xpair.xb11}
+         [operating_point::touching_paths IN gate] [operating_point::touching_paths OUT drain] \
+         [operating_point::touching_paths IN source] [operating_point::touching_paths OUT source]
+} -result {{xamp.xfold_a_1_1 xamp.xfold_a_1_2} {xfloor_1_1 xfloor_1_2 xfloor_2_1} xamp.xstack_p_bottom {xpair.xa11 xpair.xa21 xpair.xda1} {xamp.xinput.xa1 xamp.xinput.xa2} xpair.xb11 xpair.xda1 {}}
 
 test op-device {the kit's device inside a unit, and a capacitor refused} -body {
     list [operating_point::device xamp.xinput.xa2] [operating_point::device xfloor_2_1] \
@@ -243,20 +246,25 @@ test op-settle-inside {a clamp offset moving a little less than 1 uV is read} -b
         [format %.4f [dict get [operating_point::read_run [printed 1u {clamp_mv 0.4991 clamp_held_mv 0.5}] 1u] clamp_step]]
 } -result {0.0009 -0.0009}
 
-# M1's drains take the input current within a thousandth
+# M1's drains and the dummy beside them take the input current within a
+# thousandth
 test op-kcl-past {currents at IN a little past a thousandth off are an error, both ways} -body {
     list \
-        [catch {operating_point::read_run [printed 1n [drains_of_m1 [expr {1.0011e-9 / 2}]]] 1n}] \
-        [catch {operating_point::read_run [printed 1n [drains_of_m1 [expr {0.9989e-9 / 2}]]] 1n}]
+        [catch {operating_point::read_run [printed 1n [drains_of_m1 [expr {1.0011e-9 / 3}]]] 1n}] \
+        [catch {operating_point::read_run [printed 1n [drains_of_m1 [expr {0.9989e-9 / 3}]]] 1n}]
 } -result {1 1}
 
 test op-kcl-inside {currents at IN a little inside a thousandth are read} -body {
-    set figures [operating_point::read_run [printed 1n [drains_of_m1 [expr {1.0009e-9 / 2}]]] 1n]
+    set figures [operating_point::read_run [printed 1n [drains_of_m1 [expr {1.0009e-9 / 3}]]] 1n]
     format %.4f [expr {1e3 * [dict get $figures kcl_in]}]
 } -result 0.9000
 
 test op-kcl-gate {a gate current on IN counts in the currents at IN} -body {
     operating_point::read_run [printed 1n {xamp_xinput_xa2_ige 2e-12}] 1n
+} -returnCodes error -match glob -result "*miss the input by +0.2 %*"
+
+test op-kcl-dummy {the source side of a dummy on IN counts in the currents at IN} -body {
+    operating_point::read_run [printed 1n {xpair_xda1_ise 2e-12}] 1n
 } -returnCodes error -match glob -result "*miss the input by +0.2 %*"
 
 # The supply branches of printed runs add up to 10 uA

@@ -103,9 +103,11 @@ namespace eval operating_point {
     # Devices with a terminal on IN or OUT: node, terminal, subcircuit,
     # position of the terminal and the net there
     variable touching {
-        IN   drain mirror_pair 0 DA
-        IN   gate  diff_pair   1 GA
-        OUT  drain mirror_pair 0 DB
+        IN   drain  mirror_pair 0 DA
+        IN   source mirror_pair 2 DA
+        IN   gate   diff_pair   1 GA
+        OUT  drain  mirror_pair 0 DB
+        OUT  source mirror_pair 2 DB
     }
 
     # PSP currents through each terminal that are not channel current,
@@ -113,9 +115,13 @@ namespace eval operating_point {
     # and the channel share at the drain (igcd); a gate on the node
     # carries all five gate components.
     variable leak_parameters {
-        drain {junction {ijd} gidl {igidl} gate {igd igcd}}
-        gate  {junction {}    gidl {}      gate {igs igd igb igcs igcd}}
+        drain  {junction {ijd} gidl {igidl} gate {igd igcd}}
+        source {junction {ijs} gidl {igisl} gate {igs igcs}}
+        gate   {junction {}    gidl {}      gate {igs igd igb igcs igcd}}
     }
+
+    # Terminal current of each kind of terminal
+    variable terminal_current {drain ide source ise gate ige}
 
     # Instances of a SPICE text: {subcircuit {instance {nodes model}}}
     proc parse {text} {
@@ -250,7 +256,8 @@ namespace eval operating_point {
                         lappend paths [path $subcircuit $instance]
                     }
                 }
-                if {[llength $paths] == 0} {
+                # a pair drawn without dummies has no source on its drains
+                if {[llength $paths] == 0 && $side ne "source"} {
                     error "operating_point: no $terminal on $net in $subcircuit"
                 }
                 return [lsort -dictionary $paths]
@@ -274,6 +281,7 @@ namespace eval operating_point {
         variable branches
         variable touching
         variable leak_parameters
+        variable terminal_current
         set vectors {}
         foreach {label path} $margins {
             dict set vectors [figure_name $path vsat] "@[device $path]\[vsat\]"
@@ -285,7 +293,7 @@ namespace eval operating_point {
         }
         foreach {node terminal subcircuit position net} $touching {
             set parameters [concat {*}[dict values [dict get $leak_parameters $terminal]]]
-            lappend parameters [expr {$terminal eq "drain" ? "ide" : "ige"}]
+            lappend parameters [dict get $terminal_current $terminal]
             foreach path [touching_paths $node $terminal] {
                 foreach parameter $parameters {
                     dict set vectors [figure_name $path $parameter] "@[device $path]\[$parameter\]"
@@ -386,6 +394,7 @@ namespace eval operating_point {
         variable branches
         variable touching
         variable leak_parameters
+        variable terminal_current
         variable kcl_tolerance
         variable settle_tolerance
         set target [number $current]
@@ -426,10 +435,14 @@ namespace eval operating_point {
             }
         }
 
-        # KCL at IN: the drain terminals of M1 and the input gates take
-        # the whole input current
-        set taken [expr {[group_sum $output [touching_paths IN drain] ide] \
-                       + [group_sum $output [touching_paths IN gate] ige]}]
+        # KCL at IN: the drain terminals of M1, both sides of the dummies
+        # beside them and the input gates take the whole input current
+        set taken 0.0
+        foreach {node terminal subcircuit position net} $touching {
+            if {$node ne "IN"} continue
+            set taken [expr {$taken + [group_sum $output [touching_paths IN $terminal] \
+                                           [dict get $terminal_current $terminal]]}]
+        }
         set kcl [expr {($taken - $input) / $input}]
         if {abs($kcl) > $kcl_tolerance} {
             error [format "operating_point: the currents at IN miss the input by %+.3g %%" [expr {100 * $kcl}]]
@@ -608,15 +621,21 @@ two differ by at most [format %.4f [expr {100 * $worst}]] % over the corners." \
             "" [branch_table $corners $results]
 
         set drain [dict get $leak_parameters drain]
+        set source [dict get $leak_parameters source]
         set gates [dict get $leak_parameters gate]
         set inputs [count [llength [touching_paths IN gate]]]
-        set drains_in [count [llength [touching_paths IN drain]]]
-        set drains_out [count [llength [touching_paths OUT drain]]]
+        set sides_in [count [llength [touching_paths IN source]]]
+        set sides_out [count [llength [touching_paths OUT source]]]
+        set drains_in [count [expr {[llength [touching_paths IN drain]] - [llength [touching_paths IN source]]}]]
+        set drains_out [count [expr {[llength [touching_paths OUT drain]] - [llength [touching_paths OUT source]]}]]
         lappend lines "" "Leakage" "-------" "" \
-            "The leakage at IN sums the $drains_in drain-side units of M1 and the $inputs gates of the input pair\
-on IN, and the leakage at OUT sums the $drains_out drain-side units of M2. For a drain the sum takes the junction\
-current [join [dict get $drain junction] {, }], the gidl current [join [dict get $drain gidl] {, }] and the\
-gate currents [join [dict get $drain gate] { and }] that flow through the drain terminal. For a gate it takes\
+            "The leakage at IN sums the $drains_in drain-side units of M1, both sides of the $sides_in dummies beside\
+them and the $inputs gates of the input pair on IN, and the leakage at OUT sums the $drains_out drain-side units of\
+M2 and both sides of the $sides_out dummies beside them. For a drain the sum takes the junction current\
+[join [dict get $drain junction] {, }], the gidl current [join [dict get $drain gidl] {, }] and the gate\
+currents [join [dict get $drain gate] { and }] that flow through the drain terminal, and for a dummy's source\
+side likewise [join [dict get $source junction] {, }], [join [dict get $source gidl] {, }],\
+[join [dict get $source gate] { and }]. For a gate it takes\
 [join [lrange [dict get $gates gate] 0 end-1] {, }] and [lindex [dict get $gates gate] end]. Each\
 parameter of each unit enters in absolute value." \
             "" [leakage_table $leakage_corners $results]
@@ -643,8 +662,8 @@ junctions carry the whole leakage."
             "The runs tighten the solver's reltol to 1e-6 and vntol to 0.1 nV, because the clamp offset lies\
 far below the default tolerance of a 2.2 V node. Between the last two points of a sweep, both at the\
 target current, V(IN) - VCLAMP moves by at most [format %.1e $step] mV, which is the resolution of that\
-column. At every point the drain currents of M1 and the input gates add up to the input current within\
-[format %.2g [expr {100 * $kcl}]] %."
+column. At every point the drain currents of M1, both sides of its dummies and the input gates add up\
+to the input current within [format %.2g [expr {100 * $kcl}]] %."
         return [join $lines \n]
     }
 
