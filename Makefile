@@ -163,9 +163,19 @@ datasheets:
 # Studies (outside CI)
 # ----------------------------------------------------------------------
 
-STUDIES := gain_law dummy_tie_ss_hot dummy_tie_ff_hot
+STUDIES := gain_law dummy_tie_ss_hot dummy_tie_ff_hot step_edge
 
 studies: $(STUDIES:%=build/studies/%/run.txt)
+
+# The step edge study writes its own decks from benches/studies/step_edge.sp,
+# so it has its own rule ahead of the plain decks' pattern.
+build/studies/step_edge/run.txt: benches/studies/step_edge.sp benches/studies/step_edge.tcl \
+                                 blocks/clamped_mirror/clamped_mirror.spice sizing/compare.tcl
+	@mkdir -p $(@D)
+	tclsh benches/studies/step_edge.tcl --set overshoot --corners tt,ss_hot,ff_cold > $@.new
+	tclsh benches/studies/step_edge.tcl --set column --corners tt,ss_cold,ss_hot,ff_cold,ff_hot >> $@.new
+	mv $@.new $@
+	cat $@
 
 build/studies/%/run.txt: benches/studies/%.sp cells/mirror_pair.spice benches/studies/dummy_tie.inc
 	@mkdir -p $(@D)

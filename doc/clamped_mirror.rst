@@ -388,33 +388,39 @@ drawn layout.
 
 The following table gives the worst figure of every row of the
 specification at every corner on the extracted layout, from the run of
-`signoff run signoff/clamped_mirror.toml` on the sources of commit
-eb658e7 (the dummies of Section 5.5) with parasitics = "c", in which drc,
-lvs, pex, lef and every spec row passed (the stretch rows gate nothing;
-the faults are in Section 12). The table is typed out from that run's values by
-doc/results_table.py. A mismatch row runs its 40 samples
-at tt only, and gives the mean minus and plus three sigma.
+`signoff run signoff/clamped_mirror.toml` that `.ci/run` made on a clean
+clone of commit 40bfd18 (the dummies of Section 5.5) with parasitics =
+"c", which ended SIGNOFF PASS with drc, lvs, pex, lef, every spec row and
+all six faults passed (the stretch rows gate nothing). The table is
+typed out from that run's values by doc/results_table.py. A mismatch row
+runs its 40 samples at tt only, and gives the mean minus and plus three
+sigma. The own row top_step_overshoot is the overshoot row's top step
+(Section 12).
 
-==============  =============  ===============  =========  =========  =========  =======
-Row             Limit          tt               ss_cold    ss_hot     ff_cold    ff_hot
-==============  =============  ===============  =========  =========  =========  =======
-gain_error      at most 1 %    0.002884         0.0002549  0.3206     0.0003246  0.2838
-clamp_error     at most 5 mV   0.3652           0.2823     0.504      0.3164     0.6039
-gain_mismatch   -2 to 2 %      -1.467 to 1.433  not run    not run    not run    not run
-overshoot       at most 10 %   5.465e-05        0.0001131  3.685e-05  0.2763     0.159
-settling        at most 50 us  26.94            25.33      37.43      20.22      30.17
-final_error     at most 1 %    0.001372         0.0002544  0.1603     0.0003249  0.1418
-supply_current  at most 20 uA  17.71            18.4       17.01      18.59      17.13
-gain_max        at least 1000  1                1          0.9968     1          0.9972
-gain_min        at most 0.001  1                1          0.9968     1          0.9972
-clamp_offset    -5 to 5 mV     -3.917 to 2.611  not run    not run    not run    not run
-==============  =============  ===============  =========  =========  =========  =======
+==================  =============  ===============  =========  =========  =========  =======
+Row                 Limit          tt               ss_cold    ss_hot     ff_cold    ff_hot
+==================  =============  ===============  =========  =========  =========  =======
+gain_error          at most 1 %    0.002884         0.0002549  0.3206     0.0003246  0.2838
+clamp_error         at most 5 mV   0.3652           0.2823     0.504      0.3164     0.6039
+gain_mismatch       -2 to 2 %      -1.467 to 1.433  not run    not run    not run    not run
+overshoot           at most 10 %   5.465e-05        0.0001131  3.685e-05  0.2763     0.159
+settling            at most 50 us  26.94            25.33      37.43      20.22      30.17
+final_error         at most 1 %    0.001372         0.0002544  0.1603     0.0003249  0.1418
+supply_current      at most 20 uA  17.71            18.4       17.01      18.59      17.13
+gain_max            at least 1000  1                1          0.9968     1          0.9972
+gain_min            at most 0.001  1                1          0.9968     1          0.9972
+clamp_offset        -5 to 5 mV     -3.917 to 2.611  not run    not run    not run    not run
+top_step_overshoot  at most 10 %   5.465e-05        6.647e-05  3.685e-05  0.2763     0.159
+==================  =============  ===============  =========  =========  =========  =======
 
 The area row gives 33034 um2 against its 10000 um2 (Section 5.2). The
 following table gives the same rows on the schematic, from runs of
 `signoff sim signoff/clamped_mirror.toml BENCH --schematic` of the dc,
-step and tune benches on the same sources, so that the two tables show
-what the extraction moves.
+step and tune benches on the sources of commit fc55572, whose schematic
+held no dummies (dummies with every terminal on one net, which LVS
+drops). These runs were not made again with the dummies of Section 5.5,
+which add only off devices with no voltage across their channels to the
+schematic.
 
 ==============  =============  ==============  ========  =========  =========  =========
 Row             Limit          tt              ss_cold   ss_hot     ff_cold    ff_hot
@@ -520,9 +526,12 @@ from the wave files of the sign-off run (the whole tail at 10 pA and
 .. image:: plots/clamped_mirror_step.png
 
 At 10 pA at tt the output current swings down by about one Ic for a
-moment at the edge, before it rises towards its final value. Its cause
-in the extracted layout was not traced. It lies below the final value,
-so the overshoot row does not count it.
+moment near the edge, before it rises towards its final value. The swing
+lies 0.97 us before the edge, when the testbench lets go of the holds of
+its operating point, and comes from the holds' levels written with six
+digits and the wiring capacitance between SRC and OUT (Section 13.4).
+It lies before the edge, so the overshoot row does not count it. The
+output's real response to the edge is given in Section 13.
 
 8 Loop gain
 -----------
@@ -643,45 +652,338 @@ to 10 uA, which the gain mismatch row does not allow at this area.
 12 Faults
 ---------
 
-Five faults of the block are planted in copies of the project by
+Six faults of the block are planted in copies of the project by
 `signoff run signoff/clamped_mirror.toml`, each by a patch under
 tests/faults/ whose first lines say that it is a deliberate test bug.
 The faults that a spec row must catch change the schematic and the
 layout alike, because the rows are judged on the extracted layout. The
 following table gives each fault, its catch and the figure of the fault
-run in the sign-off run of Section 6, which ended SIGNOFF PASS for the
-block with all five faults caught.
+run in the sign-off run of `.ci/run` on a clean clone of commit 40bfd18
+(two cores), which ended SIGNOFF PASS for the block with all six faults
+caught.
 
-========================  ==========================================  ================  ==========================================
-Fault                     Planted as                                  Caught by         Figure of the fault run
-========================  ==========================================  ================  ==========================================
-output_missized           one string of M2 cut off OUT, its drain on  spec:gain_error   33.3 % to 33.6 %, 65 of 65 values out
-                          a net of its own in the schematic and its
-                          row's Via2 to the OUT trunk erased
-ota_bias_starved          fixed tail fingers 0.3/4 instead of 2/4     spec:overshoot    up to 55.1 % (ff 125 C, top step), 14 of
-                          and tail_x 0.44/1 instead of 3.5/1, in                        95 values out
+========================  ==========================================  ====================  ==========================================
+Fault                     Planted as                                  Caught by             Figure of the fault run
+========================  ==========================================  ====================  ==========================================
+output_missized           one string of M2 cut off OUT, its drain     spec:gain_error       33.3 % to 33.6 %, 65 of 65 values out
+                          and its row's dummy on a net of their own
+                          in the schematic and its row's Via2 to
+                          the OUT trunk erased
+ota_bias_starved          fixed tail fingers 0.3/4 instead of 2/4     spec:top_step_        40.6 % to 55.9 % (ff 125 C), 5 of 5
+                          and tail_x 0.44/1 instead of 3.5/1, in      overshoot             values out
                           both views
-output_missized_layout    the layout's mirror_pair call draws units   lvs               units of M1 and M2 W=2 against 2.5
+output_missized_layout    the layout's mirror_pair call draws units   lvs                   units of M1 and M2 W=2 against 2.5
                           of 2.0 um instead of 2.5 um
-guard_ring_removed        the M1/M2 pair drawn without its ring       own ring check    3 of 3 arrays of the pair: no ring
-dummies_removed           the M1/M2 pair drawn without dummies        own dummy check   3 of 3 rows of the pair end in no dummy
-========================  ==========================================  ================  ==========================================
+guard_ring_removed        the M1/M2 pair drawn without its ring       own ring check        3 of 3 arrays of the pair: no ring
+kit_ring_removed          tail_x drawn without its own ring, and      own ring check        tail_x in its own cell: no ring
+                          the tap onto that ring removed
+dummies_removed           the M1/M2 pair drawn without dummies        own dummy check       3 of 3 rows of the pair end in no dummy
+========================  ==========================================  ====================  ==========================================
+
+The starved-bias fault is judged by the own row top_step_overshoot, the
+overshoot row's top step (10 uA to 20 uA) at the five corners with the
+same 10 % limit, because a starved first stage slews longest on the
+largest step. Its next step down, 4.64 uA, overshoots by 21.6 % to
+40.2 % with the fault, and every step at 464 nA and below stays under
+1.2 % (a run of the whole overshoot row on a faulty copy of commit
+adb2d48, before the dummies of Section 5.5). The narrow
+row takes 5 step runs where the overshoot row takes 95. Run alone on two
+cores, the fault took 1082 s with the overshoot row and 85 s with the
+narrow row, and the faults of the block took 1205 s in the earlier CI
+run on two cores against 154 s now. The clean block meets the row in the
+same runs as the overshoot row, so it costs no run of its own.
 
 The ring check judges every matched array of the block in its own cell,
-so the pair without its ring fails it although the block's substrate
-ring still ties the bulk. In this floorplan the latch-up check fails on
-that fault as well (`make check-latchup` on a patched copy), because the
-middle of the pair's rows lies 25.5 um from the nearest tie.
+and the three single kit devices (tail_x, boost_x and the stack's bottom
+device) each in the cell that holds the device and its ring, so the pair
+or a single device without its ring fails it although the block's
+substrate ring still ties the bulk. Each single device must lie inside a
+closed ring of its own, a p+ substrate ring for the two NMOS devices and
+an n+ ring in the device's NWell for the PMOS device. Only tail_x has a
+fault of its own. In this floorplan the latch-up check fails on the
+pair's fault as well (`make check-latchup` on a patched copy), because
+the middle of the pair's rows lies 25.5 um from the nearest tie, while
+it passes on the tail_x fault (11.1 um of 20 um).
 
-13 Open items
+13 Output at the input edge
+---------------------------
+
+When the input current steps, the output current of the clamped mirror
+first moves against the step for some tens of nanoseconds and then
+follows it. The figures of this section come from the study deck
+benches/studies/step_edge.sp, which holds the circuit of the step
+testbench (1 pF on IN, OUT held at 2.20 V, a 2 ns edge 1 us after the
+start) and keeps 3 us after the edge (6 us for the column's steps) in
+steps of at most 0.5 ns. benches/studies/step_edge.tcl runs it at each
+point, two runs at a time, and prints the figures. Unless stated
+otherwise they were measured on the schematic, so that they do not
+depend on the layout, by `make studies` on the sources of commit 40bfd18
+(which holds the dummies of Section 5.5) with the study added. The holds
+of the operating point are set at full precision (Section 13.4).
+
+13.1 Cause
+~~~~~~~~~~
+
+The 2 ns edge brings the extra current into IN faster than the loop can
+answer. At 10 nA and tt, IN takes it on about 1.61 pF, so IN rises at
+Delta I / 1.61 pF. C_A carries SRC along. During the edge SRC moves by
+0.92 of IN's rise, because at this speed SRC has only about 0.25 pF to
+ground besides C_A. Of the 1.61 pF, Cp gives 1 pF and C_A in series with
+those 0.25 pF about 0.23 pF. The rest, about 0.38 pF, belongs to the
+amplifier's input gate, M1's drain and its dummies and the capacitor's
+own plates, which the study does not separate. X follows SRC through C_c
+by 0.79 of its rise, and SRC keeps rising until MS, whose gate the
+amplifier then raises further, draws the charge away. SRC peaks 55.0 uV
+high 23 ns after the edge and IN 104 uV high at 38 ns. The ratios and
+capacitances are read from the first 2 ns of the edge.txt of the 10 nA
+run of Section 13.2, and the peaks from the same file.
+
+The rise of SRC lowers the gate-source voltage of the source units of M1
+and M2, so their current falls. M2 passes this fall to OUT late and
+reduced, because each of its strings holds three units of 2.5/10 in
+series, whose inner nodes must move before the drain unit's current
+changes. The output's dip is the drain units' conduction current plus
+the current that their channel charge gives to OUT as the nodes below
+them move. At 10 nA and tt the source units of M2 lose 54.6 pA at the
+peak of SRC, the drain units' conduction falls by 6.40 pA, and the
+output falls by 10.6 pA, 129 ns after the edge. The loop then pulls SRC
+below its starting level, and the output rises towards 2Ic.
+
+M2's gate is held at VG2 and its drain at OUT, so the gate-source and
+gate-drain capacitances of M2 carry no charge into OUT. The charge of
+the gate-source capacitance goes to VG2. On the schematic M2's channel
+is the only path from SRC to OUT. The extracted layout adds a wiring
+capacitance between SRC and OUT, which makes a second, faster dip
+(Section 13.4).
+
+13.2 Size against Ic
+~~~~~~~~~~~~~~~~~~~~
+
+The following table gives, for the step from Ic to 2Ic at tt, the
+largest fall of the output below Ic after the edge, the time of that
+minimum after the start of the edge, the width of the dip at half its
+depth, the time at which the output last stands below Ic, and the rise
+of SRC. It comes from `tclsh benches/studies/step_edge.tcl --set
+overshoot --corners tt`, part of `make studies`, on the schematic. The
+time, width and end are left out where the dip is under 1e-4 of Ic,
+because solver noise sets them there.
+
+=======  =========  ============  ==========  ==========  ==========  =========
+Ic       Dip        Dip / Ic (%)  Minimum at  Width (ns)  Back at Ic  SRC rise
+                                  (ns)                    (ns)        (uV)
+=======  =========  ============  ==========  ==========  ==========  =========
+10 pA    0          0             -           -           -           0.0563
+21.5 pA  0.43 aA    0.0000020     -           -           -           0.123
+46.4 pA  0          0             -           -           -           0.265
+100 pA   18.5 aA    0.0000185     -           -           -           0.571
+215 pA   222 aA     0.000103      -           -           -           1.23
+464 pA   3.31 fA    0.000714      -           -           -           2.64
+1 nA     38.2 fA    0.00382       -           -           -           5.68
+2.15 nA  326 fA     0.0151        144.7       62.0        191.8       12.2
+4.64 nA  2.10 pA    0.0452        137.8       58.0        180.8       26.0
+10 nA    10.6 pA    0.106         129.3       54.5        168.8       55.0
+21.5 nA  44.9 pA    0.209         118.8       50.5        154.3       115
+46.4 nA  168 pA     0.363         105.8       46.0        136.8       240
+100 nA   585 pA     0.585         90.8        42.5        118.8       492
+215 nA   1.95 nA    0.907         75.8        39.0        100.8       985
+464 nA   6.38 nA    1.38          62.3        35.5        84.8        1912
+1 uA     20.0 nA    2.00          49.8        32.0        69.8        3520
+2.15 uA  57.5 nA    2.67          38.8        27.0        56.3        6052
+4.64 uA  151 nA     3.26          29.2        22.5        43.8        9724
+10 uA    362 nA     3.62          21.8        17.0        32.8        14720
+=======  =========  ============  ==========  ==========  ==========  =========
+
+Below about 100 nA the dip grows faster than Ic, from none at 10 pA
+(under 2e-7 of Ic at 21.5 pA) to 0.1 % at 10 nA, and above it more
+slowly, to 2.0 % at 1 uA and 3.6 % at 10 uA. The fall at the source end
+is proportional to Ic times the rise of SRC, which is itself
+proportional to Ic, and the share that the strings pass on grows with
+the current. The output is back at Ic within 192 ns at every current
+(215 ns at ss 125 C) and within 33 ns at 10 uA. On the schematic no dip
+near one Ic occurs at 10 pA.
+
+The corners move the dip little. The following table gives the dip as a
+share of Ic and the time of its minimum at ss 125 C and ff -40 C, from
+the same run with --corners ss_hot,ff_cold, beside tt.
+
+=======  ====================  ====================  ====================
+Ic       tt                    ss 125 C              ff -40 C
+=======  ====================  ====================  ====================
+10 pA    0                     0                     0
+1 nA     0.00382 %             0.00245 %             0.00639 %
+10 nA    0.106 % at 129 ns     0.088 % at 149 ns     0.143 % at 119 ns
+100 nA   0.585 % at 91 ns      0.603 % at 108 ns     0.634 % at 82 ns
+1 uA     2.00 % at 50 ns       2.26 % at 62 ns       1.79 % at 43 ns
+10 uA    3.62 % at 22 ns       3.69 % at 27 ns       3.58 % at 18 ns
+=======  ====================  ====================  ====================
+
+13.3 Hand calculation
+~~~~~~~~~~~~~~~~~~~~~
+
+In weak inversion a string of three equal units carries a third of the
+forward current of its source unit. While the node above it holds, the
+source unit alone therefore changes its current by
+3 I (1 - exp(-Delta V_SRC / U_T)) when SRC rises by Delta V_SRC, with
+U_T = 25.86 mV at 27 C. The study prints this figure beside the
+simulated fall of M2's three source units. The following table compares
+the two at tt, together with the quasi-static estimate that takes M2 as
+one device, I (1 - exp(-Delta V_SRC / U_T)), and the simulated dip of
+the output.
+
+======  ============  ===============  ============  ===============  ===========
+Ic      Delta V_SRC   Source units,    Source units  Output, one      Output dip
+                      hand             simulated     device, hand     simulated
+======  ============  ===============  ============  ===============  ===========
+1 nA    5.68 uV       659 fA           674 fA        220 fA           38.2 fA
+10 nA   55.0 uV       63.8 pA          54.6 pA       21.3 pA          10.6 pA
+100 nA  492 uV        5.66 nA          2.39 nA       1.89 nA          0.585 nA
+======  ============  ===============  ============  ===============  ===========
+
+The source units follow the hand calculation within 2.2 % at 1 nA and
+17 % at 10 nA, where the node above them has begun to move by the time
+SRC peaks. The one-device estimate of the output is 2.0 times the simulated
+dip at 10 nA and 5.8 times at 1 nA, so the strings' delay, not the size
+of Delta V_SRC alone, sets the dip at low currents. At 100 nA M2 is out
+of weak inversion and neither estimate applies.
+
+13.4 The dip at 10 pA in the step figure
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The swing of about one Ic at 10 pA and tt in the figure of Section 7
+(extracted layout) does not lie at the edge. It lies about 30 ns after
+the start of the transient, 0.97 us before the edge, which the time axis
+of that column, in milliseconds, does not tell apart from the edge. The
+step testbench holds IN, SRC and X for the transient's operating point
+and lets them go 0.1 ns after it. It sets each hold by an alter command
+with the level of the dc sweep, which ngspice writes into the command
+with six digits. At tt and 10 pA the holds of the extracted netlist thus
+lie 4.21 uV below IN's level, 2.87 uV below SRC's and 0.50 uV above X's.
+When the holds let go, the loop takes these microvolts back, and SRC
+rises by 9.9 uV over the next 75 ns and rings. The extracted netlist
+holds 40.6 fF of wiring capacitance between OUT and SRC and 0.86 fF
+between OUT and IN (Section 5.4). Their current, C dV/dt, flows into the
+source that holds OUT, which the testbench reads as the output current.
+
+The following table compares the release on the extracted netlist with
+the current of these two capacitors. The run is `tclsh
+benches/studies/step_edge.tcl --set overshoot --netlist
+build/signoff/clamped_mirror.sim.step/netlists/clamped_mirror.spice --holds
+bench` on the netlist that `signoff sim
+signoff/clamped_mirror.toml step --corner tt --at ic=10p` extracted from
+the layout of commit 40bfd18, read from the edge.txt of its 10 pA run.
+The same testbench run itself shows the swing, down to 0.61 pA at 33 ns.
+
+=================================================  =========  ===================
+Figure                                             Simulated  From 40.6 fF and
+                                                              0.86 fF
+=================================================  =========  ===================
+Output at its minimum, 32.4 ns after the start     0.619 pA   0.625 pA
+Charge missing from the output until it is back    0.4095 aC  0.4095 aC
+at 9.97 pA (75.4 ns)
+=================================================  =========  ===================
+
+The swing is therefore the charge of 40.6 fF times the 9.9 uV by which
+SRC settles, pushed through the wiring capacitance into OUT, and it does
+not depend on Ic. The same run gives 6.7 pA to 10.8 pA at every Ic from
+10 pA to 464 nA (94 % of Ic at 10 pA, 1.1 % at 1 nA, 0.10 % at 10 nA)
+and at most 0.24 nA above, under 0.007 % of Ic. The six digits leave
+another error at each corner and current, so the size of the swing
+differs between them. The schematic has no such capacitor. In the step
+testbench on the schematic (`signoff sim signoff/clamped_mirror.toml
+step --schematic --corner tt --at ic=10p`) the output stays within
+1.4e-6 of 10 pA through the release. The study deck gives each hold a
+second source that carries the rest of the level, and with those holds
+(the same run with --holds exact) the release moves the extracted output
+by 0.12 % of 10 pA. The release ends before the edge, and the overshoot
+row reads the output after the edge only, so no row counts it.
+
+At the edge itself the same capacitor gives the extracted output a dip
+of its own. While IN rises at Delta I / C_IN and SRC follows by k, SRC
+pushes 40.6 fF x k Delta I / C_IN into OUT. With C_IN = 1.79 pF (the
+wiring of IN included) and k = 0.897, both read from the first 2 ns of
+the 10 pA run with --holds exact, this is 2.04 % of the step, against
+2.27 % simulated at the end of the edge. From 10 pA to 4.64 nA the runs
+with --holds exact give 2.06 % to 2.27 % of the step, 2 ns after the
+start of the edge and about 10 ns wide at half depth, falling to 1.7 %
+at 1 uA. From 2.15 uA up the dip of Section 13.1 is the larger, 3.1 % of
+Ic at 10 uA, 21 ns after the edge. The schematic lacks this part.
+
+13.5 Read steps of the weight column
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The cells of the weight column switch with 2 ns edges at read currents
+of a few hundred nanoamperes. The following table gives, at every
+corner, the largest move of the output against the step for a step from
+300 nA to 600 nA, for the step back (where the output first rises), and
+for a step from 1 nA to 500 nA, with its time, width and end as in
+Section 13.2. It comes from `tclsh benches/studies/step_edge.tcl --set
+column --corners tt,ss_cold,ss_hot,ff_cold,ff_hot`, part of `make
+studies`, on the schematic.
+
+========  ===============  =======  ===============  =========  ==========  ========
+Corner    Step             Dip      Dip / step (%)   At (ns)    Width (ns)  Back (ns)
+========  ===============  =======  ===============  =========  ==========  ========
+tt        300 to 600 nA    3.27 nA  1.09             69.8       37.5        93.7
+tt        600 to 300 nA    4.85 nA  1.62             58.3       35.5        81.8
+tt        1 to 500 nA      23.2 pA  0.00466          -          -           -
+ss -40 C  300 to 600 nA    3.12 nA  1.04             64.3       33.5        85.7
+ss -40 C  600 to 300 nA    4.57 nA  1.52             53.3       31.5        73.8
+ss -40 C  1 to 500 nA      34.4 pA  0.00689          -          -           -
+ss 125 C  300 to 600 nA    3.66 nA  1.22             84.8       50.0        117.3
+ss 125 C  600 to 300 nA    5.59 nA  1.86             71.7       48.0        103.8
+ss 125 C  1 to 500 nA      13.6 pA  0.00272          -          -           -
+ff -40 C  300 to 600 nA    3.11 nA  1.04             61.8       30.0        80.8
+ff -40 C  600 to 300 nA    4.33 nA  1.44             50.8       28.0        68.7
+ff -40 C  1 to 500 nA      39.5 pA  0.00791          -          -           -
+ff 125 C  300 to 600 nA    3.48 nA  1.16             80.8       44.5        109.3
+ff 125 C  600 to 300 nA    5.20 nA  1.73             68.2       42.5        95.8
+ff 125 C  1 to 500 nA      15.1 pA  0.00303          -          -           -
+========  ===============  =======  ===============  =========  ==========  ========
+
+Between 300 nA and 600 nA the output moves against the step by 3.1 nA to
+5.6 nA, 1.0 % to 1.9 % of the step, with its extreme 51 ns to 85 ns
+after the edge, and it is back past its starting value within 69 ns to
+118 ns. The dip scales with the current before the edge, so from 1 nA it
+is only 14 pA to 40 pA, under 1e-4 of the step. There the output is slow
+instead, because SRC must first fall by the charge of C_A. At tt it
+reaches half of the step 1.56 us after the edge and comes within 1 % of
+its final value 3.7 us after it (read from the edge.txt of that run).
+With the standing current I_S of the column's plan (*Arnix
+architecture*, Section 5.2), a read from a sum of zero starts at I_S
+rather than near zero, and its dip grows with I_S as in the steps from
+300 nA.
+
+On the extracted netlist of Section 13.4 at tt (the same set with
+--netlist as there and --holds exact), the wiring capacitance between
+SRC and OUT adds a dip at the edge. It is 5.12 nA (1.71 % of the step)
+2 ns after the start of the edge and 9.5 ns wide for the step from
+300 nA to 600 nA, 5.09 nA (1.70 %) for the step back, and 10.6 nA
+(2.13 %) for the step from 1 nA to 500 nA, so that the output current
+reverses by 9.6 nA for about 10 ns. Between 300 nA and 600 nA both dips are over within
+0.12 us of the word-line edge at every corner. The MAC bench of the plan
+reads each sum after it has settled to well within 0.5 LSB (*Arnix
+architecture*, Section 5.4), so it does not see them, but a read that
+samples or integrates the output within the first 0.12 us does.
+
+14 Open items
 -------------
 
 The stretch rows gain_max and gain_min (Section 11) and area (Section
-5.2) are missed. They gate nothing and are printed in every sign-off run.
+5.2) are missed. They gate nothing, are printed in every sign-off run and
+stand in signoff/pending under arnix:stretch with their best figures.
 Sections 9 to 11 were measured on the schematic with C_c of 0.66 pF and
 are not run again with 0.50 pF or on the extracted layout. loop_gain.tcl
 measures the schematic only. The least phase margin of the loop is
 27.4 degrees at ff -40 C and 10 pA (Section 8).
+
+The extraction gives every dummy the Metal1 of its net as junction, so
+the extracted IN and OUT carry 35.3 um2 and 12.8 um2 against 5.4 um2
+drawn, and the gain error at 1 nA at 125 C (0.32 %) is that of the
+extraction (Section 5.5, arnix:miss:junction-shorted-device in
+signoff/pending). The step testbench sets the holds of its operating
+point with six digits, which makes the swing of Section 13.4 before the
+edge on the extracted layout; no row reads it, and the testbench is not
+changed.
 
 The review of the adaptive amplifier (*Design review table*, Section 6)
 left three findings open. The power-up at 10 nA takes about 0.5 ms,
@@ -692,6 +994,5 @@ ff -40 C and 10 uA exceed 20 uA (B5). The adaptive bias forms a local
 positive loop that the main loop holds in every sample run, but
 power-up with mismatch samples is not run (B7). The review of the layout
 (Section 7 of the same table) left open that loop_gain.tcl does not
-measure the extracted netlist (C2) and that a tie ring removed from one
-of the three single kit devices would not be caught, because the block's
-outer ring encloses it (C3).
+measure the extracted netlist (C2). The ring of the three single kit
+devices is now judged in each device's own cell (C3, Section 12).
