@@ -102,6 +102,13 @@ C_A                       cap_cmim     4 units of 22.3 x 22.3 um, 3.00 pF
 C_c                       cap_cmim     1 unit of 18.2 x 18.2 um, 0.50 pF
 ========================  ===========  ================================================  ==================
 
+The schematic also holds the dummies at the row ends of the arrays whose
+edge terminal is a signal net, each the size of one finger of its array
+with its gate on VSS (NMOS) or VDD (PMOS) and both diffusions on that net:
+three each on IN and OUT (2.5/10), two on TAIL (10/2), two each on CA and
+X (1/4), two each on FA and FB (2/1) and two on MP (1/4). They carry no
+current (Section 5.5).
+
 4 Operating point
 -----------------
 

@@ -15,8 +15,13 @@ series.
 All devices of a primitive sit in horizontal diffusion rows. Neighbouring
 elements of a row share a contact, and the contacts alternate between a
 drain and the common source. Each row ends in dummy gates (one by default)
-whose gate and both diffusion sides are strapped to the terminal beside
-them. Gate poly is joined above or below the row in one strip a group with
+whose gate is strapped out to the ring (the bulk port B) and whose outer
+diffusion is bridged below the row to the terminal beside it, so a dummy
+holds no voltage across its channel and adds only its own diffusion to
+that terminal's net. A dummy whose gate and diffusions lie on two nets is
+a device of the schematic too, so the schematics of the default instances
+hold their dummies. Without a ring the ring's Metal1 is still drawn,
+with no tie under it, as the port B of the dummies' gates. Gate poly is joined above or below the row in one strip a group with
 one poly contact. Metal2 lines run along the rows, and Metal3 trunks join
 them at the cell's sides. In mirror_pair the lines below a row and the
 trunks are ordered DA, S, DB, so the two drains never run side by side. A device primitive is wrapped in a guard ring by
@@ -130,7 +135,8 @@ default instances, from that target.
 Check       Rule                                                       Result
 ==========  =========================================================  ==========================================
 dummies     every diffusion row of a matched array ends in a dummy     all rows pass
-            (gate and both sides on one net) at both ends
+            (both sides on one net, its gate on a net that reaches a
+            diffusion) at both ends
 rings       every NMOS array in a closed p+ ring, every PMOS array     all arrays pass, the lone ring passes
             in a closed n+ ring in its NWell
 latchup     every part of N+ outside NWell within 20 um of a           worst 10.00 um (mirror_pair), 8.10 um
