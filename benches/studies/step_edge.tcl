@@ -6,6 +6,7 @@
 # Called as: tclsh benches/studies/step_edge.tcl [--set overshoot|column] [--corners tt,ss_hot,...]
 #            [--netlist FILE] [--holds exact|bench] [--folder DIR]
 source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] sizing compare.tcl]
+source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] blocks clamped_mirror tables.tcl]
 
 namespace eval step_edge {
 
@@ -378,17 +379,7 @@ namespace eval step_edge {
     proc report {rows} {
         set header {corner I1 I2 dip "dip/step %" "at ns" "width ns" "back ns" \
             "SRC mV" "IN mV" "hand WI" "source end" "drain end" "release/I1 %"}
-        set widths {}
-        foreach cell $header {
-            lappend widths [string length $cell]
-        }
-        foreach row $rows {
-            set k 0
-            foreach cell $row {
-                lset widths $k [expr {max([lindex $widths $k], [string length $cell])}]
-                incr k
-            }
-        }
+        set widths [tables::widths $header $rows]
         set lines {}
         foreach row [concat [list $header] $rows] {
             set cells {}

@@ -5,7 +5,7 @@
 
 namespace eval tables {
 
-    namespace export table number corner_label current_text bench_lines
+    namespace export table widths number corner_label current_text bench_lines
 
     # Supplies and biases of the dc bench, and the input current reached
     # on a log scale from 1 uA as the source ramp goes from 0 to 1
@@ -22,9 +22,8 @@ namespace eval tables {
             "vsense  feed    in      0"]
     }
 
-    # reStructuredText simple table; the first left columns are aligned
-    # left, the others right
-    proc table {caption header rows {left 1}} {
+    # Width of each column, the longest of its header and cells
+    proc widths {header rows} {
         set widths {}
         foreach cell $header {
             lappend widths [string length $cell]
@@ -36,6 +35,13 @@ namespace eval tables {
                 incr k
             }
         }
+        return $widths
+    }
+
+    # reStructuredText simple table; the first left columns are aligned
+    # left, the others right
+    proc table {caption header rows {left 1}} {
+        set widths [widths $header $rows]
         set border [join [lmap width $widths {string repeat = $width}] "  "]
         set lines [list ".. table:: $caption" "" "   $border"]
         foreach row [concat [list $header] $rows] {
