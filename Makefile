@@ -23,6 +23,12 @@ BLOCK_MATCHED := pair_m1_m2 amp_input amp_bias_n amp_tail amp_load sink_ms \
 # them does not count
 BLOCK_KIT     := amp_tail_x amp_boost_x amp_stack_bottom
 
+# Calls of the unit_array generator at the edges of its parameters, each
+# built, typed out and judged by signoff as a cell of primitives
+CASE_TABLE := tests/cases/unit_array_cases.tcl
+CASES      := $(shell echo 'source $(CASE_TABLE); foreach {n g p} $$cases {puts $$n}' | tclsh)
+CASE_MAG   := build/mag/cases
+
 CONFIGS    := primitives clamped_mirror weight_column
 BLOCKS     := clamped_mirror
 MAG        := build/mag
@@ -36,7 +42,8 @@ all: layouts checks sizing signoff
 # ----------------------------------------------------------------------
 
 layouts: $(CELLS:%=$(MAG)/%.mag) $(CELLS:%=$(MAG)/%.gds) $(BLOCKS:%=$(MAG)/%.mag) $(BLOCKS:%=$(MAG)/%.gds) \
-         $(BLOCKS:%=$(MAG)/%.lef)
+         $(BLOCKS:%=$(MAG)/%.lef) $(CASES:%=$(CASE_MAG)/%.mag) $(CASES:%=$(CASE_MAG)/%.gds) \
+         $(CASES:%=$(CASE_MAG)/%.spice)
 
 $(MAG)/%.mag: $(wildcard cells/*.tcl)
 	@mkdir -p $(MAG)
@@ -50,6 +57,22 @@ $(MAG)/clamped_mirror.mag: blocks/clamped_mirror/layout.tcl $(wildcard cells/*.t
 	FOLDER=$(MAG) $(MAGIC) blocks/clamped_mirror/layout.tcl </dev/null >$(MAG)/clamped_mirror.build.log 2>&1 \
 	    || { cat $(MAG)/clamped_mirror.build.log; exit 1; }
 	@test -s $@
+
+# The cases: layout, GDS and typed-out schematic, each in its own run
+$(CASE_MAG)/%.mag: $(CASE_TABLE) $(wildcard cells/*.tcl)
+	@mkdir -p $(CASE_MAG)
+	TABLE=$(CASE_TABLE) CELL=$* FOLDER=$(CASE_MAG) $(MAGIC) cells/build.tcl </dev/null >$(CASE_MAG)/$*.build.log 2>&1 \
+	    || { cat $(CASE_MAG)/$*.build.log; exit 1; }
+	@test -s $@
+
+$(CASE_MAG)/%.gds: $(CASE_MAG)/%.mag cells/write.tcl
+	CELL=$* FOLDER=$(CASE_MAG) VIEW=gds $(MAGIC) cells/write.tcl </dev/null >$(CASE_MAG)/$*.gds.log 2>&1 \
+	    || { cat $(CASE_MAG)/$*.gds.log; exit 1; }
+	@test -s $@
+
+$(CASE_MAG)/%.spice: $(CASE_TABLE) cells/unit_array_netlist.tcl cells/unit_array.tcl
+	@mkdir -p $(CASE_MAG)
+	tclsh cells/unit_array_netlist.tcl $(CASE_TABLE) $* > $@.new && mv $@.new $@
 
 $(MAG)/%.lef: $(MAG)/%.mag cells/write.tcl
 	CELL=$* FOLDER=$(MAG) VIEW=lef $(MAGIC) cells/write.tcl </dev/null >$(MAG)/$*.lef.log 2>&1 \
@@ -67,7 +90,10 @@ $(MAG)/%.gds: $(MAG)/%.mag cells/write.tcl
 
 # The committed schematic is typed out by its script; a unit test holds
 # the two equal.
-schematics: blocks/clamped_mirror/clamped_mirror.spice
+schematics: blocks/clamped_mirror/clamped_mirror.spice cells/unit_array.spice
+
+cells/unit_array.spice: cells/unit_array_netlist.tcl cells/unit_array.tcl
+	tclsh cells/unit_array_netlist.tcl > $@.new && mv $@.new $@
 
 blocks/clamped_mirror/clamped_mirror.spice: blocks/clamped_mirror/netlist.tcl cells/mirror_pair.spice
 	tclsh blocks/clamped_mirror/netlist.tcl > $@.new && mv $@.new $@
@@ -85,6 +111,9 @@ check-dummies: layouts
 	@for cell in $(BLOCK_MATCHED); do \
 	    $(PYTHON_EXE) checks/dummies.py $(MAG)/clamped_mirror.gds --cell $$cell || exit 1; \
 	done
+	@for cell in $(CASES); do \
+	    $(PYTHON_EXE) checks/dummies.py $(CASE_MAG)/$$cell.gds --cell $$cell || exit 1; \
+	done
 
 check-rings: layouts
 	@for cell in $(MATCHED); do \
@@ -95,15 +124,24 @@ check-rings: layouts
 	    $(PYTHON_EXE) checks/rings.py $(MAG)/clamped_mirror.gds --cell $$cell || exit 1; \
 	done
 	$(PYTHON_EXE) checks/rings.py $(MAG)/clamped_mirror.gds --cell clamped_mirror
+	@for cell in $(CASES); do \
+	    $(PYTHON_EXE) checks/rings.py $(CASE_MAG)/$$cell.gds --cell $$cell || exit 1; \
+	done
 
 check-latchup: layouts
 	@for cell in $(CELLS) $(BLOCKS); do \
 	    $(PYTHON_EXE) checks/latchup.py $(MAG)/$$cell.gds --cell $$cell || exit 1; \
 	done
+	@for cell in $(CASES); do \
+	    $(PYTHON_EXE) checks/latchup.py $(CASE_MAG)/$$cell.gds --cell $$cell || exit 1; \
+	done
 
 check-wide-metal: layouts
 	@for cell in $(CELLS) $(BLOCKS); do \
 	    $(PYTHON_EXE) checks/wide_metal.py $(MAG)/$$cell.gds --cell $$cell || exit 1; \
+	done
+	@for cell in $(CASES); do \
+	    $(PYTHON_EXE) checks/wide_metal.py $(CASE_MAG)/$$cell.gds --cell $$cell || exit 1; \
 	done
 
 # ----------------------------------------------------------------------

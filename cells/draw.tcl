@@ -31,6 +31,8 @@ namespace eval arnix {
         bridge_low      0.30
         bridge_high     0.10
         line            0.30
+        metal1_space    0.18
+        metal3_area     0.144
         line_pitch      0.60
         pad             0.30
         via             0.20

@@ -132,6 +132,17 @@ namespace eval arnix::rows {
     # Drawing one row
     # ------------------------------------------------------------------
 
+    # Whether a contact lies between x0 and x1
+    proc spans_contact {x0 x1 contacts} {
+        foreach contact $contacts {
+            lassign $contact c0 c1
+            if {$c0 > $x0 && $c1 < $x1} {
+                return 1
+            }
+        }
+        return 0
+    }
+
     # The row lies from y0 to y0 + w. The callbacks give, for a gate group,
     # its strip side (up or down) and the centre of the Metal2 line that
     # its bar reaches ("" for a dummy group), and for a terminal contact the
@@ -179,6 +190,13 @@ namespace eval arnix::rows {
             set m0 [expr {$p0 - $rule(metal1_over_cut)}]
             set m1 [expr {$p1 + $rule(metal1_over_cut)}]
             set inner [expr {$edge + $sign * ($rule(polycut_low) - 0.05)}]
+
+            # Two or more dummies strapped to the rail span a contact
+            # whose column stops under the row, so their strip starts
+            # where the strap does, a Metal1 space above the column.
+            if {[llength $rail] == 2 && $group in {DL DR} && [spans_contact $x0 $x1 $contacts]} {
+                set inner [expr {$edge + $sign * $rule(strap_low)}]
+            }
             set yc [{*}$line_of $group]
             if {$yc ne ""} {
                 arnix::rect metal1 $m0 $inner $m1 [expr {$yc + $sign * $line2}]
@@ -259,13 +277,21 @@ namespace eval arnix::rows {
         arnix::via2 $xt $yc
     }
 
-    # A Metal3 trunk through the given line centres, labelled at its foot
+    # A Metal3 trunk through the given line centres, labelled at its foot.
+    # A trunk through one line alone is lengthened about its centre to
+    # the Metal3 minimum area.
     proc trunk {net xt centres} {
         variable ::arnix::rule
         set line2 [expr {$rule(line) / 2.0}]
         set centres [lsort -real -unique $centres]
         set low  [expr {[lindex $centres 0] - $line2}]
         set high [expr {[lindex $centres end] + $line2}]
+        set least [expr {ceil($rule(metal3_area) / $rule(line) / (2 * $rule(grid)) - 1e-6) * 2 * $rule(grid)}]
+        if {$high - $low < $least - 1e-9} {
+            set middle [expr {($low + $high) / 2.0}]
+            set low  [expr {$middle - $least / 2.0}]
+            set high [expr {$middle + $least / 2.0}]
+        }
         arnix::rect metal3 [expr {$xt - $line2}] $low [expr {$xt + $line2}] $high
         arnix::port $net metal3 [expr {$xt - $line2}] $low [expr {$xt + $line2}] [expr {$low + $rule(line)}]
     }

@@ -168,7 +168,13 @@ namespace eval arnix::unit_array {
                     set yc [expr {$yt + [offset 1]}]
                     arnix::rect metal2 0 [expr {$yc - $line2}] $length [expr {$yc + $line2}]
                     if {$r == 0} {
-                        arnix::rect metal1 0 [expr {-$rule(tie_to_device)}] $length [expr {$y0 + 0.3}]
+                        # on narrow units the plate's two parts would
+                        # leave a notch under the Metal1 space: join them
+                        set reach [expr {$y0 + 0.3}]
+                        if {$low - $reach < $rule(metal1_space)} {
+                            set reach $low
+                        }
+                        arnix::rect metal1 0 [expr {-$rule(tie_to_device)}] $length $reach
                     } else {
                         set high [expr {$total * $rowpitch + $rule(tie_to_device)}]
                     }

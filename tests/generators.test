@@ -271,6 +271,113 @@ foreach key {type w l rows columns dummies ring} {
 }
 
 # ----------------------------------------------------------------------
+# unit_array: typed-out schematics and the edge cases
+# ----------------------------------------------------------------------
+
+set netlister [file join $root cells unit_array_netlist.tcl]
+set table     [file join $root tests cases unit_array_cases.tcl]
+
+# Exit code and output of the netlist script
+proc netlist {args} {
+    global netlister
+    set code [catch {exec [info nameofexecutable] $netlister {*}$args 2>@1} output]
+    regsub {\n?child process exited abnormally$} $output {} output
+    return [list [expr {$code ? 1 : 0}] $output]
+}
+
+# Names of a case table, in order
+proc case_names {path} {
+    source $path
+    set names {}
+    foreach {name generator params} $cases {
+        lappend names $name
+    }
+    return $names
+}
+
+test units-netlist-default {the committed unit_array schematic is the script's output} -body {
+    set handle [open [file join $root cells unit_array.spice]]
+    set committed [read $handle]
+    close $handle
+    lassign [netlist] code output
+    list $code [expr {$output eq [string trimright $committed \n]}]
+} -result {0 1}
+
+test units-netlist-case {a case with two dummies a row end types out its units and four dummies} -body {
+    lassign [netlist $table unit_array_n_1x2_two] code output
+    list $code \
+        [regexp -line {^\.subckt unit_array_n_1x2_two D0_0 D0_1 G S B$} $output] \
+        [llength [regexp -all -inline -line {^xu0_[01]_[12] D0_[01] G S B sg13_hv_nmos w=0\.4u l=1u ng=1$} $output]] \
+        [llength [regexp -all -inline -line {^xd0_[1-4] S B S B sg13_hv_nmos w=0\.4u l=1u ng=1$} $output]]
+} -result {0 1 4 4}
+
+test units-netlist-pmos {a PMOS case of one row types out sg13_hv_pmos fingers of half the unit} -body {
+    lassign [netlist $table unit_array_p_1x1_l10] code output
+    list $code [regexp -all -line {^xu0_0_[12] D0_0 G S B sg13_hv_pmos w=0\.3u l=10u ng=1$} $output]
+} -result {0 2}
+
+test units-netlist-unknown {an unknown case fails} -body {
+    netlist $table nokit_case
+} -result [list 1 "error: unit_array_netlist: no case 'nokit_case' in $table"]
+
+test units-netlist-no-ring {a case without a ring has no bulk port and fails} -body {
+    netlist [file join $root tests cases unit_array_cases_no_ring.tcl] unit_array_bare
+} -match glob -result {1 {error: unit_array_netlist: unit_array_bare has no ring*}}
+
+test units-netlist-refused {a case the generator's check refuses fails} -body {
+    netlist [file join $root tests cases unit_array_cases_refused.tcl] unit_array_thin
+} -match glob -result {1 {error: unit_array: unit W 0.5 um*}}
+
+test units-netlist-other-generator {a case drawn by another generator fails} -body {
+    netlist [file join $root tests cases unit_array_cases_refused.tcl] mirror_wrong
+} -match glob -result {1 {error: unit_array_netlist: case 'mirror_wrong' is drawn by mirror_pair}}
+
+test units-netlist-garbled {a garbled case table fails} -body {
+    lindex [netlist [file join $root tests cases unit_array_cases_garbled.tcl] unit_array_half] 0
+} -result 1
+
+test units-netlist-arguments {one argument alone is a usage error} -body {
+    netlist $table
+} -match glob -result {1 {error: usage:*}}
+
+test units-cases-accepted {every edge case passes the generator's check} -body {
+    source $table
+    set refused {}
+    foreach {name generator params} $cases {
+        if {[catch {arnix::unit_array::check [units {*}$params]}]} {
+            lappend refused $name
+        }
+    }
+    set refused
+} -result {}
+
+test units-cases-judged {every edge case is a cell of the primitives sign-off, in the table's order} -body {
+    set handle [open [file join $root signoff primitives.toml]]
+    set text [read $handle]
+    close $handle
+    set judged {}
+    foreach {-> name} [regexp -all -inline -line {^name\s*=\s*"(unit_array_[^"]+)"$} $text] {
+        lappend judged $name
+    }
+    expr {$judged eq [case_names $table] && [llength $judged] > 0}
+} -result 1
+
+test units-cases-edges {the edge cases hold one row, one column, 0.6 um units, the shortest and longest L, and both types} -body {
+    source $table
+    set seen {}
+    foreach {name generator params} $cases {
+        set p [units {*}$params]
+        if {[dict get $p rows] == 1}      { dict set seen one_row 1 }
+        if {[dict get $p columns] == 1}   { dict set seen one_column 1 }
+        if {[dict get $p w] == 0.6}       { dict set seen narrowest 1 }
+        if {[dict get $p l] == 0.45}      { dict set seen shortest 1 }
+        if {[dict get $p l] == 10}        { dict set seen longest 1 }
+        dict set seen [dict get $p type] 1
+    }
+    lsort [dict keys $seen]
+} -result {longest n narrowest one_column one_row p shortest}
+
+# ----------------------------------------------------------------------
 # Magic runs: a refused call writes no layout
 # ----------------------------------------------------------------------
 
@@ -308,6 +415,30 @@ test magic-bad-units {a refused unit_array call writes no layout} -body {
 
 test magic-unknown {an unknown instance exits non-zero} -body {
     magic_build nokit_cell {}
+} -result {1 0}
+
+proc magic_case {cell table} {
+    global folder magicrc root
+    file delete -force $folder
+    file mkdir $folder
+    set code [catch {
+        exec env CELL=$cell FOLDER=$folder TABLE=$table \
+            magic -dnull -noconsole -rcfile $magicrc [file join $root cells build.tcl] \
+            << "" 2>@1
+    } output]
+    return [list $code [file exists [file join $folder $cell.mag]]]
+}
+
+test magic-case {a case of the table is built under its own name} -body {
+    magic_case unit_array_n_1x2_w06 [file join $root tests cases unit_array_cases.tcl]
+} -result {0 1}
+
+test magic-case-refused {a refused case writes no layout} -body {
+    magic_case unit_array_thin [file join $root tests cases unit_array_cases_refused.tcl]
+} -result {1 0}
+
+test magic-case-garbled {a garbled table exits non-zero} -body {
+    magic_case unit_array_half [file join $root tests cases unit_array_cases_garbled.tcl]
 } -result {1 0}
 
 cleanupTests

@@ -340,4 +340,38 @@ test latchup-9.3 {lone guard ring has no N+ area} -body {
     verdict [real guard_ring] --cell guard_ring
 } -result {0 {latchup: PASS (no N+ area outside NWell)}}
 
+# ----------------------------------------------------------------------
+# Large unit arrays
+# ----------------------------------------------------------------------
+
+# The unit_array generator ties its array only in the ring around it, so
+# an array whose middle lies more than 20 um from the ring leaves its
+# N+ too far from a tie. The largest NMOS call of the default units is
+# expected to pass; it does not (listed miss arnix:miss:unit-array-inner-ties
+# in signoff/pending, since the generator draws no tie inside the array).
+proc drawn_array {name params} {
+    global root work
+    set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    set magicrc [file join $pdk ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+    set here [file join $work $name]
+    file delete -force $here
+    file mkdir $here
+    foreach script {build.tcl write.tcl} {
+        lassign [run_command env CELL=unit_array FOLDER=$here PARAMS=$params VIEW=gds \
+            magic -dnull -noconsole -rcfile $magicrc [file join $root cells $script] << ""] code output
+        if {$code != 0} {
+            return -code error "magic $script failed: $output"
+        }
+    }
+    return [file join $here unit_array.gds]
+}
+
+test unit-array-inner-ties {an NMOS unit_array of 16 rows and 16 columns keeps its N+ within 20 um of a tie} -body {
+    lindex [verdict [drawn_array large_n {type n rows 16 columns 16}] --cell unit_array] 0
+} -result 0
+
+test unit-array-one-unit-wide {an NMOS unit_array of one 20/10 unit, whose middle lies 20.2 um from its ring, keeps its N+ within 20 um of a tie} -body {
+    lindex [verdict [drawn_array one_wide {type n w 20 l 10 rows 1 columns 1}] --cell unit_array] 0
+} -result 0
+
 cleanupTests
