@@ -402,7 +402,10 @@ all six faults passed (the stretch rows gate nothing). The table is
 typed out from that run's values by doc/results_table.py. A mismatch row
 runs its 40 samples at tt only, and gives the mean minus and plus three
 sigma. The own row top_step_overshoot is the overshoot row's top step
-(Section 12).
+(Section 12). Since that run the Metal3 trunks of the four one-row
+arrays were lengthened by 0.09 um at each end to the Metal3 minimum area
+(*Layout primitives*, Section 7); the table was not run again for that
+change, which every CI sign-off run judges.
 
 ==================  =============  ===============  =========  =========  =========  =======
 Row                 Limit          tt               ss_cold    ss_hot     ff_cold    ff_hot

@@ -152,3 +152,73 @@ wide-metal check takes the parallel run of each neighbouring shape as a
 whole, as the length along the wide line's edge over which that shape lies
 closer than the space limit. A neighbour drawn in steps is therefore judged
 by its steps together, while the runs of separate shapes do not add up.
+
+7 Edge cases of unit_array
+--------------------------
+
+Three calls that the unit_array check accepts gave layouts that the kit's
+DRC deck rejected, and a fourth was found beside them. Each was mended in
+the drawing:
+
+- One row of units (`{type n w 1 l 1 rows 1 columns 4}`): the Metal3
+  trunks of G and S each joined one Metal2 line, 0.3 by 0.3 um, under the
+  Metal3 minimum area of 0.144 um2 (M3.d). A trunk through one line alone
+  is now lengthened about its centre to 0.48 um (cells/rows.tcl, `trunk`).
+  This lengthens the trunks of the clamped mirror's four one-row arrays
+  (amp_casc_a, amp_casc_b, amp_stack_top, sink_ms) by 0.09 um at each
+  end; inside the block the block's own Metal3 already joined them.
+- Units of 0.6 um (`{type n w 0.6 l 1 rows 2 columns 2}`): the plate of the
+  lower dummy row is drawn in two parts, one from the ring up to 0.3 um
+  into the row and one from the gate strip up. On a finger of 0.3 um the
+  two parts stood 0.12 um apart between the contact columns, under the
+  Metal1 space of 0.18 um (M1.b). Where they would stand closer than that
+  space, the lower part now runs on to the upper one.
+- Two dummies a row end (`{type n w 0.8 l 1 rows 1 columns 2 dummies 2}`),
+  found while adding the cases: the gate strip of the two dummies ran over
+  the contact between them, whose column stops under the row since the
+  dummies' ties of Section 1, 0.14 um below the strip (M1.b). Such a strip
+  now starts 0.17 um above the row, where the strap to the ring does. The
+  same strip is drawn by every generator, and mirror_pair, mirror_pair_p,
+  diff_pair and diff_pair_p drawn with `dummies 2` failed M1.b in the same
+  way before this change and pass after it (one `signoff run --only drc`
+  of a scratch configuration each way); only the unit_array cases below
+  keep this in CI.
+
+The default instances other than the one-row arrays are drawn as before.
+The calls of the following table (tests/cases/unit_array_cases.tcl) are
+built by `make layouts`, typed out as schematics by
+cells/unit_array_netlist.tcl (which also types out cells/unit_array.spice,
+held equal to it by a unit test), judged by the own layout checks of
+Section 6, and judged by signoff as cells of signoff/primitives.toml. In
+the run of `signoff run signoff/primitives.toml` on commit a0637b3 each
+passed drc, lvs and pex; the areas and wiring capacitances are from that
+run.
+
+=====================  ==========================================  =========  =========
+Case                   Call                                        Area um2   Wiring fF
+=====================  ==========================================  =========  =========
+unit_array_n_1x4       n, w 1, l 1, 1 row, 4 columns               261.4      9.2
+unit_array_n_1x2_w06   n, w 0.6, l 1, 1 row, 2 columns             179.7      5.5
+unit_array_p_1x4_w06   p, w 0.6, l 1, 1 row, 4 columns             272.7      10.3
+unit_array_n_2x2_w06   n, w 0.6, l 1, 2 rows, 2 columns            223.8      10.8
+unit_array_p_2x2_w06   p, w 0.6, l 1, 2 rows, 2 columns            245.3      12.2
+unit_array_n_1x1_l045  n, w 0.6, l 0.45, 1 row, 1 column           117.0      2.8
+unit_array_p_1x1_l045  p, w 0.6, l 0.45, 1 row, 1 column           132.9      3.9
+unit_array_n_2x1_l10   n, w 0.6, l 10, 2 rows, 1 column            747.0      38.0
+unit_array_p_1x1_l10   p, w 0.6, l 10, 1 row, 1 column             642.5      21.7
+unit_array_n_1x4_w20   n, w 20, l 0.45, 1 row, 4 columns           594.4      17.4
+unit_array_p_1x16_w06  p, w 0.6, l 1, 1 row, 16 columns            714.5      32.0
+unit_array_p_16x1_w06  p, w 0.6, l 0.45, 16 rows, 1 column         596.0      48.3
+unit_array_n_1x2_two   n, w 0.8, l 1, 1 row, 2 columns, 2 dummies  219.7      6.7
+unit_array_p_2x2_two   p, w 0.6, l 1, 2 rows, 2 columns, 2 dummies 290.7      14.4
+=====================  ==========================================  =========  =========
+
+The generator ties an array only in its ring, so an array whose middle
+lies more than 20 um from the ring breaks the latch-up rule. This is not
+mended: `{type n rows 16 columns 16}` of the default 4/4 units leaves N+
+43.2 um from a tie and `{type n w 20 l 10 rows 1 columns 1}` 20.2 um
+(checks/latchup.py in tests/latchup.test, both listed misses in
+signoff/pending), and the PMOS call `{type p w 20 l 10 rows 1 columns 1}`
+fails the kit deck's LU.a in a scratch sign-off run, a rule for P+ in
+NWell that the own check does not judge. Such arrays need tie rows
+between their unit rows.
