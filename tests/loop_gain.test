@@ -102,6 +102,134 @@ test variant-ports {a block with other ports is an error} -body {
 } -returnCodes error -match glob -result "*'.subckt clamped_mirror IN OUT VG1 VG2 VCLAMP IBIAS VDD VSS' occurs 0 times*"
 
 # ----------------------------------------------------------------------
+# Cut of a flat netlist
+# ----------------------------------------------------------------------
+
+proc flat_case {} {
+    set handle [open [file join $::root tests cases loop_cut_flat.spice]]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# Transistors of a cut text whose gate is on a given net
+proc gates_on {text net} {
+    set found {}
+    foreach line [loop_gain::logical_lines $text] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string match -nocase x* [lindex $words 0]] && [string match sg13_* [lindex $words 5]]
+                && [string equal -nocase [lindex $words 2] $net]} {
+            lappend found [lindex $words 0]
+        }
+    }
+    return [lsort $found]
+}
+
+test schematic-inputs {the schematic has 16 transistors with their gate on IN} -body {
+    loop_gain::schematic_inputs
+} -result 16
+
+test cut-moved {the cut moves the four input fingers and nothing else} -body {
+    lassign [loop_gain::cut [flat_case] 4] text moved offset
+    list \
+        [lsort $moved] \
+        [gates_on $text INX] \
+        [gates_on $text IN] \
+        [gates_on $text VCLAMP] \
+        [regexp -all -line {^X10 net_23_92_10_15 VG1 IN VSS } $text] \
+        [regexp -all -line {^X11 IN VSS IN VSS } $text] \
+        [regexp -all -line {^X12 src IN cap_cmim } $text] \
+        [regexp -all -line {^Cw[124] IN } $text] \
+        [regexp -all -line {^\.subckt clamped_mirror_loop IN OUT VG1 VG2 VCLAMP IBIAS VDD VSS INX$} $text] \
+        [regexp -all -line {^\.ends clamped_mirror_loop$} $text]
+} -result {{X1 X13 X2 X3} {X1 X13 X2 X3} {} {X4 X5 X6 X7} 1 1 1 3 1 1}
+
+test cut-offset {the clamp offset reads an INX finger against a VCLAMP finger on the tail} -body {
+    lindex [loop_gain::cut [flat_case] 4] 2
+} -result {(@n.xdut.x1.nsg13_hv_nmos[vgs] - @n.xdut.x4.nsg13_hv_nmos[vgs]) * 1000}
+
+test cut-offset-apart {input fingers that share no terminal with a VCLAMP finger are an error} -body {
+    loop_gain::cut [string map {"xamp_tail VCLAMP" "xamp_fc VCLAMP" "VCLAMP xamp_tail" "VCLAMP xamp_fc"} [flat_case]] 4
+} -returnCodes error -match glob -result "*no transistor on VCLAMP shares a channel terminal*"
+
+test cut-count {a cut that moves one gate more or fewer than the schematic has is an error} -body {
+    list \
+        [catch {loop_gain::cut [flat_case] 3} message] $message \
+        [catch {loop_gain::cut [flat_case] 5} message] $message \
+        [catch {loop_gain::cut [flat_case] 4}]
+} -result {1 {loop_gain: the cut moves 4 gates from IN, the schematic has 3} 1 {loop_gain: the cut moves 4 gates from IN, the schematic has 5} 0}
+
+test cut-schematic-count {the fixture of four fingers against the schematic's 16 is an error} -body {
+    loop_gain::loop_netlist [flat_case]
+} -returnCodes error -result {loop_gain: the cut moves 4 gates from IN, the schematic has 16}
+
+test cut-none {a netlist with no gate on IN is an error} -body {
+    set moved {"xamp_tail IN" "xamp_tail VCLAMP" "xamp_fa IN" "xamp_fa VCLAMP" "xamp_tail in" "xamp_tail VCLAMP"
+               "+ IN" "+ VCLAMP"}
+    loop_gain::cut [string map $moved [flat_case]] 4
+} -returnCodes error -result {loop_gain: no transistor of the netlist has its gate on IN}
+
+test cut-garbled {a garbled or missing netlist is an error} -body {
+    set text [flat_case]
+    set cases [list \
+        "" \
+        "garbled text\nwithout a block" \
+        [string map {".subckt clamped_mirror " ".subckt clamped_mirror_x "} $text] \
+        [string map {".ends" ""} $text] \
+        [string map {"X14 VDD vbp xamp_fa VDD" "X14 VDD vbp xamp_fa"} $text] \
+        [string map {"clamped_mirror IN OUT" "clamped_mirror OUT IN"} $text] \
+        [string map {"Cw4 IN src" "Cw4 INX src"} $text] \
+        [string map {"X12 src IN" "X12 inx IN"} $text] \
+        "+ IN VSS\n$text"]
+    lmap case $cases {catch {loop_gain::cut $case 4}}
+} -result {1 1 1 1 1 1 1 1 1}
+
+test cut-hierarchical {the schematic is broken at the amplifier's instance, not cut} -body {
+    set loop [loop_gain::loop_netlist [committed]]
+    list \
+        [dict get $loop inputs] \
+        [regexp -all -line {^xamp INX VCLAMP X } [dict get $loop text]] \
+        [string match "*xinput.xa1.*xinput.xb1.*" [dict get $loop offset]] \
+        [catch {loop_gain::cut [committed] 16} message] $message
+} -result {16 1 1 1 {loop_gain: the block's netlist is not flat}}
+
+test cut-hierarchical-count {a broken schematic with another count on INX is an error} -body {
+    loop_gain::loop_netlist [string map {"xa16 DA GA S B" "xa16 DA B S B"} [committed]]
+} -returnCodes error -result {loop_gain: the break moves 15 gates from IN, the schematic has 16}
+
+# ----------------------------------------------------------------------
+# Capacitance of a study
+# ----------------------------------------------------------------------
+
+test scale-nets {the capacitors on the named nets are scaled, each once} -body {
+    set text [loop_gain::scale_capacitors [flat_case] {xamp_fa xamp_fb} 0.5]
+    list \
+        [regexp -all -inline -line {^Cw\d .*$} $text] \
+        [regexp -all -line {^Cw\d } [loop_gain::scale_capacitors [flat_case] * 0]]
+} -result {{{Cw1 IN VSS 7.40169e-14} {Cw2 IN xamp_fa 2.973615e-15} {Cw3 xamp_fa xamp_fb 6.485e-15} {Cw4 IN src 6.2829e-14}} 4}
+
+test scale-refused {no capacitor on the nets, a garbled capacitor or a bad factor is an error} -body {
+    list \
+        [catch {loop_gain::scale_capacitors [flat_case] {nowhere} 0} message] $message \
+        [catch {loop_gain::scale_capacitors [string map {7.40169e-14 7.4f} [flat_case]] IN 0}] \
+        [catch {loop_gain::scale_capacitors [string map {"Cw1 IN VSS" "Cw1 IN"} [flat_case]] IN 0}] \
+        [catch {loop_gain::scale_capacitors [flat_case] IN -1}] \
+        [catch {loop_gain::scale_capacitors [flat_case] IN x}]
+} -result {1 {loop_gain: no capacitor lies on nowhere} 1 1 1 1}
+
+test study-options {a study's words give corner, current, netlist, scalings and folder} -body {
+    lassign [loop_gain::study_options {ff_cold 10p net.spice --scale xamp_fa,xamp_fb 0 --scale IN 2 --folder out}] \
+        corner label path scalings folder
+    list $corner $label $path $scalings [file tail $folder] \
+        [catch {loop_gain::study_options {ff_cold 10p net.spice --scale IN --folder out}}] \
+        [catch {loop_gain::study_options {ff_cold 10p net.spice}}]
+} -result {ff_cold 10p net.spice {xamp_fa,xamp_fb 0 IN 2} out 1 1}
+
+test study-missing {a study of a missing netlist exits 2} -body {
+    loop_gain::command [list --study ff_cold 10p [file join $work nowhere.spice] --folder [file join $work study]]
+} -match glob -errorOutput "*no readable file*" -result 2
+
+# ----------------------------------------------------------------------
 # Data written by wrdata
 # ----------------------------------------------------------------------
 
@@ -428,6 +556,92 @@ test measure-garbled {garbled or short data of a run is an error} -body {
         [lindex [stub_measure $stub_printed [string map {" 1.0 0.0 " " 1.0 0,0 "} $voltage] $current] 0] \
         [lindex [stub_measure $stub_printed $voltage ""] 0]
 } -result {1 1 1}
+
+# ----------------------------------------------------------------------
+# Bench of signoff sim with ngspice replaced
+# ----------------------------------------------------------------------
+
+# Runs loop_gain::bench on a netlist with compare::run writing the stub
+# files and printing the stub figures, except for the currents listed
+# as failing
+proc stub_bench {netlist {failing {}}} {
+    set ::stub [concat [list $::stub_printed] [stub_files]]
+    set ::stub_failing $failing
+    set ::stub_decks {}
+    rename compare::run compare::run_kept
+    proc compare::run {folder deck} {
+        lassign $::stub printed voltage current
+        lappend ::stub_decks $deck
+        if {[file tail $folder] in $::stub_failing} {
+            error "compare: ngspice failed in $folder"
+        }
+        file delete -force $folder
+        file mkdir $folder
+        write_text [file join $folder voltage.txt] $voltage
+        write_text [file join $folder current.txt] $current
+        set input [tables::number [file tail $folder]]
+        set printed [dict replace $printed input $input]
+        return [join [lmap {name value} $printed {string cat "$name = $value"}] \n]
+    }
+    set header [write_text [file join $::work header.spice] "* header\n"]
+    set code [catch {loop_gain::bench [file join $::work bench] $header $netlist tt} result]
+    rename compare::run {}
+    rename compare::run_kept compare::run
+    return [list $code $result]
+}
+
+test bench-figures {the bench prints every figure of every current under its name} -body {
+    lassign [stub_bench [file join $root blocks clamped_mirror clamped_mirror.spice]] code result
+    lassign $result lines failures
+    set names [lmap line $lines {lindex [split $line =] 0}]
+    list $code $failures [llength $lines] [lrange $names 0 11] [lrange $names end-1 end] \
+        [lsearch -all -inline -glob $lines "*_20u = *"] \
+        [string match "*.include *header.spice*" [lindex $::stub_decks 0]]
+} -result {0 {} 38 {{cut_devices } {crossover_mhz_10p } {phase_margin_deg_10p } {unity_crossings_10p } {phase_crossings_10p } {low_gain_db_10p } {sweep_offset_mv_10p } {op_offset_mv_10p } {voltage_offset_mv_10p } {current_offset_mv_10p } {crossover_mhz_10n } {phase_margin_deg_10n }} {{current_offset_mv_20u } {least_phase_margin_deg }} {{crossover_mhz_20u = 0.59589} {phase_margin_deg_20u = 56.741} {unity_crossings_20u = 1} {phase_crossings_20u = 0} {low_gain_db_20u = 50.960} {sweep_offset_mv_20u = -0.001900} {op_offset_mv_20u = -0.000600} {voltage_offset_mv_20u = -0.000600} {current_offset_mv_20u = -0.000600}} 1}
+
+# The stub's loop never reaches -180 degrees, so a gain margin is
+# printed only from figures that hold one
+test bench-gain-margin {a gain margin is printed where the phase crosses -180 degrees} -body {
+    loop_gain::figure_lines 10p {crossover 8395625.7 phase_margin 27.4137 crossings 1 gain_margin 4.9329
+        phase_crossings 1 low 79.8604 sweep_offset_mv -0.3107 op_offset_mv -0.3107
+        voltage_offset_mv -0.3107 current_offset_mv -0.3107}
+} -result {{crossover_mhz_10p = 8.39563} {phase_margin_deg_10p = 27.414} {unity_crossings_10p = 1} {phase_crossings_10p = 1} {gain_margin_db_10p = 4.933} {low_gain_db_10p = 79.860} {sweep_offset_mv_10p = -0.310700} {op_offset_mv_10p = -0.310700} {voltage_offset_mv_10p = -0.310700} {current_offset_mv_10p = -0.310700}}
+
+test bench-failed {a failed current is listed and the others are printed} -body {
+    lassign [stub_bench [file join $root blocks clamped_mirror clamped_mirror.spice] {1u}] code result
+    lassign $result lines failures
+    list $code [llength $failures] [string match "1u: *ngspice failed*" [lindex $failures 0]] \
+        [llength [lsearch -all -glob $lines "*_1u = *"]] [llength [lsearch -all -glob $lines "*_20u = *"]]
+} -result {0 1 1 0 9}
+
+test bench-netlist {a missing or garbled netlist fails the bench} -body {
+    list \
+        [stub_bench [file join $work nowhere.spice]] \
+        [lindex [stub_bench [write_text [file join $work garbled.spice] "garbled\n.ends\n"]] 0] \
+        [lindex [stub_bench [write_text [file join $work flat.spice] [flat_case]]] 0]
+} -match glob -result {{1 {*no readable file*}} 1 1}
+
+test bench-unset {the bench outside signoff sim exits 2} -body {
+    set kept [array get env SIGNOFF_*]
+    foreach name [array names env SIGNOFF_*] { unset env($name) }
+    set code [loop_gain::command --bench]
+    array set env $kept
+    set code
+} -match glob -errorOutput "*SIGNOFF_DIR is not set*" -result 2
+
+# Least phase margin of 20 degrees at 1u against 30 at 10p, in both
+# orders; a gain margin of none is passed over
+test least-both-orders {the least figure over the currents, in both orders} -body {
+    set a {phase_margin 30.0 gain_margin none}
+    set b {phase_margin 20.0 gain_margin 6.5}
+    set c {phase_margin 25.0 gain_margin 4.5}
+    list \
+        [loop_gain::least [dict create 10p $a 1u $b] phase_margin] \
+        [loop_gain::least [dict create 1u $b 10p $a] phase_margin] \
+        [loop_gain::least [dict create 10p $a 1u $b 20u $c] gain_margin] \
+        [loop_gain::least [dict create 20u $c 1u $b 10p $a] gain_margin] \
+        [loop_gain::least [dict create 10p $a] gain_margin]
+} -result {{1u 20.0} {1u 20.0} {20u 4.5} {20u 4.5} {}}
 
 # ----------------------------------------------------------------------
 # Runs and exit code

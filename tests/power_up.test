@@ -21,7 +21,7 @@ file mkdir $folder
 set plain {
     case_offset   0
     case_gain     1
-    case_steal    0
+    case_supply   0
     case_in_late  5u
     case_out_late 5u
 }
@@ -35,7 +35,6 @@ proc figure {netlist changes name} {
 }
 
 set ideal  tests/cases/clamped_mirror_ideal.spice
-set noTail tests/cases/clamped_mirror_no_tail.spice
 
 # Time after the ramp in the whole run at 10 uA: 20 us plus four times
 # 3 pF / 10 uA
@@ -57,8 +56,8 @@ test settled-output {unity gain reads zero} -body {
     near [figure $ideal {} out_error_pct] 0.0 0.001
 } -result ok
 
-test settled-bias {the whole of IBIAS in the tail reads 1 uA} -body {
-    near [figure $ideal {} bias_ua] 1.0 0.001
+test settled-supply {a block that draws nothing from VDD reads the 1 uA of IBIAS} -body {
+    near [figure $ideal {} supply_ua] 1.0 0.001
 } -result ok
 
 # ----------------------------------------------------------------------
@@ -106,24 +105,22 @@ test late-output {Iout settling last at 17 us reads 7 us} -body {
 } -result ok
 
 # ----------------------------------------------------------------------
-# Bias
+# Supply
 # ----------------------------------------------------------------------
 
-test bias-low {0.1 uA taken off IBIAS reads 0.9 uA} -body {
-    near [figure $ideal {case_steal 0.1} bias_ua] 0.9 0.001
+# The figure is the current out of VDD at the end plus the 1 uA of IBIAS,
+# as the dc bench's supply figure.
+test supply-drawn {16.5 uA drawn from VDD reads 17.5 uA} -body {
+    near [figure $ideal {case_supply 16.5u} supply_ua] 17.5 0.001
 } -result ok
 
-test bias-high {0.1 uA added to IBIAS reads 1.1 uA} -body {
-    near [figure $ideal {case_steal -0.1} bias_ua] 1.1 0.001
+test supply-small {0.5 uA drawn from VDD reads 1.5 uA} -body {
+    near [figure $ideal {case_supply 0.5u} supply_ua] 1.5 0.001
 } -result ok
 
 # ----------------------------------------------------------------------
 # Broken inputs
 # ----------------------------------------------------------------------
-
-test broken-tail {a mirror without the tail devices gives no bias} -body {
-    figure $noTail {} bias_ua
-} -result none
 
 test broken-netlist {a missing netlist gives no figure} -body {
     figure tests/cases/clamped_mirror_absent.spice {} power_up_us

@@ -41,16 +41,10 @@ xdut    in out vg1 vg2 vclamp ibias vdd 0 clamped_mirror
 vramp   tramp   0       {ramp}
 vic     tic     0       {ic}
 
-* The tail of the first stage is read as the drain current of its four
-* fixed fingers and of tail_x. An extracted netlist renumbers its
-* devices, so once the layout exists the bench runs with --schematic
-* only.
+* The supply current at the end shows that no bias is left at zero. It
+* is read at VDD, so the bench runs on the extracted netlist too, whose
+* devices are renumbered.
 .save all
-.save @n.xdut.xamp.xtail_1_1.nsg13_hv_nmos[ids]
-.save @n.xdut.xamp.xtail_1_2.nsg13_hv_nmos[ids]
-.save @n.xdut.xamp.xtail_2_1.nsg13_hv_nmos[ids]
-.save @n.xdut.xamp.xtail_2_2.nsg13_hv_nmos[ids]
-.save @n.xdut.xamp.xtail_x.nsg13_hv_nmos[ids]
 
 * The run starts with uic from every node at zero, where every device is
 * off. The kit's MIM model has 55 mOhm in series, whose node cannot meet
@@ -84,11 +78,8 @@ let power_up_us = (settled - t0) * 1e6
 * end values
 let in_error_mv   = abs(v(in)[last] - v(vclamp)[last]) * 1000
 let out_error_pct = abs(final / ic - 1) * 100
-let tail = @n.xdut.xamp.xtail_1_1.nsg13_hv_nmos[ids] + @n.xdut.xamp.xtail_1_2.nsg13_hv_nmos[ids]
-let tail = tail + @n.xdut.xamp.xtail_2_1.nsg13_hv_nmos[ids] + @n.xdut.xamp.xtail_2_2.nsg13_hv_nmos[ids]
-let tail = tail + @n.xdut.xamp.xtail_x.nsg13_hv_nmos[ids]
-let bias_ua = tail[last] * 1e6
+let supply_ua     = (-i(vdd)[last] + 1e-6) * 1e6
 
-print power_up_us in_error_mv out_error_pct bias_ua
+print power_up_us in_error_mv out_error_pct supply_ua
 .endc
 .end

@@ -257,7 +257,7 @@ namespace eval arnix::clamped_mirror {
             }
         }
         FB {
-            trunks {2 6}
+            trunks {2 10}
             pins {
                 {amp_input  DB   2 dx 17.3}
                 {amp_fold   D1_0 2 jog 1}

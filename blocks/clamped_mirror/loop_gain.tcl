@@ -1,9 +1,11 @@
 # ----------------------------------------------------------------------
 # loop_gain.tcl
-# Loop gain of the clamped mirror schematic
+# Loop gain of the clamped mirror by double injection
 # ----------------------------------------------------------------------
 
-# Called as: tclsh blocks/clamped_mirror/loop_gain.tcl [--output FILE] [--folder DIR]
+# Called as: tclsh blocks/clamped_mirror/loop_gain.tcl [--output FILE] [--folder DIR],
+# with --bench as the command of signoff's bench "loop", or with --study
+# on a flat netlist with some of its capacitance scaled
 source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] sizing compare.tcl]
 source [file join [file dirname [file normalize [info script]]] tables.tcl]
 
@@ -51,6 +53,11 @@ namespace eval loop_gain {
     variable input_a n.xdut.xamp.xinput.xa1.nsg13_hv_nmos
     variable input_b n.xdut.xamp.xinput.xb1.nsg13_hv_nmos
 
+    # Kit transistors, each with its gate as second terminal, and the
+    # block's ports
+    variable transistors {sg13_hv_nmos sg13_hv_pmos sg13_lv_nmos sg13_lv_pmos}
+    variable ports       {IN OUT VG1 VG2 VCLAMP IBIAS VDD VSS}
+
     # ------------------------------------------------------------------
     # Variant with the loop broken
     # ------------------------------------------------------------------
@@ -89,36 +96,287 @@ namespace eval loop_gain {
     }
 
     # ------------------------------------------------------------------
+    # Cut of a netlist
+    # ------------------------------------------------------------------
+
+    # Lines of a SPICE text with continuation lines joined and comments
+    # and blank lines dropped
+    proc logical_lines {text} {
+        set lines {}
+        foreach line [split $text \n] {
+            set line [string trim $line]
+            if {$line eq "" || [string index $line 0] eq "*"} {
+                continue
+            }
+            if {[string index $line 0] eq "+"} {
+                if {[llength $lines] == 0} {
+                    error "loop_gain: a continuation line '$line' opens the netlist"
+                }
+                lset lines end "[lindex $lines end] [string trim [string range $line 1 end]]"
+                continue
+            }
+            lappend lines $line
+        }
+        return $lines
+    }
+
+    # Name, nodes and model of an instance line; parameters are the
+    # words with an equals sign, and the model is the last word before
+    # them
+    proc instance {line} {
+        set words [regexp -all -inline {\S+} $line]
+        set plain [lmap word $words {expr {[string first = $word] < 0 ? $word : [continue]}}]
+        if {[llength $plain] < 3} {
+            error "loop_gain: garbled instance '$line'"
+        }
+        return [list [lindex $plain 0] [lrange $plain 1 end-1] [lindex $plain end]]
+    }
+
+    # Subcircuits of a text: name (lower case) to ports and body lines
+    proc subcircuits {text} {
+        set found {}
+        set name ""
+        foreach line [logical_lines $text] {
+            set words [regexp -all -inline {\S+} $line]
+            set keyword [string tolower [lindex $words 0]]
+            if {$keyword eq ".subckt"} {
+                if {$name ne ""} {
+                    error "loop_gain: subcircuit [lindex $words 1] opens inside $name"
+                }
+                if {[llength $words] < 2} {
+                    error "loop_gain: garbled line '$line'"
+                }
+                set name [string tolower [lindex $words 1]]
+                if {[dict exists $found $name]} {
+                    error "loop_gain: subcircuit $name is defined twice"
+                }
+                set ports [lmap word [lrange $words 2 end] {
+                    expr {[string first = $word] < 0 ? $word : [break]}
+                }]
+                set body {}
+            } elseif {$keyword eq ".ends"} {
+                if {$name eq ""} {
+                    error "loop_gain: .ends outside a subcircuit"
+                }
+                dict set found $name [list $ports $body]
+                set name ""
+            } elseif {$name ne ""} {
+                lappend body $line
+            }
+        }
+        if {$name ne ""} {
+            error "loop_gain: subcircuit $name has no .ends"
+        }
+        return $found
+    }
+
+    # Kit transistors below a subcircuit whose gate lies on a given port
+    # of it, through every level of the hierarchy
+    proc gate_count {definitions top net} {
+        variable transistors
+        if {![dict exists $definitions $top]} {
+            error "loop_gain: no subcircuit $top in the netlist"
+        }
+        set count 0
+        foreach line [lindex [dict get $definitions $top] 1] {
+            if {[string tolower [string index $line 0]] ne "x"} {
+                continue
+            }
+            lassign [instance $line] name nodes model
+            set model [string tolower $model]
+            if {$model in $transistors} {
+                if {[llength $nodes] != 4} {
+                    error "loop_gain: transistor $name has [llength $nodes] terminals, not 4"
+                }
+                if {[string equal -nocase [lindex $nodes 1] $net]} {
+                    incr count
+                }
+            } elseif {[dict exists $definitions $model]} {
+                set ports [lindex [dict get $definitions $model] 0]
+                if {[llength $ports] != [llength $nodes]} {
+                    error "loop_gain: instance $name of $model has [llength $nodes] nodes for [llength $ports] ports"
+                }
+                foreach port $ports node $nodes {
+                    if {[string equal -nocase $node $net]} {
+                        incr count [gate_count $definitions $model $port]
+                    }
+                }
+            }
+        }
+        return $count
+    }
+
+    # Kit transistors of the schematic whose gate lies on IN
+    proc schematic_inputs {} {
+        return [gate_count [subcircuits [schematic_text]] clamped_mirror IN]
+    }
+
+    # Whether the block's subcircuit holds an instance of another
+    # subcircuit of the same text
+    proc hierarchical {definitions} {
+        if {![dict exists $definitions clamped_mirror]} {
+            error "loop_gain: no subcircuit clamped_mirror in the netlist"
+        }
+        foreach line [lindex [dict get $definitions clamped_mirror] 1] {
+            if {[string tolower [string index $line 0]] eq "x"
+                    && [dict exists $definitions [string tolower [lindex [instance $line] 2]]]} {
+                return 1
+            }
+        }
+        return 0
+    }
+
+    # The flat block's text with the gates of every kit transistor on IN
+    # moved to a new port INX of a top subcircuit clamped_mirror_loop,
+    # every other line as it was. The number of transistors moved must
+    # equal count. Returns the text, the names of the moved transistors
+    # and the clamp offset expression.
+    proc cut {text count} {
+        variable transistors
+        variable ports
+        set definitions [subcircuits $text]
+        if {[hierarchical $definitions]} {
+            error "loop_gain: the block's netlist is not flat"
+        }
+        set found [lindex [dict get $definitions clamped_mirror] 0]
+        if {[string toupper $found] ne $ports} {
+            error "loop_gain: the block's ports are '$found', not '$ports'"
+        }
+
+        set lines {}
+        set moved {}
+        set others {}
+        set inside 0
+        foreach line [logical_lines $text] {
+            set words [regexp -all -inline {\S+} $line]
+            set keyword [string tolower [lindex $words 0]]
+            if {$keyword eq ".subckt" && [string tolower [lindex $words 1]] eq "clamped_mirror"} {
+                set inside 1
+                lappend lines ".subckt clamped_mirror_loop $found INX"
+                continue
+            }
+            if {$inside && $keyword eq ".ends"} {
+                set inside 0
+                lappend lines ".ends clamped_mirror_loop"
+                continue
+            }
+            if {$inside && [lsearch -nocase -exact $words INX] >= 0} {
+                error "loop_gain: the netlist already holds a net INX, in '$line'"
+            }
+            if {!$inside || [string tolower [string index $line 0]] ne "x"} {
+                lappend lines $line
+                continue
+            }
+            lassign [instance $line] name nodes model
+            if {[string tolower $model] ni $transistors} {
+                lappend lines $line
+                continue
+            }
+            if {[llength $nodes] != 4} {
+                error "loop_gain: transistor $name has [llength $nodes] terminals, not 4"
+            }
+            lassign $nodes drain gate source
+            set device [list $name $drain $source [string tolower $model]]
+            if {[string equal -nocase $gate IN]} {
+                lappend moved $device
+                lset words 2 INX
+                set line [join $words " "]
+            } elseif {[string equal -nocase $gate VCLAMP]} {
+                lappend others $device
+            }
+            lappend lines $line
+        }
+
+        if {[llength $moved] == 0} {
+            error "loop_gain: no transistor of the netlist has its gate on IN"
+        }
+        if {[llength $moved] != $count} {
+            error "loop_gain: the cut moves [llength $moved] gates from IN, the schematic has $count"
+        }
+        return [list [join $lines \n] [lmap device $moved {lindex $device 0}] \
+            [flat_offset $moved $others]]
+    }
+
+    # Clamp offset from the gate-source voltages of two input
+    # transistors, one on INX and one on VCLAMP, that share a channel
+    # terminal (the tail). The extraction may turn a finger round, but
+    # the kit's PSP model reports vgs from the lower of the two channel
+    # terminals, whichever is named source, so no turned finger needs
+    # a correction.
+    proc flat_offset {moved others} {
+        foreach a $moved {
+            lassign $a a_name a_drain a_source a_model
+            foreach b $others {
+                lassign $b b_name b_drain b_source b_model
+                foreach net [list $a_source $a_drain] {
+                    if {[string equal -nocase $net $b_source] || [string equal -nocase $net $b_drain]} {
+                        set first  "@n.xdut.[string tolower $a_name].n$a_model"
+                        set second "@n.xdut.[string tolower $b_name].n$b_model"
+                        return "($first\[vgs\] - $second\[vgs\]) * 1000"
+                    }
+                }
+            }
+        }
+        error "loop_gain: no transistor on VCLAMP shares a channel terminal with one on IN"
+    }
+
+    # The loop of a netlist as the deck needs it: its text with the top
+    # subcircuit clamped_mirror_loop, the transistors whose gates sit on
+    # INX, and the clamp offset expression. A hierarchical netlist is
+    # broken at the amplifier's instance, a flat one at the gates.
+    proc loop_netlist {text} {
+        variable input_a
+        variable input_b
+        if {[hierarchical [subcircuits $text]]} {
+            set broken [variant $text]
+            set count [gate_count [subcircuits $broken] clamped_mirror_loop INX]
+            if {$count != [schematic_inputs]} {
+                error "loop_gain: the break moves $count gates from IN, the schematic has [schematic_inputs]"
+            }
+            return [dict create text $broken inputs $count \
+                offset "(@$input_a\[vgs\] - @$input_b\[vgs\]) * 1000"]
+        }
+        lassign [cut $text [schematic_inputs]] broken moved offset
+        return [dict create text $broken inputs [llength $moved] offset $offset]
+    }
+
+    # ------------------------------------------------------------------
     # Deck
     # ------------------------------------------------------------------
 
-    # Deck of one corner and current. A single operating point at 10 pA
-    # can settle on a false state. The input current is first swept on a
-    # log scale from 1 uA to its value, as in benches/clamped_mirror/dc.sp,
-    # but ngspice solves the operating point of the op and of each AC run
-    # anew, so every analysis prints the clamp offset of the state it
-    # used. The AC runs read it from the gate-source voltages of the
-    # input pair, which hold their operating point after the run.
+    # Deck of one corner and current with the script's own model lines
     proc deck {corner label text} {
         variable capacitors
+        lassign [compare::corner $corner] section temperature
+        set models [list \
+            ".lib cornerMOShv.lib $section" \
+            ".lib cornerCAP.lib [dict get $capacitors $section]" \
+            ".temp $temperature"]
+        return [loop_deck "$corner, iin = $label" $models [loop_netlist $text] $label]
+    }
+
+    # Deck of one current around a loop from loop_netlist, after the
+    # given lines of models and temperature. A single operating point at
+    # 10 pA can settle on a false state. The input current is first
+    # swept on a log scale from 1 uA to its value, as in
+    # benches/clamped_mirror/dc.sp, but ngspice solves the operating
+    # point of the op and of each AC run anew, so every analysis prints
+    # the clamp offset of the state it used. The AC runs read it from
+    # the gate-source voltages of the input pair, which hold their
+    # operating point after the run.
+    proc loop_deck {title models loop label} {
         variable clamp
         variable gate
         variable vdd
         variable bias
         variable parasitic
-        variable band
-        variable input_a
-        variable input_b
-        lassign [compare::corner $corner] section temperature
         set current [number $label]
-        set offset "(@$input_a\[vgs\] - @$input_b\[vgs\]) * 1000"
+        set offset [dict get $loop offset]
         set lines [list \
-            "* clamped mirror loop gain, $corner, iin = $label" \
-            ".lib cornerMOShv.lib $section" \
-            ".lib cornerCAP.lib [dict get $capacitors $section]" \
-            [variant $text] \
+            "* clamped mirror loop gain, $title" \
+            {*}$models \
+            [dict get $loop text] \
             "" \
-            ".temp $temperature" \
             {*}[bench_lines $clamp $gate $vdd $bias $current 1.05] \
             "cp      in      0       $parasitic" \
             "vp      inx     in      dc 0 ac 0" \
@@ -347,14 +605,16 @@ namespace eval loop_gain {
         }
 
         set gain_margin none
-        foreach place [crossings $phases -180.0] {
+        set turns [crossings $phases -180.0]
+        foreach place $turns {
             set margin [expr {-[interpolate $magnitudes $place]}]
             if {$gain_margin eq "none" || $margin < $gain_margin} {
                 set gain_margin $margin
             }
         }
         return [dict create crossover [lindex $worst 0] phase_margin [lindex $worst 1] \
-            crossings [llength $unity] gain_margin $gain_margin low [lindex $magnitudes 0]]
+            crossings [llength $unity] gain_margin $gain_margin phase_crossings [llength $turns] \
+            low [lindex $magnitudes 0]]
     }
 
     # ------------------------------------------------------------------
@@ -373,8 +633,12 @@ namespace eval loop_gain {
     # garbled figure, an input current off its value, or a state whose
     # clamp offset exceeds the limit in any analysis is an error.
     proc measure {corner label folder} {
+        return [measure_deck [deck $corner $label [schematic_text]] $label $folder]
+    }
+
+    proc measure_deck {deck label folder} {
         variable offset_limit
-        set output [compare::run $folder [deck $corner $label [schematic_text]]]
+        set output [compare::run $folder $deck]
         set current [number $label]
         set input [expr {double([compare::figure $output input])}]
         if {abs($input - $current) > 1e-6 * $current} {
@@ -531,11 +795,196 @@ least phase margin and the number of crossings."
     }
 
     # ------------------------------------------------------------------
+    # Bench of signoff sim
+    # ------------------------------------------------------------------
+
+    # Figures of one current as printed lines, each name ending in the
+    # current's label. A gain margin is printed only where the phase
+    # crosses -180 degrees.
+    proc figure_lines {label figures} {
+        set lines [list \
+            [format "crossover_mhz_%s = %.5f" $label [expr {[dict get $figures crossover] / 1e6}]] \
+            [format "phase_margin_deg_%s = %.3f" $label [dict get $figures phase_margin]] \
+            [format "unity_crossings_%s = %d" $label [dict get $figures crossings]] \
+            [format "phase_crossings_%s = %d" $label [dict get $figures phase_crossings]]]
+        if {[dict get $figures gain_margin] ne "none"} {
+            lappend lines [format "gain_margin_db_%s = %.3f" $label [dict get $figures gain_margin]]
+        }
+        lappend lines [format "low_gain_db_%s = %.3f" $label [dict get $figures low]]
+        foreach name {sweep_offset_mv op_offset_mv voltage_offset_mv current_offset_mv} {
+            lappend lines [format "%s_%s = %.6f" $name $label [dict get $figures $name]]
+        }
+        return $lines
+    }
+
+    # Least value of a figure over the currents of a run, with its
+    # label; figures of "none" are passed over, and an empty result
+    # means none had a value
+    proc least {results name} {
+        set found {}
+        dict for {label figures} $results {
+            set value [dict get $figures $name]
+            if {$value eq "none"} {
+                continue
+            }
+            if {$found eq "" || $value < [lindex $found 1]} {
+                set found [list $label $value]
+            }
+        }
+        return $found
+    }
+
+    # Every current on the netlist that signoff hands over, one after
+    # another, each in a folder of its own. signoff runs the corners side
+    # by side. Returns the printed lines and the failures.
+    proc bench {folder header netlist corner} {
+        variable currents
+        foreach path [list $header $netlist] {
+            if {![file isfile $path] || ![file readable $path]} {
+                error "loop_gain: no readable file $path"
+            }
+        }
+        set handle [open $netlist]
+        set text [read $handle]
+        close $handle
+        set loop [loop_netlist $text]
+
+        set lines [list "cut_devices = [dict get $loop inputs]"]
+        set results {}
+        set failures {}
+        foreach {label current} $currents {
+            set deck [loop_deck "$corner, iin = $label" [list ".include $header"] $loop $label]
+            if {[catch {measure_deck $deck $label [file join $folder $label]} figures]} {
+                lappend failures "$label: $figures"
+                continue
+            }
+            dict set results $label $figures
+            lappend lines {*}[figure_lines $label $figures]
+        }
+
+        if {[dict size $results]} {
+            lappend lines [format "least_phase_margin_deg = %.3f" [lindex [least $results phase_margin] 1]]
+            set gain [least $results gain_margin]
+            if {$gain ne ""} {
+                lappend lines [format "least_gain_margin_db = %.3f" [lindex $gain 1]]
+            }
+        }
+        return [list $lines $failures]
+    }
+
+    # Command of the bench: the files and folder from signoff's
+    # variables, every figure printed, and exit code 2 when a run fails
+    proc bench_command {} {
+        variable vdd
+        foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
+            if {![info exists ::env($name)] || $::env($name) eq ""} {
+                puts stderr "loop_gain: ERROR $name is not set; the bench runs under signoff sim"
+                return 2
+            }
+        }
+        if {[info exists ::env(SIGNOFF_VDD)] && $::env(SIGNOFF_VDD) != $vdd} {
+            puts stderr "loop_gain: ERROR the bench runs at VDD = $vdd V, not $::env(SIGNOFF_VDD) V"
+            return 2
+        }
+        set corner [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : "signoff"}]
+        if {[catch {bench $::env(SIGNOFF_DIR) $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $corner} result]} {
+            puts stderr "loop_gain: ERROR $result"
+            return 2
+        }
+        lassign $result lines failures
+        foreach line $lines {
+            puts $line
+        }
+        if {[llength $failures]} {
+            puts stderr "loop_gain: ERROR failed runs:\n[join $failures \n]"
+            return 2
+        }
+        return 0
+    }
+
+    # ------------------------------------------------------------------
+    # Study of the extracted capacitance
+    # ------------------------------------------------------------------
+
+    # The text with every capacitor on one of the nets scaled by a
+    # factor ("*" takes every capacitor). A capacitor between two of the
+    # nets is scaled once. A garbled capacitor, or nets that no
+    # capacitor touches, is an error.
+    proc scale_capacitors {text nets factor} {
+        if {![string is double -strict $factor] || $factor < 0} {
+            error "loop_gain: the factor '$factor' is not a number of zero or more"
+        }
+        set lines {}
+        set scaled 0
+        foreach line [logical_lines $text] {
+            if {[string tolower [string index $line 0]] ne "c"} {
+                lappend lines $line
+                continue
+            }
+            set words [regexp -all -inline {\S+} $line]
+            if {[llength $words] != 4 || ![compare::number [lindex $words 3]]} {
+                error "loop_gain: garbled capacitor '$line'"
+            }
+            lassign $words name first second value
+            if {$nets eq "*" || [lsearch -nocase -exact $nets $first] >= 0
+                    || [lsearch -nocase -exact $nets $second] >= 0} {
+                set value [expr {$factor * $value}]
+                incr scaled
+            }
+            lappend lines "$name $first $second $value"
+        }
+        if {$scaled == 0} {
+            error "loop_gain: no capacitor lies on [join $nets {, }]"
+        }
+        return [join $lines \n]
+    }
+
+    # Corner, current, netlist, scalings and folder of a study's words
+    proc study_options {words} {
+        set usage "usage: --study CORNER CURRENT NETLIST \[--scale NETS FACTOR\]... --folder DIR"
+        lassign $words corner label path
+        set rest [lrange $words 3 end]
+        set scalings {}
+        set folder ""
+        while {[llength $rest]} {
+            set flag [lindex $rest 0]
+            if {$flag eq "--scale" && [llength $rest] >= 3} {
+                lappend scalings [lindex $rest 1] [lindex $rest 2]
+                set rest [lrange $rest 3 end]
+            } elseif {$flag eq "--folder" && [llength $rest] >= 2} {
+                set folder [lindex $rest 1]
+                set rest [lrange $rest 2 end]
+            } else {
+                error $usage
+            }
+        }
+        if {$path eq "" || $folder eq ""} {
+            error $usage
+        }
+        return [list $corner $label $path $scalings [file normalize $folder]]
+    }
+
+    # Figures of one corner and current on a netlist with some of its
+    # capacitance scaled; each scaling is a list of nets and a factor
+    proc study {corner label path scalings folder} {
+        if {![file isfile $path] || ![file readable $path]} {
+            error "loop_gain: no readable file $path"
+        }
+        set handle [open $path]
+        set text [read $handle]
+        close $handle
+        foreach {nets factor} $scalings {
+            set text [scale_capacitors $text [split $nets ,] $factor]
+        }
+        return [measure_deck [deck $corner $label $text] $label $folder]
+    }
+
+    # ------------------------------------------------------------------
     # Command
     # ------------------------------------------------------------------
 
     proc usage {} {
-        error "usage: tclsh blocks/clamped_mirror/loop_gain.tcl \[--output FILE\] \[--folder DIR\]"
+        error "usage: tclsh blocks/clamped_mirror/loop_gain.tcl \[--output FILE\] \[--folder DIR\] | --bench | --study ..."
     }
 
     proc main {argv} {
@@ -575,6 +1024,22 @@ least phase margin and the number of crossings."
     # Exit code: 0 when the table is written, 2 when a run or a figure
     # fails
     proc command {argv} {
+        if {$argv eq "--bench"} {
+            return [bench_command]
+        }
+        if {[lindex $argv 0] eq "--study"} {
+            if {[catch {study_options [lrange $argv 1 end]} options]} {
+                puts stderr "loop_gain: ERROR $options"
+                return 2
+            }
+            lassign $options corner label path scalings folder
+            if {[catch {study $corner $label $path $scalings $folder} figures]} {
+                puts stderr "loop_gain: ERROR $figures"
+                return 2
+            }
+            puts [join [figure_lines $label $figures] \n]
+            return 0
+        }
         if {[lindex $argv 0] eq "--case"} {
             lassign $argv option corner label flag folder
             if {[llength $argv] != 5 || $flag ne "--folder"} {
