@@ -67,5 +67,14 @@ end
 let gain_min = {$low_down}.gain[k]
 let span_down_mv = -k * 5
 print gain_max gain_min span_up_mv span_down_mv
+
+* gains 5 mV and 100 mV either side of unity gain, at both currents
+let gain_1n_p5mv    = {$low_up}.gain[1]
+let gain_10n_p5mv   = {$high_up}.gain[1]
+let gain_1n_p100mv  = {$low_up}.gain[20]
+let gain_10n_p100mv = {$high_up}.gain[20]
+let gain_1n_m100mv  = {$low_down}.gain[20]
+let gain_10n_m100mv = {$high_down}.gain[20]
+print gain_1n_p5mv gain_10n_p5mv gain_1n_p100mv gain_10n_p100mv gain_1n_m100mv gain_10n_m100mv
 .endc
 .end
