@@ -1,0 +1,5 @@
+* mismatch case: the HV NMOS threshold parameter is garbled
+.param sg13g2_hv_nmos_delvto_mm  = 0.0o7
+.param sg13g2_hv_nmos_factuo_mm  = 0.005
+.param sg13g2_hv_nmos_dw_mm      = 3e-9
+.param sg13g2_hv_nmos_dl_mm      = 3e-9
