@@ -37,8 +37,8 @@ namespace eval arnix::clamped_mirror {
     # keep one finger, as sized, because two narrower fingers of a unit
     # array would carry another current at the same gate voltage.
     variable kit {
-        amp_tail_x        sg13g2::sg13_hv_nmos  {w 3.5 l 1 nf 1 guard 0 viasrc 0 viadrn 0}
-        amp_boost_x       sg13g2::sg13_hv_nmos  {w 1.74 l 1 nf 1 guard 0 viasrc 0 viadrn 0}
+        amp_tail_x        sg13g2::sg13_hv_nmos  {w 7 l 2 nf 1 guard 0 viasrc 0 viadrn 0}
+        amp_boost_x       sg13g2::sg13_hv_nmos  {w 3.48 l 2 nf 1 guard 0 viasrc 0 viadrn 0}
         amp_stack_bottom  sg13g2::sg13_hv_pmos  {w 0.5 l 10 nf 1 guard 0 viasrc 0 viadrn 0}
     }
 
@@ -120,9 +120,9 @@ namespace eval arnix::clamped_mirror {
                 {amp_load   S   1 end bottom dy 2}
                 {amp_load   B   1}
                 {amp_tail_x S   1 lead 0.75}
-                {amp_tail_x B   1 dx 1.44}
+                {amp_tail_x B   1 dx 1.94}
                 {amp_boost_x S  1 lead 0.75}
-                {amp_boost_x B  1 dx 1.44}
+                {amp_boost_x B  1 dx 1.94}
             }
             risers {{pair_m1_m2 0 1}}
         }
@@ -449,7 +449,11 @@ namespace eval arnix::clamped_mirror {
             [expr {min($x0, $x1)}] [expr {min($y0, $y1)}] [expr {max($x0, $x1)}] [expr {max($y0, $y1)}]]
     }
 
+    # The centre is put on the grid first, so that both sides of a pad
+    # round alike and a cut of 0.2 um never shrinks under its size.
     proc pad {layer net x y {half 0.15}} {
+        set x [arnix::snap $x]
+        set y [arnix::snap $y]
         add $layer $net [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
     }
 

@@ -34,12 +34,15 @@ set groups {
     load_b      n  X      CA     VSS  1  1u  4u
 }
 
-# Bias that grows with the current of MS: NMOS of the sink's length
-# whose gate is X, one adding to the tail and one feeding the PMOS
-# boost of the fold sources: name, drain, W and L
+# Bias that grows with the current of MS: NMOS whose gate is X, at
+# twice MS's length, one adding to the tail and one feeding the PMOS
+# boost of the fold sources: name, drain, W and L.
+# The length of 2 um gives boost_x four times the area of a 1 um device
+# of the same current, so that its mismatch spreads the supply less.
+# Both devices share the length, so the boost keeps pace with the tail.
 set adaptive {
-    tail_x   TAIL  3.5u   1u
-    boost_x  BP    1.74u  1u
+    tail_x   TAIL  7u     2u
+    boost_x  BP    3.48u  2u
 }
 
 # Dummies of the amplifier's arrays at the row ends that lie on a signal
