@@ -113,10 +113,19 @@ changes the plan's amplifier in the following points.
   I_floor are PMOS of 1/10 in strong inversion, so their mismatch adds
   little to the clamp offset.
 * The bias of the first stage grows with the current of MS, as the plan
-  allows. Two NMOS of MS's length with their gate at X take a fixed share
-  of MS's current: tail_x (3.5/1) adds to the 2 uA tail, and boost_x
-  (1.74/1) feeds a PMOS mirror whose outputs add to both 2 uA fold
-  sources. At I_floor alone (5 uA in MS) the stage runs near 2.3 uA, and
+  allows. Two NMOS with their gate at X take a share of MS's current:
+  tail_x (7/2) adds to the 2 uA tail, and boost_x (3.48/2) feeds a PMOS
+  mirror whose outputs add to both 2 uA fold sources. They were first
+  drawn at MS's length of 1 um (3.5/1 and 1.74/1), where boost_x's
+  1.74 um2 spread the supply at ff -40 C and 10 uA to a mean plus three
+  sigma of 20.62 uA over 40 mismatch samples on the extracted layout,
+  against the 20 uA limit (*Design review table*, finding B5). At 2 um
+  boost_x has four times the area at the same W/L, and the same run on
+  the schematic gives a sigma of 0.455 uA against 0.733 uA. The longer
+  devices carry less of MS's current than W/L gives at -40 C and more at
+  125 C, so the nominal supply at 10 uA lies between 17.69 uA and
+  17.89 uA at every corner (18.59 uA at ff -40 C before). Both devices
+  keep one length, so the boost still matches the adaptive tail a side. At I_floor alone (5 uA in MS) the stage runs near 2.3 uA, and
   at the top step (45 uA in MS) near 5 uA. In dc the fold sources carry
   7 % to 22 % more than the tail, so that X slews at the whole tail; in
   the first 50 ns to 150 ns of the top step the boost lags and the folds
