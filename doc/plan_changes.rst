@@ -114,23 +114,25 @@ changes the plan's amplifier in the following points.
   little to the clamp offset.
 * The bias of the first stage grows with the current of MS, as the plan
   allows. Two NMOS with their gate at X take a share of MS's current:
-  tail_x (7/2) adds to the 2 uA tail, and boost_x (3.48/2) feeds a PMOS
-  mirror whose outputs add to both 2 uA fold sources. They were first
-  drawn at MS's length of 1 um (3.5/1 and 1.74/1), where boost_x's
-  1.74 um2 spread the supply at ff -40 C and 10 uA to a mean plus three
-  sigma of 20.62 uA over 40 mismatch samples on the extracted layout,
-  against the 20 uA limit (*Design review table*, finding B5). At 2 um
-  boost_x has four times the area at the same W/L, and the same run on
-  the schematic gives a sigma of 0.455 uA against 0.733 uA. The longer
-  devices carry less of MS's current than W/L gives at -40 C and more at
-  125 C, so the nominal supply at 10 uA lies between 17.69 uA and
-  17.89 uA at every corner (18.59 uA at ff -40 C before). Both devices
-  keep one length, so the boost still matches the adaptive tail a side. At I_floor alone (5 uA in MS) the stage runs near 2.3 uA, and
-  at the top step (45 uA in MS) near 5 uA. In dc the fold sources carry
-  7 % to 22 % more than the tail, so that X slews at the whole tail; in
-  the first 50 ns to 150 ns of the top step the boost lags and the folds
-  fall up to 0.9 uA below the tail (*Design review table*, Section 6,
-  finding B3).
+  tail_x (3.5/1) adds to the 2 uA tail, and boost_x (3.48/2) feeds a PMOS
+  mirror of gain 2 whose outputs add to both 2 uA fold sources. boost_x
+  was first drawn at MS's length as 1.74/1, where its 1.74 um2 spread the
+  supply at ff -40 C and 10 uA to a mean plus three sigma of 20.62 uA
+  over 40 mismatch samples on the extracted layout, against the 20 uA
+  limit (*Design review table*, finding B5). At 2 um it has four times
+  the area at the same W/L. A first redraw took tail_x to 7/2 as well,
+  which cost about 3 degrees of phase margin at every corner (the larger
+  gate on X) and left the folds only 3 % above the tail at 10 uA, because
+  the narrow 1.74/1 had carried more than its drawn share; tail_x was
+  therefore kept at 3.5/1 (review of this change, Section 6 of *Design
+  review table*). At 10 uA in, the fold sources carry 10 % (ff -40 C),
+  14 % (tt) and 17 % (ss 125 C) more than the tail in dc, against 20 %,
+  13 % and 7 % with the 1.74/1 device (operating points of the schematic
+  in a scratch deck of the dc testbench's circuit). At
+  I_floor alone (5 uA in MS) the stage runs near 2.3 uA, and at the top
+  step (45 uA in MS) near 5 uA. In the first 50 ns to 150 ns of the top
+  step the boost lags and the folds fall below the tail (*Design review
+  table*, Section 6, finding B3, measured with the 1.74/1 device).
 * MS is 60/1 in six fingers (plan: not sized, first drawn 40/1), I_floor
   is 5 uA (6 uA), C_c is 0.66 pF (0.55 pF) and C_A stays 3.0 pF.
 * Every bias current is mirrored from IBIAS or from MS's current, and no

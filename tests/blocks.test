@@ -138,7 +138,7 @@ test fault-missized {the output fault cuts one string of three off OUT in M2 onl
 } -result {3 3 3 2 {{load pair_m1_m2} {box values 84.92um 12.05um 85.12um 12.25um} {erase via2} save}}
 
 # The starved tail: the four fixed fingers go from W/L = 2/4 to 0.3/4
-# and tail_x from 7/2 to 0.88/2; nothing else changes
+# and tail_x from 3.5/1 to 0.44/1; nothing else changes
 test fault-starved {the starved-bias fault cuts the first-stage tail only, in both views} -body {
     set copy [patched starved ota_bias_starved]
     set before [instances [slurp $schematic] folded_cascode]
@@ -153,7 +153,7 @@ test fault-starved {the starved-bias fault cuts the first-stage tail only, in bo
     }
     list [llength $before] [llength $after] $changed \
         [lmap line [added [file join $root blocks clamped_mirror layout.tcl] [file join $copy layout.tcl]] {lrange $line 0 5}]
-} -match glob -result {* * {xtail_1_1 0.1500 xtail_1_2 0.1500 xtail_2_1 0.1500 xtail_2_2 0.1500 xtail_x 0.1257} {{amp_tail unit_array {type n w 0.6 l 4 rows 2 columns 1}} {amp_tail_x sg13g2::sg13_hv_nmos {w 0.88 l 2 nf 1 guard 0 viasrc 0 viadrn 0}}}}
+} -match glob -result {* * {xtail_1_1 0.1500 xtail_1_2 0.1500 xtail_2_1 0.1500 xtail_2_2 0.1500 xtail_x 0.1257} {{amp_tail unit_array {type n w 0.6 l 4 rows 2 columns 1}} {amp_tail_x sg13g2::sg13_hv_nmos {w 0.44 l 1 nf 1 guard 0 viasrc 0 viadrn 0}}}}
 
 test fault-layout-only {the layout faults leave the schematic as it is and change the pair's call} -body {
     lmap patch {output_missized_layout block_guard_ring_removed block_dummies_removed} {

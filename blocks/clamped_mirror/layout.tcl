@@ -37,7 +37,7 @@ namespace eval arnix::clamped_mirror {
     # keep one finger, as sized, because two narrower fingers of a unit
     # array would carry another current at the same gate voltage.
     variable kit {
-        amp_tail_x        sg13g2::sg13_hv_nmos  {w 7 l 2 nf 1 guard 0 viasrc 0 viadrn 0}
+        amp_tail_x        sg13g2::sg13_hv_nmos  {w 3.5 l 1 nf 1 guard 0 viasrc 0 viadrn 0}
         amp_boost_x       sg13g2::sg13_hv_nmos  {w 3.48 l 2 nf 1 guard 0 viasrc 0 viadrn 0}
         amp_stack_bottom  sg13g2::sg13_hv_pmos  {w 0.5 l 10 nf 1 guard 0 viasrc 0 viadrn 0}
     }
@@ -120,7 +120,7 @@ namespace eval arnix::clamped_mirror {
                 {amp_load   S   1 end bottom dy 2}
                 {amp_load   B   1}
                 {amp_tail_x S   1 lead 0.75}
-                {amp_tail_x B   1 dx 1.94}
+                {amp_tail_x B   1 dx 1.44}
                 {amp_boost_x S  1 lead 0.75}
                 {amp_boost_x B  1 dx 1.94}
             }

@@ -34,14 +34,14 @@ set groups {
     load_b      n  X      CA     VSS  1  1u  4u
 }
 
-# Bias that grows with the current of MS: NMOS whose gate is X, at
-# twice MS's length, one adding to the tail and one feeding the PMOS
-# boost of the fold sources: name, drain, W and L.
-# The length of 2 um gives boost_x four times the area of a 1 um device
-# of the same current, so that its mismatch spreads the supply less.
-# Both devices share the length, so the boost keeps pace with the tail.
+# Bias that grows with the current of MS: NMOS whose gate is X, one
+# adding to the tail and one feeding the PMOS boost of the fold sources:
+# name, drain, W and L. boost_x is twice MS's length, which gives it four
+# times the area of a 1 um device of the same W/L, so that its mismatch
+# spreads the supply less; at 2 um it also tracks MS more closely over
+# temperature. tail_x keeps MS's length and its smaller gate load on X.
 set adaptive {
-    tail_x   TAIL  7u     2u
+    tail_x   TAIL  3.5u   1u
     boost_x  BP    3.48u  2u
 }
 
