@@ -24,9 +24,10 @@ drives the pair side that feeds the diode side of the mirror, so X rises
 when IN rises above VCLAMP. The gate of the PMOS cascodes comes from a
 stack after *A High-Swing MOS Cascode Bias Circuit* (Section IV). The
 first stage's bias grows with the current of MS: tail_x and boost_x, two
-NMOS of MS's length with their gate at X, add a fixed share of MS's
-current to the 2 uA tail and, through a PMOS mirror, to both 2 uA fold
-sources. The stage thus runs near 2.3 uA at the lowest currents, where a
+NMOS with their gate at X, add a share of MS's current to the 2 uA tail
+and, through a PMOS mirror, to both 2 uA fold sources. boost_x is drawn
+at twice MS's length, so that its mismatch spreads the supply less
+(Section 6.3). The stage thus runs near 2.3 uA at the lowest currents, where a
 low transconductance keeps the loop's crossover low, and near 5 uA at the
 top of the step row, where the top step needs both a higher crossover
 and the slew current. In dc the fold sources carry more than the tail,
@@ -45,10 +46,9 @@ by blocks/clamped_mirror/netlist.tcl. It holds the kit's sg13_hv_nmos,
 sg13_hv_pmos and cap_cmim and the project's mirror_pair and diff_pair,
 and no ideal element. The layout is drawn by
 blocks/clamped_mirror/layout.tcl (Section 5). The results of Sections 6
-and 7 come from the extracted layout, the loop gain of Section 8 from the
-schematic. Sections 9 to 11 were measured on the schematic with the
-earlier C_c of 0.66 pF and were not run again after C_c was cut to
-0.50 pF for the extracted layout (Section 5.4).
+to 11 come from the extracted layout of the current design, and each
+table names its run. The loop gain of Section 8 is also given on the
+schematic.
 
 2 Pins
 ------
@@ -78,7 +78,9 @@ covers every other shape with obstructions.
 ---------
 
 The following table gives the devices. A unit is two fingers of the size
-given, of the device type given.
+given, of the device type given. The shares of MS's current are those of
+the schematic's operating point at tt and 10 uA in, where MS carries
+25.2 uA.
 
 ========================  ===========  ================================================  ==================
 Device                    Type         Size                                              Current
@@ -87,12 +89,12 @@ M1, M2 (mirror_pair)      nmos         3 strings of 3 units of 2.5/10 each      
 MS                        nmos         60/1 in 6 fingers                                 2 Iin + 5 uA
 Input pair (diff_pair)    nmos         16 fingers of 10/2 a side                         1.2 to 2.5 uA a side
 Tail                      nmos         2 units of 2/4                                    2 uA
-tail_x                    nmos         3.5/1, gate at X                                  0.06 of MS's current
+tail_x                    nmos         3.5/1, gate at X                                  0.07 of MS's current
 IBIAS reference           nmos         1 unit of 2/4, diode                              1 uA
 Fold sources              pmos         2 units of 1/10 a side                            2 uA a side
-boost_x                   nmos         1.74/1, gate at X, into the boost reference       0.03 of MS's current
-Boost reference           pmos         1 unit of 1/10, diode                             0.03 of MS's current
-Fold boost                pmos         2 units of 1/10 a side                            0.06 of MS's current
+boost_x                   nmos         3.48/2, gate at X, into the boost reference       0.04 of MS's current
+Boost reference           pmos         1 unit of 1/10, diode                             0.04 of MS's current
+Fold boost                pmos         2 units of 1/10 a side                            0.09 of MS's current
 PMOS cascodes             pmos         2 units of 2/1 a side                             1 to 2.5 uA a side
 Load mirror               nmos         1 unit of 1/4 a side                              1 to 2.5 uA a side
 PMOS reference            pmos         1 unit of 1/10, diode, pulled by 1 nmos unit      1 uA
@@ -125,23 +127,21 @@ ngspice runs of the schematic, with OUT held at VCLAMP, VG1 = VG2 =
 * MS keeps 0.12 V at ss 125 C at 20 uA, where SRC falls to 0.30 V.
 * The load mirror keeps 0.17 V at ff 125 C at 10 pA, where X sits lowest
   (0.44 V).
-* The fold sources keep 0.32 V (ff -40 C, 20 uA), the fold boost
-  0.19 V (ss -40 C, 20 uA) and the PMOS cascode 1.4 V or more.
+* The fold sources keep 0.34 V (ff -40 C, 20 uA), the fold boost
+  0.24 V (ss -40 C, 20 uA) and the PMOS cascode 1.4 V or more.
 
 The branch currents at 1 uA are given in the same document (Section 2).
-At tt the current from VDD is 12.91 uA: 1.04 uA of PMOS reference, 2 x
-2.07 uA of fold sources, 0.31 uA of boost reference, 2 x 0.61 uA of fold
+At tt the current from VDD is 13.18 uA: 1.04 uA of PMOS reference, 2 x
+2.07 uA of fold sources, 0.36 uA of boost reference, 2 x 0.72 uA of fold
 boost, 1.02 uA through the PMOS cascode stack and 5.18 uA of I_floor.
-The branch sum and the current of the supply source agree within 0.002 %
-at every corner. With the 1 uA fed into IBIAS this is 13.91 uA at 1 uA.
-The supply grows with the input current through the fold boost, to 17.7
-uA at tt and 18.6 uA at ff -40 C at 10 uA (Section 6), by about 0.22 uA
-a microampere of MS's current. A gain above unity therefore draws more:
-at 10 uA in and a gain of 1.65 the supply reaches 20 uA at ff -40 C
-(reviewer's run, *Design review table*, Section 6, finding B5), and the
-mismatch of boost_x spreads it by 0.68 uA at one sigma there. The mirror
-current itself (up to 2 x 20 uA at the top of the step row) flows from
-IN and OUT through MS and is not drawn from VDD.
+The branch sum and the current of the supply source agree within 0.003 %
+at every corner. With the 1 uA fed into IBIAS this is 14.18 uA at 1 uA.
+The supply grows with the input current through the fold boost, to
+17.69 uA to 17.89 uA at 10 uA over the corners (Section 6), by about
+0.2 uA a microampere of MS's current. A gain above unity therefore draws
+more. The spread of the supply under mismatch is given in Section 6.3.
+The mirror current itself (up to 2 x 20 uA at the top of the step row)
+flows from IN and OUT through MS and is not drawn from VDD.
 
 5 Layout
 --------
@@ -183,7 +183,7 @@ amp_bias_n        unit_array    PMOS reference pull, IBIAS reference,     23.5 x
 amp_tail          unit_array    fixed tail, 2 units of 2/4                23.5 x 22.5
 amp_load          mirror_pair   load mirror, 2 strings of 1/4 a side      25.3 x 12.3
 amp_tail_x        kit device    tail_x, 3.5/1                             5.0 x 7.6
-amp_boost_x       kit device    boost_x, 1.74/1                           5.0 x 5.8
+amp_boost_x       kit device    boost_x, 3.48/2                           5.5 x 7.0
 amp_fold          unit_array    PMOS reference and fold sources, 1/10     48.2 x 30.6
 amp_boost         unit_array    boost reference and fold boost, 1/10      48.2 x 30.6
 amp_casc_a/b      unit_array    PMOS cascodes, 2 units of 2/1 each        14.9 x 8.8
@@ -210,7 +210,7 @@ ring and of a PMOS ring).
 5.2 Area
 ~~~~~~~~
 
-The block measures 242.9 x 136.0 um, 33034 um2, against the 10000 um2
+The block measures 242.9 x 136.6 um, 33170 um2, against the 10000 um2
 of the stretch row area, which it misses by a factor of 3.3. The parts
 alone take about 13500 um2. The long PMOS of 1/10, chosen so that their
 mismatch adds little to the clamp offset, fill three arrays of 48 x 31 um,
@@ -395,71 +395,66 @@ drawn layout.
 
 The following table gives the worst figure of every row of the
 specification at every corner on the extracted layout, from the run of
-`signoff run signoff/clamped_mirror.toml` that `.ci/run` made on a clean
-clone of commit 40bfd18 (the dummies of Section 5.5) with parasitics =
-"c", which ended SIGNOFF PASS with drc, lvs, pex, lef, every spec row and
-all six faults passed (the stretch rows gate nothing). The table is
-typed out from that run's values by doc/results_table.py. A mismatch row
-runs its 40 samples at tt only, and gives the mean minus and plus three
-sigma. The own row top_step_overshoot is the overshoot row's top step
-(Section 12). Since that run the Metal3 trunks of the four one-row
-arrays were lengthened by 0.09 um at each end to the Metal3 minimum area
-(*Layout primitives*, Section 7); the table was not run again for that
-change, which every CI sign-off run judges.
+`signoff run signoff/clamped_mirror.toml` on commit e7c6cd9 (boost_x at
+3.48/2 and FB's trunk moved, Section 8.3) with parameters = "c", which
+ended SIGNOFF PASS with drc, lvs, pex, lef, every spec row and all six
+faults passed (the stretch rows gate nothing). The table is typed out
+from that run's values by doc/results_table.py. A mismatch row runs its
+40 samples at tt only, and gives the mean minus and plus three sigma.
+The own row top_step_overshoot is the overshoot row's top step (Section
+12).
 
-==================  =============  ===============  =========  =========  =========  =======
+==================  =============  ===============  =========  =========  =========  =========
 Row                 Limit          tt               ss_cold    ss_hot     ff_cold    ff_hot
-==================  =============  ===============  =========  =========  =========  =======
-gain_error          at most 1 %    0.002884         0.0002549  0.3206     0.0003246  0.2838
-clamp_error         at most 5 mV   0.3652           0.2823     0.504      0.3164     0.6039
-gain_mismatch       -2 to 2 %      -1.467 to 1.433  not run    not run    not run    not run
-overshoot           at most 10 %   5.465e-05        0.0001131  3.685e-05  0.2763     0.159
+==================  =============  ===============  =========  =========  =========  =========
+gain_error          at most 1 %    0.00286          0.0003151  0.3205     0.0003276  0.2837
+clamp_error         at most 5 mV   0.401            0.289      0.5939     0.3146     0.6991
+gain_mismatch       -2 to 2 %      -1.362 to 1.434  not run    not run    not run    not run
+overshoot           at most 10 %   7.987e-05        6.368e-05  3.789e-05  1.384      0.0001816
 settling            at most 50 us  26.94            25.33      37.43      20.22      30.17
-final_error         at most 1 %    0.001372         0.0002544  0.1603     0.0003249  0.1418
-supply_current      at most 20 uA  17.71            18.4       17.01      18.59      17.13
+final_error         at most 1 %    0.001379         0.0002661  0.1602     0.0003255  0.1417
+supply_current      at most 20 uA  17.82            17.71      17.89      17.69      17.87
 gain_max            at least 1000  1                1          0.9968     1          0.9972
 gain_min            at most 0.001  1                1          0.9968     1          0.9972
-clamp_offset        -5 to 5 mV     -3.917 to 2.611  not run    not run    not run    not run
-top_step_overshoot  at most 10 %   5.465e-05        6.647e-05  3.685e-05  0.2763     0.159
-==================  =============  ===============  =========  =========  =========  =======
+clamp_offset        -5 to 5 mV     -3.199 to 2.987  not run    not run    not run    not run
+top_step_overshoot  at most 10 %   5.416e-05        6.368e-05  3.789e-05  1.384      3.738e-05
+==================  =============  ===============  =========  =========  =========  =========
 
-The area row gives 33034 um2 against its 10000 um2 (Section 5.2). The
-following table gives the same rows on the schematic, from runs of
-`signoff sim signoff/clamped_mirror.toml BENCH --schematic` of the dc,
-step and tune benches on the sources of commit fc55572, whose schematic
-held no dummies (dummies with every terminal on one net, which LVS
-drops). These runs were not made again with the dummies of Section 5.5,
-which add only off devices with no voltage across their channels to the
-schematic.
+The area row gives 33170 um2 against its 10000 um2 (Section 5.2). The
+following table gives the same rows on the schematic, from `signoff sim
+signoff/clamped_mirror.toml dc step tune --schematic` on commit e7c6cd9,
+at the rows' own points and samples.
 
-==============  =============  ==============  ========  =========  =========  =========
-Row             Limit          tt              ss_cold   ss_hot     ff_cold    ff_hot
-==============  =============  ==============  ========  =========  =========  =========
-gain_error      at most 1 %    0.0002856       0.000257  0.0002959  0.0003248  0.0004055
-clamp_error     at most 5 mV   0.3654          0.2824    0.5039     0.3165     0.6039
-gain_mismatch   -2 to 2 %      -1.17 to 1.169  not run   not run    not run    not run
-overshoot       at most 10 %   4.088e-05       2.42e-05  6.251e-06  2.463e-05  1.205e-05
-settling        at most 50 us  26.41           24.79     36.89      19.95      29.63
-final_error     at most 1 %    0.0002842       0.000257  0.0002967  0.0003249  0.000406
-supply_current  at most 20 uA  17.71           18.4      17.01      18.59      17.13
-gain_max        at least 1000  1               1         1          1          1
-gain_min        at most 0.001  1               1         1          1          1
-clamp_offset    -5 to 5 mV     -4.38 to 3.153  not run   not run    not run    not run
-==============  =============  ==============  ========  =========  =========  =========
+==================  =============  ===============  =========  =========  =========  =========
+Row                 Limit          tt               ss_cold    ss_hot     ff_cold    ff_hot
+==================  =============  ===============  =========  =========  =========  =========
+gain_error          at most 1 %    0.000314         0.000267   0.0003517  0.0003283  0.0004732
+clamp_error         at most 5 mV   0.4011           0.289      0.5939     0.3146     0.6991
+gain_mismatch       -2 to 2 %      -1.17 to 1.169   not run    not run    not run    not run
+overshoot           at most 10 %   5.945e-05        9.861e-06  7.772e-05  3.725e-05  7.615e-06
+settling            at most 50 us  26.41            24.79      36.89      19.95      29.63
+final_error         at most 1 %    0.0003123        0.0002682  0.0003526  0.0003279  0.0004741
+supply_current      at most 20 uA  17.82            17.71      17.89      17.69      17.87
+gain_max            at least 1000  1                1          1          1          1
+gain_min            at most 0.001  1                1          1          1          1
+clamp_offset        -5 to 5 mV     -4.039 to 3.363  not run    not run    not run    not run
+top_step_overshoot  at most 10 %   9.494e-06        9.861e-06  7.493e-06  9.732e-06  7.615e-06
+==================  =============  ===============  =========  =========  =========  =========
 
 Every row is met after extraction at every corner. The extraction moves
-three things. The top step now overshoots, by up to 0.28 % at ff -40 C
-and 0.16 % at ff 125 C, where the schematic shows none, because the
-wiring and junctions of the folding nodes lower the amplifier's second
-pole (Section 5.4). With the earlier dummies, whose gates sat on X, CA,
-FA and FB, the same step overshot by 1.06 % and 0.81 %. At 125 C the
-gain error at 1 nA rises from 0.0003 % to 0.32 % (ss) and 0.28 % (ff),
-and the final error at 1 nA to 0.16 %, both falling as 1/Iin. That is
-the leakage of the Metal1 that the extraction puts on IN and OUT as
-junction (Section 5.5), about 7 pA out of IN against 4 pA out of OUT; the
-drawn junctions give 0.0002 % at 1 nA. The gain mismatch widens from
-+-1.17 % to -1.47 % to +1.43 %, and the clamp offset narrows to
--3.92 mV to +2.61 mV, both from 40 samples, within their 2 % and 5 mV.
+three things. The top step now overshoots, by up to 1.38 % at ff -40 C,
+where the schematic shows none, because the wiring and junctions of the
+folding nodes lower the amplifier's second pole (Section 5.4). With
+boost_x at 1.74/1 the same step overshot by 0.28 % at ff -40 C (CI run
+of commit 40bfd18); the 3.48/2 device carries less of MS's current at
+-40 C (Section 6.3), so the folds lead the tail by less while the first
+stage slews. At 125 C the gain error at 1 nA rises from 0.0003 % to
+0.32 % (ss) and 0.28 % (ff), and the final error at 1 nA to 0.16 %, both
+falling as 1/Iin. That is the leakage of the Metal1 that the extraction
+puts on IN and OUT as junction (Section 5.5), about 7 pA out of IN
+against 4 pA out of OUT; the drawn junctions give 0.0002 % at 1 nA. The
+gain mismatch at 1 uA gives -1.36 % to +1.43 % and the clamp offset
+-3.20 mV to +2.99 mV, both from 40 samples, within their 2 % and 5 mV.
 
 Without mismatch M1 and M2 see the same voltages, so the gain error of
 the nominal schematic lies at the resolution of the solver. The clamp
@@ -475,8 +470,108 @@ values.
 The sizing script's budget gives the input pair 1.66 mV and the fold
 sources, their boost and the load mirror at most 3.26 mV at three sigma
 (*Sizing of the clamped mirror*, Section 7), 3.66 mV in quadrature,
-against 3.26 mV at three sigma about a mean of -0.65 mV in the 40-sample
+against 3.09 mV at three sigma about a mean of -0.11 mV in the 40-sample
 run at 1 nA of the sign-off run.
+
+6.2 Gain mismatch over the input range
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The gain_mismatch row binds at 1 uA only. The gain error of M1 and M2 is
+estimated from the kit's mismatch parameters of sg13_hv_nmos, which give
+each unit a threshold shift of 7 mV um and a mobility shift of 0.5 % um
+over the root of its area, and a width and a length shift of 3 nm each,
+all at one sigma. M1 and M2 are each nine units of 2.5/10 (three strings
+of three in series), so the threshold term of one unit is gm/Id times
+1.4 mV, and the other terms are 0.1 %, 0.12 % and 0.03 %. The nine units
+of a device divide the root sum of these squares by three, and the pair
+multiplies it by the root of two. The estimate takes the units of a
+device to share its current equally, so it is a lower bound in strong
+inversion, where the units nearest the source weigh more. gm/Id is that
+of M2 as a whole, read as the change of ln(Iout) with VG2 stepped 1 mV
+either side of VG1 in the circuit of the dc testbench on the schematic
+at tt. M1 carries the same current at the same voltages. The script
+blocks/clamped_mirror/pelgrom.tcl makes these runs, reads the parameters
+from the kit's mismatch library and the units from the schematic, and
+prints the estimate.
+
+The following table gives the signed gain error over 40 mismatch samples
+of fixed seeds at tt 27 C, from `signoff sim signoff/clamped_mirror.toml
+dc --corner tt --samples 40 --at iin=1n,10n,100n,1u,10u` on the
+extracted layout of commit e7c6cd9. The mean and sigma are computed from
+the figure gain_pct of the 40 samples, the sigma with n - 1 as in the
+3sigma statistic of the sign-off. Beside them are gm/Id and the Pelgrom
+estimate of `tclsh blocks/clamped_mirror/pelgrom.tcl` on the same
+sources.
+
+======  ===========  ========  =======  ==============  ==============  =============  ===============
+Iin     gm/Id (1/V)  Mean      Sigma    Mean - 3 sigma  Mean + 3 sigma  Pelgrom sigma  Pelgrom 3 sigma
+======  ===========  ========  =======  ==============  ==============  =============  ===============
+1 nA    31.26        +0.318 %  1.87 %   -5.29 %         +5.92 %         2.07 %         6.19 %
+10 nA   26.53        +0.243 %  1.64 %   -4.68 %         +5.17 %         1.75 %         5.26 %
+100 nA  15.15        +0.108 %  1.03 %   -2.97 %         +3.19 %         1.00 %         3.01 %
+1 uA    6.35         +0.036 %  0.466 %  -1.36 %         +1.43 %         0.426 %        1.28 %
+10 uA   2.31         +0.008 %  0.195 %  -0.58 %         +0.59 %         0.170 %        0.51 %
+======  ===========  ========  =======  ==============  ==============  =============  ===============
+
+At 1 nA gm/Id is 31.3 /V, the weak-inversion value 1/(n U_T) with n near
+1.24. It is still 26.5 /V at 10 nA and falls to 15.2 /V at 100 nA, where
+M1 and M2 are in moderate inversion. At 1 uA (6.35 /V) and 10 uA
+(2.31 /V) they are in strong inversion. The threshold term follows
+gm/Id, so the gain mismatch grows towards low currents. At 100 nA and
+below its three-sigma spread exceeds the 2 % of the gain_mismatch row,
+up to -5.29 % to +5.92 % at 1 nA. The row is met at its own point of
+1 uA. The mean stays within 0.32 % of zero at every current.
+
+The estimate lies between 13 % below and 10 % above the sigma of the
+samples. A sigma from 40 samples has a relative standard error of about
+11 %, and the five currents share their 40 seeds, so their deviations
+from the estimate move together. The same command on the layout of
+commit 6605d15, whose extracted netlist orders its devices otherwise and
+so draws other samples, gave a sigma of 2.25 % at 1 nA and 0.483 % at
+1 uA, 8 % to 12 % above the estimate.
+
+6.3 Supply current under mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The supply_current row is judged without mismatch. The supply rises with
+the input current, because the adaptive bias takes a share of MS's
+current (Section 4), so it is highest at 10 uA at every corner. With
+boost_x drawn at MS's length as 1.74/1, 40 mismatch samples of fixed
+seeds at 10 uA on the extracted layout of commit 6605d15 (`signoff sim
+signoff/clamped_mirror.toml dc --corner tt,ff_cold --samples 40 --at
+iin=10u`) gave a mean plus three sigma of 19.29 uA at tt and 20.62 uA at
+ff -40 C, where 2 of the 40 samples drew more than 20 uA (20.01 uA and
+20.06 uA). The spread came from boost_x, whose 1.74 um2 gave its current
+a sigma of 10.7 % of its mean at ff -40 C (the review's decks of the
+kit's models, *Design review table*, Section 8), and the boost reference
+and the two fold boosts draw five times that current from VDD.
+
+boost_x is therefore drawn at 3.48/2, four times the area at the same
+W/L, and tail_x is kept at 3.5/1 (*Changes to the plan*, Section 3.2).
+The longer device also follows MS more closely over temperature, so the
+nominal supply at 10 uA now lies between 17.69 uA and 17.89 uA at every
+corner, and at 10 pA between 13.59 uA and 13.71 uA (`signoff sim
+signoff/clamped_mirror.toml dc --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
+--samples 0 --at iin=10p,...,10u` on commit e7c6cd9). The following
+table gives the supply figure at 10 uA over 40 samples on the extracted
+layout of commit e7c6cd9, at tt, at ff -40 C (the corner of least margin
+before the change) and at ss 125 C (the highest nominal figure now), by
+the same command with --samples 40. The mean and sigma are computed from
+the figure supply_ua of the 40 samples, the sigma with n - 1.
+
+=========  ========  ========  ========  ================  ==============  ===================
+Corner     Nominal   Mean      Sigma     Mean + 3 sigma    Largest sample  Samples above 20 uA
+=========  ========  ========  ========  ================  ==============  ===================
+tt 27 C    17.82 uA  17.86 uA  0.300 uA  18.76 uA          18.54 uA        0 of 40
+ss 125 C   17.89 uA  17.92 uA  0.244 uA  18.66 uA          18.47 uA        0 of 40
+ff -40 C   17.69 uA  17.74 uA  0.343 uA  18.77 uA          18.51 uA        0 of 40
+=========  ========  ========  ========  ================  ==============  ===================
+
+The mean plus three sigma now lies at most at 18.77 uA, 1.23 uA under the
+limit, against 20.62 uA before. A gain above unity draws more, because
+OUT's current also flows through MS: at ff -40 C the supply grows by
+about 0.2 uA for each microampere of MS's current (from 13.71 uA at
+10 pA to 17.69 uA at 10 uA, where MS carries 20 uA more).
 
 7 Step response
 ---------------
@@ -507,25 +602,25 @@ the runs' printed figures.
 Corner    Overshoot         Settling          Final error       IN excursion
           (at most 10 %)    (at most 50 us)   (at most 1 %)
 ========  ================  ================  ================  ==============
-tt        0.00005 %         26.9 us           0.0014 %          56.6 mV
-ss -40 C  0.0001 %          25.3 us           0.0003 %          46.8 mV
-ss 125 C  0.00004 %         37.4 us           0.160 %           71.3 mV
-ff -40 C  0.28 %            20.2 us           0.0003 %          47.9 mV
-ff 125 C  0.16 %            30.2 us           0.142 %           73.3 mV
+tt        0.00008 %         26.9 us           0.0014 %          56.1 mV
+ss -40 C  0.0001 %          25.3 us           0.0003 %          47.4 mV
+ss 125 C  0.00004 %         37.4 us           0.160 %           68.8 mV
+ff -40 C  1.38 %            20.2 us           0.0003 %          48.9 mV
+ff 125 C  0.0002 %          30.2 us           0.142 %           71.1 mV
 ========  ================  ================  ================  ==============
 
-Only the top step (10 uA to 20 uA) at the ff corners overshoots, by under
-0.3 %. At every other current the output follows a real pole near
-g_ms1 / C_A, well below the loop's crossover, so the ringing of the loop
-stays at IN and SRC and does not reach the output. The excursion of IN
-is largest at the top step, where IN rises by 47 mV to 74 mV for about
-0.1 us while the first stage slews. The settling at 10 nA is set by the
+Only the top step (10 uA to 20 uA) at ff -40 C overshoots, by 1.38 %.
+At every other current the output follows a real pole near g_ms1 / C_A,
+well below the loop's crossover, so the ringing of the loop stays at IN
+and SRC and does not reach the output. The excursion of IN is largest at
+the top step, where IN rises by 47 mV to 71 mV for about 0.1 us while
+the first stage slews. The settling at 10 nA is set by the
 same real pole, and ss 125 C, where it is slowest, keeps 1.34 times
 margin. The final errors at 1 nA at 125 C come from the leakage of the
 Metal1 that the extraction puts on IN (Section 5.5). At 10 pA, which no
 final-error row holds, the same leakage gives final errors of 16.0 %
 (ss 125 C) and 14.2 % (ff 125 C), against 0.0027 % and 0.0004 % with
-the drawn junctions.
+the drawn junctions (Section 5.5, on the layout of commit 40bfd18).
 
 The following figure shows IN and the output current against time after
 the step at Ic of 10 pA, 10 nA and 10 uA, at tt and at ff -40 C (the
@@ -546,45 +641,192 @@ output's real response to the edge is given in Section 13.
 8 Loop gain
 -----------
 
-The loop gain is measured on the schematic by
-blocks/clamped_mirror/loop_gain.tcl, which breaks the loop at the
-amplifier's input gate by Middlebrook's double injection and keeps the
-operating point, at every corner at 10 pA, 10 nA, 1 uA and 20 uA with
-1 pF on IN (*Clamped mirror loop gain*, the whole table, typed out by
-the run of `make datasheets` with C_c of 0.50 pF and the dummies of
-Section 5.5, whose gates on the rails take about 0.6 degrees off every
-point). The following table gives the least phase margin and gain margin
-of each corner and the range of the crossover.
+The loop gain is measured by Middlebrook's double injection at the
+amplifier's input gates. This method keeps the operating point. The
+testbench applies VDD = 3.3 V, 1 uA into IBIAS, VG1 = VG2 = 2.54 V,
+VCLAMP and OUT at 2.20 V and 1 pF from IN to ground, and sweeps from
+1 kHz to 1 GHz at 40 points a decade. It runs at 10 pA, 10 nA, 1 uA and
+20 uA of input current. Before each analysis it sweeps the input
+current from 1 uA, and it rejects any operating point with V(IN) more
+than 1 mV from VCLAMP. blocks/clamped_mirror/loop_gain.tcl breaks the
+schematic at the amplifier's instance (*Clamped mirror loop gain*, the
+whole table, typed out by `make datasheets`). The bench "loop" of the
+sign-off configuration runs the same measurement on the netlist that
+signoff hands it. On the extracted netlist it moves the gates of the
+transistors on IN to a new node INX. This cuts the wire between IN and
+the input fingers at a single point, so the wiring capacitance of IN
+stays on IN. The run fails unless the cut moves exactly the
+schematic's 16 input fingers.
 
-========  ==================  ====================  ===================
-Corner    Crossover (MHz)     Least phase margin    Least gain margin
-========  ==================  ====================  ===================
-tt        5.4 to 10.4         32.0 deg at 10 pA     5.8 dB at 10 pA
-ss -40 C  6.4 to 12.2         30.3 deg at 10 pA     5.3 dB at 10 pA
-ss 125 C  3.9 to 7.6          35.1 deg at 10 pA     6.3 dB at 10 pA
-ff -40 C  7.0 to 13.3         27.4 deg at 10 pA     4.9 dB at 10 pA
-ff 125 C  4.3 to 8.4          32.8 deg at 10 nA     6.1 dB at 10 nA
-========  ==================  ====================  ===================
+8.1 Extracted layout
+~~~~~~~~~~~~~~~~~~~~
 
-The crossover is lowest at 1 uA and highest at 20 uA, where the adaptive
-bias has doubled the first stage's transconductance. With C_c of
-0.66 pF the least phase margin was 35.6 degrees and the least gain
-margin 6.6 dB, both at ff -40 C (the earlier run of the same script).
-The cut of C_c to 0.50 pF, which the extracted top step needs (Section
-5.4), raises the crossover at the lowest currents by about a quarter and
-costs 7 to 8 degrees there. Trial runs on the same sources with C_c of
-0.55 pF and 0.60 pF gave a least phase margin of 31.3 and 34.2 degrees
-(ff -40 C, 10 pA) and a top-step overshoot on the extracted layout of
-3.7 % and 6.9 % at ff 125 C, against 28.0 degrees and 0.81 % with
-0.50 pF (all with the earlier dummies). The low-current steps do not ring at the output at any of these
-values, because the output follows the real pole near g_ms1 / C_A, so
-0.50 pF is kept for the margin of the overshoot row. The loop on the
-extracted layout is not measured, because loop_gain.tcl breaks the loop
-in the schematic's hierarchy. The model of the sizing script leaves out
-the poles of the folded cascode itself (the fold nodes and the load
-mirror), which take most of the phase at the crossover, so the loop is
-judged on the measured margins and on the step testbench. loop_gain.tcl
-itself is checked on a toy loop of known margin by tests/loop_gain.test.
+The following table gives the loop gain of the extracted layout from
+`signoff sim signoff/clamped_mirror.toml loop --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot` on commit e7c6cd9 (C_c of 0.50 pF,
+the dummies of Section 5.5, FB's trunk moved as in Section 8.3 and
+boost_x at 3.48/2). In every row the loop gain crosses unity once and
+the phase crosses -180 degrees once, and every operating point of the
+run lies within 0.70 mV of VCLAMP.
+
+========  =====  ===============  ==================  ================  =======================
+Corner    Iin    Crossover (MHz)  Phase margin (deg)  Gain margin (dB)  Loop gain at 1 kHz (dB)
+========  =====  ===============  ==================  ================  =======================
+tt        10 pA  5.81             27.0                5.4               76.9
+tt        10 nA  5.67             27.6                5.6               101.1
+tt        1 uA   4.97             34.0                8.8               115.2
+tt        20 uA  9.59             29.7                9.3               117.4
+ss -40 C  10 pA  6.79             25.3                4.9               78.3
+ss -40 C  10 nA  6.62             25.7                5.1               103.0
+ss -40 C  1 uA   5.88             32.6                8.0               115.3
+ss -40 C  20 uA  11.09            28.2                8.4               117.4
+ss 125 C  10 pA  4.11             30.9                6.2               96.0
+ss 125 C  10 nA  4.12             30.9                6.2               95.4
+ss 125 C  1 uA   3.64             35.9                9.4               113.7
+ss 125 C  20 uA  7.10             34.6                10.6              116.0
+ff -40 C  10 pA  7.61             22.4                4.5               79.5
+ff -40 C  10 nA  7.39             22.9                4.6               105.5
+ff -40 C  1 uA   6.44             31.2                7.8               115.3
+ff -40 C  20 uA  12.02            24.2                7.9               117.5
+ff 125 C  10 pA  4.71             27.5                5.6               76.3
+ff 125 C  10 nA  4.60             28.2                5.8               98.3
+ff 125 C  1 uA   3.97             34.2                9.3               113.7
+ff 125 C  20 uA  7.78             30.2                10.2              116.4
+========  =====  ===============  ==================  ================  =======================
+
+The following table sets the least margins of each corner on the
+schematic (*Clamped mirror loop gain*, run of `make datasheets` on commit
+e7c6cd9) beside those of the extracted layout (the run above).
+
+========  ===================  ===================  ==================  ==================
+Corner    Least phase margin   Least phase margin   Least gain margin   Least gain margin
+          schematic            extracted            schematic           extracted
+========  ===================  ===================  ==================  ==================
+tt        32.1 deg at 10 pA    27.0 deg at 10 pA    5.8 dB at 10 pA     5.4 dB at 10 pA
+ss -40 C  30.3 deg at 10 pA    25.3 deg at 10 pA    5.4 dB at 10 pA     4.9 dB at 10 pA
+ss 125 C  36.0 deg at 10 nA    30.9 deg at 10 nA    6.6 dB at 10 nA     6.2 dB at 10 nA
+ff -40 C  27.2 deg at 10 pA    22.4 deg at 10 pA    4.9 dB at 10 pA     4.5 dB at 10 pA
+ff 125 C  33.0 deg at 10 pA    27.5 deg at 10 pA    6.2 dB at 10 pA     5.6 dB at 10 pA
+========  ===================  ===================  ==================  ==================
+
+At every point the extraction costs 4.6 to 5.6 degrees of phase margin
+and 0.3 to 0.6 dB of gain margin, although it lowers the crossover by
+6 to 9 %. The least margins, 22.4 degrees and 4.5 dB, lie at ff -40 C
+and 10 pA, the same point as on the schematic. At 10 pA and 125 C, where
+the leakage of IN (Section 10) is of the order of the input current, the
+loop gain at 1 kHz lies up to 22 dB below the schematic's and moves by
+as much between runs of the two netlists. It does not bear on the
+margins, and its cause was not studied further. The bench on the
+schematic (`signoff sim signoff/clamped_mirror.toml loop --corner
+ff_cold --schematic`, on commit 6605d15) gave 27.414 degrees, 4.933 dB
+and 8.3956 MHz at 10 pA, and the table of blocks/clamped_mirror/loop_gain.tcl
+on the same schematic 27.414 degrees, 4.933 dB and 8.3956 MHz, within
+0.001 degree.
+
+On both netlists the crossover is lowest at 1 uA and highest at 20 uA,
+where the adaptive bias has doubled the first stage's transconductance.
+With C_c of 0.66 pF the schematic's least phase margin was 35.6 degrees
+and its least gain margin 6.6 dB, both at ff -40 C (an earlier run of
+the same script). The cut of C_c to 0.50 pF, which the extracted top
+step needs (Section 5.4), raises the crossover at the lowest currents
+by about a quarter and costs 7 to 8 degrees there. Trial runs on the
+same sources with C_c of 0.55 pF and 0.60 pF gave a least phase margin
+of 31.3 and 34.2 degrees on the schematic (ff -40 C, 10 pA) and a
+top-step overshoot on the extracted layout of 3.7 % and 6.9 % at
+ff 125 C, against 28.0 degrees and 0.81 % with 0.50 pF (all with the
+earlier dummies). C_c of 0.50 pF is kept for the margin of the
+overshoot row.
+
+8.2 Where the margin goes
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The least margin belongs to the amplifier's own signal path, the fold
+nodes FA and FB and the load-mirror node CA of the folded cascode.
+Their poles lie near the loop's crossover. MS's source-follower path
+(SRC and X) and the compensation contribute much less. The following
+table gives the margins at ff -40 C and 10 pA with the extracted
+capacitance of some nets removed or scaled. Couplings between two
+listed nets are counted once. The nets carry the schematic's names
+(xamp_fa for FA in the extracted netlist). Each row is a run of
+`tclsh blocks/clamped_mirror/loop_gain.tcl --study ff_cold 10p
+build/extracted/clamped_mirror.spice --scale NETS FACTOR --folder DIR`
+on the netlist of `signoff extract signoff/clamped_mirror.toml
+clamped_mirror` of commit 6605d15, before FB's trunk was moved
+(Section 8.3).
+
+=======================================  ======  ===============  ==================  ================
+Nets                                     Factor  Crossover (MHz)  Phase margin (deg)  Gain margin (dB)
+=======================================  ======  ===============  ==================  ================
+none (as extracted)                      1       7.61             21.5                4.2
+FA                                       0       7.75             25.1                5.0
+FB                                       0       7.64             24.4                5.1
+CA                                       0       7.87             23.6                4.4
+TAIL                                     0       7.69             22.5                4.5
+SRC                                      0       7.70             22.4                4.4
+X                                        0       7.93             22.3                4.3
+IN                                       0       7.90             21.2                4.1
+FA and FB                                0       7.73             26.4                5.4
+FA and FB                                2       7.45             17.3                3.4
+FA, FB and CA                            0       7.99             28.7                5.6
+SRC and X                                0       7.98             23.5                4.5
+FA, FB, CA, TAIL, SRC and X              0       8.38             30.4                5.7
+every capacitor                          0       8.56             29.8                5.8
+=======================================  ======  ===============  ==================  ================
+
+The model of the sizing script leaves out these poles of the folded
+cascode, so the loop is judged on the measured margins and on the step
+testbench. loop_gain.tcl itself is checked on a toy loop of known
+margin by tests/loop_gain.test, and its cut of a flat netlist on a
+small fixture of the same form.
+
+Removing the wiring of FA and FB (56 fF and 55 fF) recovers 4.9 degrees.
+Doubling it costs 4.2 degrees. With CA (33 fF) removed as well, the
+margin rises to 28.7 degrees, above the schematic's, so the extraction's
+loss is nearly all in these three nets. Every other net moves the
+margin by about 1 degree or less. The largest parts of the wiring of FA
+and FB are their couplings to TAIL (15 fF each), their coupling to each
+other (13 fF) and their capacitance to VSS (9 fF and 10 fF). Removing
+each of these alone gains 1.1, 1.8 and 0.6 degrees. The coupling of
+FA to FB gains the most for its size, as expected of two nodes that
+swing in antiphase. Removing the capacitance from CA to VSS (21 fF)
+gains 0.9 degree. These four runs drop the named capacitors from a copy of
+the extracted netlist and run the same study on it.
+
+A user sees the low margin at IN. With the loop closed on the layout of
+commit 6605d15, the impedance
+V(IN) / Iin peaks at 23.8 kOhm at 8.9 MHz. This figure comes from the
+deck of the bench run at ff -40 C and 10 pA with V(IN) of the current
+injection written out, because in that run Vp carries no AC and the
+injected current enters IN. The peak lies 2.5 dB above the impedance
+of the 1 pF on IN alone, against 18.2 kOhm at 10.0 MHz and 1.5 dB on
+the schematic. The step testbench on the
+extracted layout of the same commit (`signoff sim signoff/clamped_mirror.toml step
+--corner ff_cold --at ic=10p,10u`) shows the ring only on the top step.
+At 10 uA, IN rises by 47.7 mV while the first stage slews. It then
+rings at about 13 MHz through -13.9 mV, +8.9 mV and -3.2 mV. The
+output current rises to 19.34 uA, falls back to 18.33 uA (10 % of the
+step) at 0.11 us, rises to 19.98 uA and dips to 19.74 uA, and is within
+1 % of its final value 0.22 us after the edge. The ring shows as dips
+below the final value, which the overshoot row (0.28 % in this run)
+does not count. At 10 pA the step moves IN by less than the clamp
+offset of 0.31 mV. The output follows the real pole near g_ms1 / C_A, so
+neither IN nor the output current rings there.
+
+8.3 Layout mend
+~~~~~~~~~~~~~~~
+
+The trunks of FA and FB ran in Metal4 on neighbouring tracks 5 and 6 of
+channel 2 (the nets table of blocks/clamped_mirror/layout.tcl). FB's
+trunk now runs on track 10, which was free, and the block's outline is
+unchanged. This cuts the coupling from FA to FB from 13.0 fF to 4.9 fF
+and gains 0.9 to 1.0 degree of phase margin at every corner (ff -40 C
+and 10 pA from 21.5 to 22.5 degrees, comparing runs of the bench on
+commits 6605d15 and 2baf5fe; boost_x at 3.48/2 then moved it to the
+22.4 degrees of Section 8.1). The rest of the loss lies
+in the couplings of FA and FB to TAIL and in the capacitance of CA to
+VSS, which the trunk tracks do not set and whose place in the layout was
+not traced. These were not mended, so the extracted loop keeps about
+5 degrees less margin than the schematic.
 
 9 Power-up
 ----------
@@ -617,47 +859,76 @@ Ic / C_A, about 3 mV/us at 10 nA, until M1 takes the input current. At
 ----------
 
 1 % of 1 nA is 10 pA, so the leakage of IN and OUT at 125 C counts
-against the gain row. The following table gives the leakage at 1 nA on
-the schematic from *Clamped mirror operating point* (Section 3). It is
-the drain junction current of the three drain units of M1 (IN) or M2
-(OUT) and of both sides of the three dummies beside them, plus the gate
-currents of the input pair at IN. The schematic gives no junction areas,
-so the model's default areas apply. The HV models give no gate current
-and no gate-induced drain leakage at these corners.
+against the gain row. The following table gives the leakage out of IN
+and OUT at zero input from the leak testbench (benches/clamped_mirror/leak.sp,
+IN and OUT held at 2.20 V with VCLAMP 50 mV above, so that M1 and M2 are
+cut off), by `signoff sim signoff/clamped_mirror.toml leak --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot` on the extracted layout of commit
+e7c6cd9, and with the dummies' drawn junctions by `python3
+doc/drawn_junctions.py rerun` of each run's folder (Section 5.5). A
+direct operating point at 27 C and below does not converge on this
+circuit, so the testbench finds it at 130 C and carries it down to the
+corner's temperature in 33 steps, and ends in an error where the last
+step jumps (tests/leak.test). The reruns with the drawn junctions at
+-40 C ended in that error, so they give no figure.
 
-========  ========  ========  ============
-Corner    IN        OUT       Share of Iin
-========  ========  ========  ============
-ss 125 C  1.24 pA   1.24 pA   0.12 %
-ff 125 C  1.11 pA   1.11 pA   0.11 %
-========  ========  ========  ============
+=========  ==================  ==================  ==================  ==================
+Corner     IN, extracted       OUT, extracted      IN, drawn           OUT, drawn
+=========  ==================  ==================  ==================  ==================
+tt 27 C    0.092 pA            0.061 pA            0.022 pA            0.021 pA
+ss -40 C   0.050 pA            0.011 pA            no figure           no figure
+ss 125 C   7.00 pA             3.79 pA             0.945 pA            0.945 pA
+ff -40 C   0.045 pA            0.008 pA            no figure           no figure
+ff 125 C   6.04 pA             3.20 pA             0.886 pA            0.886 pA
+=========  ==================  ==================  ==================  ==================
 
-IN and OUT sit at the same voltage, so their leakages are equal and
-cancel in Iout / Iin at unity gain. At 10 pA each is about 12 % of the
-input. The extracted layout carries more on IN than on OUT, because the
-extraction puts the Metal1 of each net on its dummies as junction; the
-leakage out of both nets at zero input, extracted and with the drawn
-junctions, is given in Section 5.5.
+At 125 C the extracted IN leaks about twice as much as OUT, because the
+extraction puts the Metal1 of each net on its dummies as junction
+(Section 5.5). That difference is what the gain error at 1 nA and
+125 C shows (Section 6). With the drawn junctions IN and OUT leak alike,
+under 0.1 % of 1 nA, and cancel at unity gain. At 27 C and below the
+leakage is under 0.1 pA. At -40 C IN leaks 37 fA to 39 fA more than
+OUT, which was not traced, and the figures there lie near the solver's
+floor (gmin of 1e-15 S to every node, about 2 fA at 2.2 V a node).
+The schematic gives no junction areas; the same testbench on it
+(`--schematic`, on commit 9be6a0c, before boost_x was redrawn) gives
+2.00 pA (ss 125 C) and 1.81 pA (ff 125 C) at both nodes, and at 27 C and
+below ends in an error, as its continuation jumps.
 
 11 Gain range
 -------------
 
-The tune testbench sweeps VG2 from VG1 = 2.54 V up to VDD (+0.76 V) and
-down to 1.84 V (-0.70 V) in 5 mV steps at Iin of 1 nA and of 10 nA. The
-upper end is set by VDD. At the lower end M2 carries about 16 fA at tt at
-both input currents, a floor of leakage that VG2 no longer moves, and at
-125 C the drain leakage of M2 (Section 10) lies higher still. The gain
-range is the widest run of steps around unity gain whose two gains agree
-within 1 %.
+The tune testbench (benches/clamped_mirror/tune.sp) sweeps VG2 from
+VG1 = 2.54 V up to VDD (+0.76 V) and down to 1.84 V (-0.70 V) in 5 mV
+steps at Iin of 1 nA and of 10 nA. The gain range is the widest run of
+steps around unity gain whose two gains agree within 1 %. The following
+table gives the gains 5 mV and 100 mV either side of unity from `signoff
+sim signoff/clamped_mirror.toml tune --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot` on the extracted layout of commit
+e7c6cd9. tests/tune.test checks these figures and the range on an ideal
+mirror of exponential law.
+
+=========  ===============  ===============  ================  ================  ================  ================
+Corner     +5 mV, 1 nA      +5 mV, 10 nA     +100 mV, 1 nA     +100 mV, 10 nA    -100 mV, 1 nA     -100 mV, 10 nA
+=========  ===============  ===============  ================  ================  ================  ================
+tt 27 C    1.169            1.140            17.4              8.27              0.0418            0.0506
+ss -40 C   1.218            1.168            28.0              10.2              0.0172            0.0231
+ss 125 C   1.120            1.107            9.37              5.81              0.0971            0.108
+ff -40 C   1.222            1.174            29.9              10.8              0.0161            0.0213
+ff 125 C   1.123            1.110            9.77              6.10              0.0932            0.103
+=========  ===============  ===============  ================  ================  ================  ================
 
 At every corner the two gains disagree by more than 1 % already 5 mV
-away from unity gain, so both stretch rows read 1 and are missed. M1 and
-M2 (W/L of 0.25 in 2.5/10 units) leave weak inversion near 10 nA, so
+away from unity gain, so both stretch rows read 1 (0.997 at 125 C, where
+the leakage of Section 10 takes its share at 1 nA) and are missed. M1
+and M2 (W/L of 0.25 in 2.5/10 units) leave weak inversion near 10 nA, so
 their gain at 10 nA follows the exponential law less steeply than at
-1 nA. At tt, +5 mV gives a gain of 1.169 at 1 nA and 1.140 at 10 nA, and
-+100 mV gives 17.4 and 8.27. A
-gain range of 1000 at both currents needs M1 and M2 in weak inversion up
-to 10 uA, which the gain mismatch row does not allow at this area.
+1 nA. As a check, the gain at +5 mV and 1 nA at tt, 1.1688, equals
+exp(5 mV x 31.26 /V) = 1.169, with the gm/Id of M2 at 1 nA from
+blocks/clamped_mirror/pelgrom.tcl (Section 6.2), a separate run of the
+schematic. A gain range of 1000 at both currents needs M1 and M2 in weak
+inversion up to 10 uA, which the gain mismatch row does not allow at
+this area.
 
 12 Faults
 ---------
@@ -668,9 +939,8 @@ tests/faults/ whose first lines say that it is a deliberate test bug.
 The faults that a spec row must catch change the schematic and the
 layout alike, because the rows are judged on the extracted layout. The
 following table gives each fault, its catch and the figure of the fault
-run in the sign-off run of `.ci/run` on a clean clone of commit 40bfd18
-(two cores), which ended SIGNOFF PASS for the block with all six faults
-caught.
+run in the sign-off run of Section 6 (commit e7c6cd9), which ended
+SIGNOFF PASS for the block with all six faults caught.
 
 ========================  ==========================================  ====================  ==========================================
 Fault                     Planted as                                  Caught by             Figure of the fault run
@@ -679,7 +949,7 @@ output_missized           one string of M2 cut off OUT, its drain     spec:gain_
                           and its row's dummy on a net of their own
                           in the schematic and its row's Via2 to
                           the OUT trunk erased
-ota_bias_starved          fixed tail fingers 0.3/4 instead of 2/4     spec:top_step_        40.6 % to 55.9 % (ff 125 C), 5 of 5
+ota_bias_starved          fixed tail fingers 0.3/4 instead of 2/4     spec:top_step_        41.7 % to 55.5 % (ff 125 C), 5 of 5
                           and tail_x 0.44/1 instead of 3.5/1, in      overshoot             values out
                           both views
 output_missized_layout    the layout's mirror_pair call draws units   lvs                   units of M1 and M2 W=2 against 2.5
@@ -700,7 +970,8 @@ adb2d48, before the dummies of Section 5.5). The narrow
 row takes 5 step runs where the overshoot row takes 95. Run alone on two
 cores, the fault took 1082 s with the overshoot row and 85 s with the
 narrow row, and the faults of the block took 1205 s in the earlier CI
-run on two cores against 154 s now. The clean block meets the row in the
+run on two cores against 154 s after the change (210 s in the sign-off
+run of Section 6, on eight cores shared with other runs). The clean block meets the row in the
 same runs as the overshoot row, so it costs no run of its own.
 
 The ring check judges every matched array of the block in its own cell,

@@ -460,11 +460,12 @@ state.
        draws 20.03 uA.
      - minor (yield; the row is held at unity gain and without
        mismatch)
-     - Not changed. Larger tail_x and boost_x at the same share of MS's
-       current would narrow the spread. The datasheet states the
-       supply's dependence on MS's current and gain.
-     - Open. The supply row is met at every corner in the sign-off run
-       (18.59 uA at most).
+     - boost_x is drawn at 3.48/2, four times the area at the same
+       W/L (Section 8 of this table).
+     - Fixed. Over 40 samples on the extracted layout at 10 uA, the mean
+       plus three sigma was 20.62 uA at ff -40 C with the 1.74/1 device
+       (2 of 40 samples above 20 uA) and is 18.77 uA at most with the
+       3.48/2 device (*Clamped mirror*, Section 6.3).
    * - B6
      - The clamp-offset budget of Section 3.1 of *Changes to the plan*
        still used the 400 um2 pair. Over 200 samples at tt the row
@@ -564,8 +565,12 @@ runs named are those of this change.
        5.0 dB, both at ff -40 C and 10 pA. Trials with 0.55 pF and
        0.60 pF gave 31.3 and 34.2 degrees with a top-step overshoot of
        3.7 % and 6.9 % at ff 125 C; 0.50 pF is kept (*Clamped mirror*,
-       Section 8). Open: loop_gain.tcl measures the schematic only, not
-       the extracted netlist.
+       Section 8). The loop bench of the sign-off configuration now
+       measures the extracted netlist: least 22.4 degrees and 4.5 dB at
+       ff -40 C and 10 pA on commit e7c6cd9, about 5 degrees under the
+       schematic, the loss mostly in the wiring of FA, FB and CA
+       (*Clamped mirror*, Section 8.2). FB's trunk was moved off FA's
+       track (1 degree); the rest is not mended. Open: the margin.
    * - C3
      - tail_x, boost_x and the 0.5/10 stack device are single kit
        devices with no dummies, outside both own checks' matched
@@ -618,3 +623,80 @@ runs named are those of this change.
      - tests/generators.test holds one column and compares four columns
        with the shared-drain rule. The primitives are signed off again
        in every CI run.
+
+8 Findings of the review of the adaptive bias change
+----------------------------------------------------
+
+The supply under mismatch (finding B5) was mended by a redraw of the
+adaptive devices (*Changes to the plan*, Section 3.2). One reviewer read
+the specification, the architecture and the changed plan, in which both
+tail_x and boost_x had been moved to 2 um length (7/2 and 3.48/2), and
+worked out its findings from those and from decks of the kit's models
+alone. The following table gives its findings, what was done, and their
+state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 25 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its state
+   * - D1
+     - The narrow 1.74/1 boost_x carried 9 % to 43 % more than its drawn
+       share of tail_x's current, and that surplus made the folds' lead
+       over the tail. With both devices at 2 um the boost matches the
+       tail within 1 %, and the folds lead the tail by only 0.4 % to
+       2.1 % in the reviewer's decks.
+     - serious
+     - tail_x is kept at 3.5/1; only boost_x is drawn at 3.48/2.
+     - Fixed. With both devices at 2 um the folds led the tail by 3 %
+       at ff -40 C and 10 uA on the schematic; with tail_x at 3.5/1 by
+       10 % (ff -40 C), 14 % (tt) and 17 % (ss 125 C), against 20 %,
+       13 % and 7 % before (operating points of the schematic in a
+       scratch deck of the dc testbench's circuit). The top step at
+       ff -40 C overshoots by 1.38 % on the extracted layout, against
+       0.28 % before (*Clamped mirror*, Section 6).
+   * - D2
+     - The step and loop figures of the plan predate the change, while
+       the gate load on X grows by 35 fF to 49 fF.
+     - serious
+     - Every row, the loop on the extracted layout and the datasheet's
+       runs were made again on the changed design.
+     - Done. With both devices at 2 um the least extracted phase margin
+       fell by about 3 degrees (19.6 degrees at ff -40 C and 10 pA, run
+       of the loop bench); with tail_x at 3.5/1 it is 22.4 degrees, as
+       before the change (*Clamped mirror*, Section 8). `signoff run
+       signoff/clamped_mirror.toml` on commit e7c6cd9 ended SIGNOFF
+       PASS.
+   * - D3
+     - The longer devices do not carry less than W/L gives at -40 C;
+       they carry more than W/L gives at every corner, and less than the
+       old narrow device only at -40 C and high currents.
+     - minor
+     - The plan compares the new device with the old one.
+     - Fixed in *Changes to the plan*, Section 3.2.
+   * - D4
+     - The plan's supply line (at most 18.6 uA at 10 uA) is stale.
+     - minor
+     - The figures of the current design are given.
+     - Fixed: 17.69 uA to 17.89 uA at 10 uA and 13.59 uA to 13.71 uA at
+       10 pA (*Clamped mirror*, Section 6.3).
+   * - D5
+     - B5 is closed on the schematic's sigma, not on the extracted
+       layout where it was raised.
+     - minor
+     - The supply is run with 40 samples on the extracted layout.
+     - Done: mean plus three sigma 18.76 uA (tt), 18.66 uA (ss 125 C)
+       and 18.77 uA (ff -40 C) on commit e7c6cd9 (*Clamped mirror*,
+       Section 6.3).
+   * - D6
+     - The slew ratio of the top step in the plan uses the C_c of
+       0.66 pF and a tail of 3.7 uA.
+     - minor
+     - Not changed in the plan's text, which records the sizing of
+       that step.
+     - Open. The top step is judged by the step testbench on the
+       extracted layout (*Clamped mirror*, Section 7).

@@ -9,8 +9,9 @@ feeds it. The repository holds the four layout primitives (mirror
 pair, differential pair, unit array and guard ring), described in
 doc/primitives.rst, and the clamped mirror with its schematic, its Magic
 layout built from the primitives, its LEF abstract, its dc, step,
-power-up, leak and tune testbenches and its loop-gain measurement,
-described in doc/clamped_mirror.rst. The weight column is not designed yet. Its open
+power-up, leak, tune and output-compliance testbenches, its loop-gain
+measurement on the schematic and the extracted layout and its Pelgrom
+estimate of the gain mismatch, described in doc/clamped_mirror.rst. The weight column is not designed yet. Its open
 rows stand in signoff/pending.
 
 ## Set-up
@@ -59,10 +60,10 @@ The IHP SG13G2 kit is read from `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`).
 | Path | Contents |
 |---|---|
 | cells/ | primitive generators, drawing helpers, default instances and their schematics |
-| blocks/ | block schematics and the scripts that type them out, layout scripts, loop-gain and operating-point scripts |
+| blocks/ | block schematics and the scripts that type them out, layout scripts, loop-gain, operating-point and Pelgrom scripts |
 | benches/ | ngspice decks of the sign-off benches |
 | checks/ | own layout checks (KLayout Python) |
 | sizing/ | the paper's equations, their comparison with ngspice, and the clamped mirror's sizing (doc/sizing.rst) |
 | signoff/ | configurations, locked limits, pending list |
-| tests/ | unit tests, test inputs in tests/cases/, fault patches in tests/faults/ |
+| tests/ | unit tests, test inputs in tests/cases/ (among them the unit_array edge cases that signoff judges), fault patches in tests/faults/ |
 | doc/ | datasheets, design review table, reports, and the scripts of their tables and plots |
