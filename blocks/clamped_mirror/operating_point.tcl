@@ -321,21 +321,10 @@ namespace eval operating_point {
         variable gate
         variable vdd
         variable bias
-        lassign [compare::corner $corner] section temperature
         set vectors [device_vectors]
-        set lines [list \
-            "* clamped mirror operating point, $corner, iin = $current" \
-            ".lib cornerMOShv.lib $section" \
-            ".lib cornerCAP.lib [dict get $capacitors $section]" \
-            ".include $schematic" \
-            ".temp $temperature" \
-            {*}[bench_lines $clamp $gate $vdd $bias $current 0] \
-            "xdut    in out vg1 vg2 vclamp ibias vdd 0 clamped_mirror" \
-            ".option abstol=1e-15 gmin=1e-15 reltol=1e-6 vntol=1e-10" \
-            ".control" \
-            "set numdgt=10" \
-            "save in vclamp ramp xdut.src xdut.x vsense#branch vdd#branch vout#branch" \
-            ]
+        set lines [schematic_head "clamped mirror operating point, $corner, iin = $current" \
+            $corner $capacitors $schematic $clamp $gate $vdd $bias $current]
+        lappend lines "save in vclamp ramp xdut.src xdut.x vsense#branch vdd#branch vout#branch"
         foreach vector [dict values $vectors] {
             lappend lines "save $vector"
         }

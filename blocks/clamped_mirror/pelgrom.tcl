@@ -198,18 +198,8 @@ namespace eval pelgrom {
         variable vdd
         variable bias
         variable step
-        lassign [compare::corner $corner] section temperature
-        set lines [list \
-            "* clamped mirror gm/Id of M2, $corner, iin = $current" \
-            ".lib cornerMOShv.lib $section" \
-            ".lib cornerCAP.lib [dict get $capacitors $section]" \
-            ".include $schematic" \
-            ".temp $temperature" \
-            {*}[bench_lines $clamp $gate $vdd $bias $current 0] \
-            "xdut    in out vg1 vg2 vclamp ibias vdd 0 clamped_mirror" \
-            ".option abstol=1e-15 gmin=1e-15 reltol=1e-6 vntol=1e-10" \
-            ".control" \
-            "set numdgt=10"]
+        set lines [schematic_head "clamped mirror gm/Id of M2, $corner, iin = $current" \
+            $corner $capacitors $schematic $clamp $gate $vdd $bias $current]
         foreach {name level} [list low [expr {$gate - $step}] level $gate high [expr {$gate + $step}]] {
             lappend lines \
                 "alter vg2 dc = $level" \

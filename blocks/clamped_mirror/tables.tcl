@@ -5,7 +5,7 @@
 
 namespace eval tables {
 
-    namespace export table widths number corner_label current_text bench_lines
+    namespace export table widths number corner_label current_text bench_lines schematic_head
 
     # Supplies and biases of the dc bench, and the input current reached
     # on a log scale from 1 uA as the source ramp goes from 0 to 1
@@ -20,6 +20,23 @@ namespace eval tables {
             "vramp   ramp    0       $ramp" \
             "biin    0       feed    i = 'pow(10, -6 + min(v(ramp), 1) * (log10($current) + 6))'" \
             "vsense  feed    in      0"]
+    }
+
+    # Opening lines of a deck of the schematic at one corner and current,
+    # up to the start of the control section
+    proc schematic_head {title corner capacitors schematic clamp gate vdd bias current} {
+        lassign [compare::corner $corner] section temperature
+        return [list \
+            "* $title" \
+            ".lib cornerMOShv.lib $section" \
+            ".lib cornerCAP.lib [dict get $capacitors $section]" \
+            ".include $schematic" \
+            ".temp $temperature" \
+            {*}[bench_lines $clamp $gate $vdd $bias $current 0] \
+            "xdut    in out vg1 vg2 vclamp ibias vdd 0 clamped_mirror" \
+            ".option abstol=1e-15 gmin=1e-15 reltol=1e-6 vntol=1e-10" \
+            ".control" \
+            "set numdgt=10"]
     }
 
     # Width of each column, the longest of its header and cells
