@@ -473,6 +473,72 @@ sources, their boost and the load mirror at most 3.26 mV at three sigma
 against 3.09 mV at three sigma about a mean of -0.11 mV in the 40-sample
 run at 1 nA of the sign-off run.
 
+6.1 Output compliance
+~~~~~~~~~~~~~~~~~~~~~
+
+The gain rows hold OUT at VCLAMP (2.20 V). The compliance testbench
+(benches/clamped_mirror/compliance.sp) is the dc testbench with OUT held
+at the parameter vout. It prints the signed gain error, V(SRC) and the
+headroom V(OUT) - V(SRC). No row of the specification holds it. It was
+run on the extracted layout of commit e7c6cd9 by `signoff sim
+signoff/clamped_mirror.toml compliance --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot --at iin=CURRENTS --at vout=LEVELS`.
+The currents were the thirteen of the gain row from 1 nA to 10 uA, and
+the levels 1.7, 1.8, 1.9 and 1.95 V, 2.0 V to 2.2 V in steps of 50 mV,
+2.3 V, and 2.5 V to 3.3 V in steps of 0.2 V. Near its lower end each
+corner was then run alone by the same command with four more values of
+vout, 10 mV apart at ff 125 C and 20 mV or 25 mV apart at the other
+corners. The same runs on commit 6605d15, before boost_x was redrawn,
+gave the same figures to the digits shown. At V(OUT) = 2.20 V the runs
+repeat the dc testbench of the sign-off run (-0.003 % at tt and 1 nA,
+-0.321 % at ss 125 C and 1 nA, Section 6), and tests/compliance.test
+checks the figures on an ideal mirror whose output follows V(OUT).
+
+The output compliance is the range of V(OUT) over which the gain error
+stays within 1 % at every corner and at every input current from 1 nA to
+10 uA. It reaches from 1.99 V to at least 3.3 V. The following table
+gives the lower end of each corner, which is the lowest V(OUT) of those
+runs above which every point meets the limit. Beside it are the worst
+error there, the error one step below (at 1 nA at every corner), V(SRC)
+and the headroom at 1 nA at the lower end, and the worst error at 3.3 V.
+
+==========  =========  ==================  ==================  ==========  ==================  ==================
+Corner      Lower end  Worst error there   One step below      V(SRC)      Headroom at 1 nA    Worst at 3.3 V
+==========  =========  ==================  ==================  ==========  ==================  ==================
+tt 27 C     1.80 V     -0.738 % (1 nA)     -1.82 % at 1.78 V   1.681 V     0.119 V (4.6 U_T)   +0.614 % (100 nA)
+ss -40 C    1.675 V    -0.748 % (100 nA)   -2.23 % at 1.65 V   1.575 V     0.100 V (5.0 U_T)   +0.744 % (46.4 nA)
+ss 125 C    1.90 V     -0.845 % (1 nA)     -1.35 % at 1.88 V   1.733 V     0.167 V (4.9 U_T)   +0.460 % (100 nA)
+ff -40 C    1.78 V     -0.640 % (100 nA)   -1.04 % at 1.76 V   1.672 V     0.108 V (5.4 U_T)   +0.799 % (100 nA)
+ff 125 C    1.99 V     -0.841 % (1 nA)     -1.09 % at 1.98 V   1.828 V     0.162 V (4.7 U_T)   +0.496 % (215 nA)
+==========  =========  ==================  ==================  ==========  ==================  ==================
+
+M2 draws its current from SRC, and M1 sets SRC so that it carries the
+input current at the fixed VG1. SRC therefore rises as the input falls.
+Over the corners it lies between 0.67 V and 0.93 V at 10 uA and between
+1.58 V and 1.83 V at 1 nA. At 1 nA M2 is in weak inversion, where its
+current falls short of the saturated value by the share exp(-V_DS/U_T).
+That share is 1 % at V_DS = 4.6 U_T, which is 0.12 V at 27 C and 0.16 V
+at 125 C. The lower end thus lies 4.6 U_T to 5.4 U_T above V(SRC) at
+1 nA at every corner. It is highest at ff 125 C, where the threshold of
+M1 is lowest and SRC sits at 1.83 V. The rest of the error at the lower
+end is that of the output conductance, which is largest near 100 nA, so
+at -40 C the worst point at the lower end lies at 100 nA.
+
+Between the ends the error changes steadily with V(OUT) - VCLAMP,
+because M2 then sees another drain voltage than M1, and its output
+conductance passes the difference into Iout. The change is largest near
+100 nA and smallest at 10 uA. At 3.3 V, 1.1 V above VCLAMP, the largest
+error is +0.80 % at ff -40 C and 100 nA.
+
+At 125 C the drain leakage of IN and OUT adds to this at the lowest
+currents. With OUT at VCLAMP the error at 1 nA is -0.32 % (ss) and
+-0.28 % (ff), because the extraction puts more junction on IN than on
+OUT (Section 5.5). The leakage of OUT rises with its voltage and moves
+the error upwards, to +0.38 % (ss) and +0.26 % (ff) at 1 nA and 3.3 V,
+so it narrows neither end within the sweep. The sweep stops at VDD, and
+the upper end is therefore given as at least 3.3 V. A load that holds
+OUT at VCLAMP stays 0.21 V above the lower end at ff 125 C.
+
 6.2 Gain mismatch over the input range
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -832,28 +898,65 @@ not traced. These were not mended, so the extracted loop keeps about
 ----------
 
 The power-up testbench (benches/clamped_mirror/power_up.sp) starts from
-every node at zero and ramps VDD to 3.3 V in 10 us at tt, with the
-biases, IBIAS and the input current ramped in with it, because they come
-from the same supply. It reports the time from the end of the ramp until
-IN stays within 5 mV of VCLAMP and the output within 1 % of its final
-value, the errors at the end of the run and the tail current of the first
-stage. No row of the specification holds it, so it runs by `signoff sim
-signoff/clamped_mirror.toml power_up --corner tt --schematic --at ic=10n`
-(and ic=10u). The following table gives those runs.
+every node at zero and ramps VDD to 3.3 V in 10 us, with the biases,
+IBIAS and the input current ramped in with it, because they come from
+the same supply. It reports the time from the end of the ramp until IN
+stays within 5 mV of VCLAMP and the output within 1 % of its final
+value, the errors at the end of the run, and the supply current at the
+end (the current out of VDD plus the 1 uA of IBIAS, as in the dc
+testbench), which shows that no bias is left at zero. No row of the
+specification holds it. The following table gives the runs of `signoff
+sim signoff/clamped_mirror.toml power_up --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot --at ic=10n,10u` on the extracted
+layout of commit e7c6cd9.
 
-=====  ============  =================  ===============  =============
-Ic     Settled       IN - VCLAMP (end)  Output error     Tail (end)
-=====  ============  =================  ===============  =============
-10 nA  499 us        0.36 mV            0.0002 %         2.35 uA
-10 uA  0.15 us       0.33 mV            0.0001 %         3.72 uA
-=====  ============  =================  ===============  =============
+=========  =====  ============  =================  ===============  ==============
+Corner     Ic     Settled       IN - VCLAMP (end)  Output error     Supply (end)
+=========  =====  ============  =================  ===============  ==============
+tt 27 C    10 nA  523 us        0.40 mV            0.0001 %         13.70 uA
+tt 27 C    10 uA  0.16 us       0.34 mV            0.0001 %         17.82 uA
+ss -40 C   10 nA  570 us        0.29 mV            0.0002 %         13.69 uA
+ss -40 C   10 uA  0.17 us       0.24 mV            0.0002 %         17.71 uA
+ss 125 C   10 nA  549 us        0.59 mV            0.032 %          13.63 uA
+ss 125 C   10 uA  0.25 us       0.52 mV            0.0001 %         17.89 uA
+ff -40 C   10 nA  491 us        0.31 mV            0.0002 %         13.74 uA
+ff -40 C   10 uA  0.10 us       0.26 mV            0.0002 %         17.69 uA
+ff 125 C   10 nA  472 us        0.70 mV            0.028 %          13.67 uA
+ff 125 C   10 uA  0.15 us       0.60 mV            0.0001 %         17.87 uA
+=========  =====  ============  =================  ===============  ==============
 
-The block reaches its operating point at both currents, and the tail
-carries its 2 uA and the share of MS's current at the end, so no bias is
-left at zero. At 10 nA the power-up is slow. While M1 is off during the
-ramp, I_floor lifts SRC towards VDD, and SRC then falls only at
-Ic / C_A, about 3 mV/us at 10 nA, until M1 takes the input current. At
-10 uA the same fall takes a fraction of a microsecond.
+The block reaches its operating point at every corner at both currents,
+and the supply at the end equals that of the dc testbench at the same
+point (17.82 uA at tt and 10 uA in both, Section 6.3), a second
+simulation of that figure. At 10 nA the power-up is slow. While M1 is
+off during the ramp, I_floor lifts SRC towards VDD, and SRC then falls
+only at Ic / C_A, about 3 mV/us at 10 nA, until M1 takes the input
+current. At 10 uA the same fall takes a fraction of a microsecond.
+
+The adaptive bias forms a local positive loop through tail_x, boost_x
+and the fold nodes, which the main loop holds (*Design review table*,
+finding B7). During the power-up the main loop is saturated for a
+while, so the testbench was also run with 40 mismatch samples of fixed
+seeds at tt, by `signoff sim signoff/clamped_mirror.toml power_up
+--corner tt --samples 40 --at ic=10n` (and ic=10u) on the same layout.
+The following table gives the range or the worst of the 40 samples at
+each current.
+
+=====  ========================  ======================  ======================  ==================
+Ic     Settled (40 samples)      IN - VCLAMP (end)       Output error (end)      Supply (end)
+=====  ========================  ======================  ======================  ==================
+10 nA  521 us to 525 us          at most 2.32 mV         at most 3.56 %          13.02 to 14.49 uA
+10 uA  0.15 us to 0.17 us        at most 1.99 mV         at most 0.42 %          17.21 to 18.53 uA
+=====  ========================  ======================  ======================  ==================
+
+Every sample settles, within 4 us of the nominal time at 10 nA. The
+errors at the end are those of each sample's mismatch. For each of the
+40 samples at 10 nA, the output error at the end of the power-up equals
+the magnitude of the gain error of the same sample in the dc testbench
+(Section 6.2, same seeds and layout) within 0.0007 %, and IN ends inside
+the -3.20 mV to +2.99 mV of the clamp_offset row. So every sample reaches the
+operating point that the dc testbench finds, and no sample stays in
+another state of the local loop.
 
 10 Leakage
 ----------
@@ -1251,11 +1354,14 @@ samples or integrates the output within the first 0.12 us does.
 
 The stretch rows gain_max and gain_min (Section 11) and area (Section
 5.2) are missed. They gate nothing, are printed in every sign-off run and
-stand in signoff/pending under arnix:stretch with their best figures.
-Sections 9 to 11 were measured on the schematic with C_c of 0.66 pF and
-are not run again with 0.50 pF or on the extracted layout. loop_gain.tcl
-measures the schematic only. The least phase margin of the loop is
-27.4 degrees at ff -40 C and 10 pA (Section 8).
+stand in signoff/pending under arnix:stretch with their figures. The
+least phase margin of the loop is 22.4 degrees on the extracted layout
+and 27.2 degrees on the schematic, both at ff -40 C and 10 pA (Section
+8). The extraction takes about 5 degrees at every corner, most of it in
+the wiring of FA, FB and CA, of which only the coupling of FA to FB was
+mended. On the layout of commit 6605d15 the top step at ff -40 C rang
+at IN at about 13 MHz, and the output current dipped below its final
+value, which the overshoot row does not count (Section 8.2).
 
 The extraction gives every dummy the Metal1 of its net as junction, so
 the extracted IN and OUT carry 35.3 um2 and 12.8 um2 against 5.4 um2
@@ -1264,16 +1370,15 @@ extraction (Section 5.5, arnix:miss:junction-shorted-device in
 signoff/pending). The step testbench sets the holds of its operating
 point with six digits, which makes the swing of Section 13.4 before the
 edge on the extracted layout; no row reads it, and the testbench is not
-changed.
+changed. The leak testbench finds no figure with the drawn junctions at
+-40 C, nor on the schematic at 27 C and below (Section 10).
 
 The review of the adaptive amplifier (*Design review table*, Section 6)
-left three findings open. The power-up at 10 nA takes about 0.5 ms,
+left one finding open. The power-up at 10 nA takes about 0.5 ms,
 because only the input current discharges C_A after the ramp (B1, stated
-in Section 9). The supply, met at every corner, spreads with the
-mismatch of boost_x and rises with the gain, so that some samples at
-ff -40 C and 10 uA exceed 20 uA (B5). The adaptive bias forms a local
-positive loop that the main loop holds in every sample run, but
-power-up with mismatch samples is not run (B7). The review of the layout
-(Section 7 of the same table) left open that loop_gain.tcl does not
-measure the extracted netlist (C2). The ring of the three single kit
-devices is now judged in each device's own cell (C3, Section 12).
+in Section 9). The gain mismatch at 100 nA and below exceeds the 2 % of
+the gain_mismatch row, which binds at 1 uA only (Section 6.2). The
+review of the adaptive bias change left finding D6 open (the plan's slew
+ratio of the top step). The ring of the three single kit devices is
+judged in each device's own cell (C3, Section 12), and only tail_x has a
+fault of its own.

@@ -492,8 +492,11 @@ state.
      - Not changed. The main loop holds the local one in every sample
        run. loop_gain.tcl breaks the main loop at the amplifier's input
        only, so the local loop stays closed in its measurement.
-     - Open. Power-up with mismatch samples, where the main loop is
-       saturated for a while, is not run.
+     - Done. The power-up testbench with 40 mismatch samples at tt on
+       the extracted layout of commit e7c6cd9 settles in every sample,
+       in 521 us to 525 us at 10 nA and 0.15 us to 0.17 us at 10 uA, and
+       each sample's output error at the end equals its dc gain error
+       within 0.0007 % (*Clamped mirror*, Section 9).
    * - B8
      - The plan's text gave the load mirror as one unit of 1/4 and the
        PMOS cascodes as two units of 2/1, while the netlist holds two and
