@@ -139,8 +139,9 @@ changes the plan's amplifier in the following points.
   bias loop feeds itself, so the block has no zero-current state and
   needs no start-up path. The power-up transient (*Clamped mirror*,
   Section 8) reaches the operating point at tt from a supply ramp.
-* The supply now grows with the input current, from about 13.4 uA at
-  1 nA to at most 18.6 uA at 10 uA (ff -40 C), against the 20 uA limit.
+* The supply now grows with the input current, from 13.59 uA to
+  13.71 uA at 10 pA to 17.69 uA to 17.89 uA at 10 uA over the corners,
+  against the 20 uA limit (*Clamped mirror*, Section 6.3).
 
 The slew ratio of the top step, I_tail C_A / (C_c 10 uA), is the sizing
 model's estimate with the tail at the end of the top step. At the start of
