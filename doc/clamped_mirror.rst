@@ -973,7 +973,8 @@ direct operating point at 27 C and below does not converge on this
 circuit, so the testbench finds it at 130 C and carries it down to the
 corner's temperature in 33 steps, and ends in an error where the last
 step jumps (tests/leak.test). The reruns with the drawn junctions at
--40 C ended in that error, so they give no figure.
+-40 C ended in an error, that guard at ff -40 C and a failed operating
+point at ss -40 C, so they give no figure.
 
 =========  ==================  ==================  ==================  ==================
 Corner     IN, extracted       OUT, extracted      IN, drawn           OUT, drawn
@@ -996,7 +997,8 @@ floor (gmin of 1e-15 S to every node, about 2 fA at 2.2 V a node).
 The schematic gives no junction areas; the same testbench on it
 (`--schematic`, on commit 9be6a0c, before boost_x was redrawn) gives
 2.00 pA (ss 125 C) and 1.81 pA (ff 125 C) at both nodes, and at 27 C and
-below ends in an error, as its continuation jumps.
+below ends in an error, the guard at tt and a failed operating point at
+-40 C.
 
 11 Gain range
 -------------
