@@ -10,6 +10,10 @@ MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC      := magic -dnull -noconsole -rcfile $(MAGICRC)
 export PDK_ROOT PYTHON_EXE
 
+# A target whose recipe fails is removed, so that the next run builds it
+# again.
+.DELETE_ON_ERROR:
+
 CELLS      := mirror_pair mirror_pair_p guard_ring diff_pair diff_pair_p unit_array
 MATCHED    := mirror_pair mirror_pair_p diff_pair diff_pair_p unit_array
 
@@ -30,12 +34,13 @@ CASES      := $(shell echo 'source $(CASE_TABLE); foreach {n g p} $$cases {puts 
 CASE_MAG   := build/mag/cases
 
 CONFIGS    := primitives clamped_mirror weight_column
+COSIM      := build/cosim
 BLOCKS     := clamped_mirror
 MAG        := build/mag
 
-.PHONY: all layouts schematics checks check-dummies check-rings check-latchup check-wide-metal unit sizing signoff test studies datasheets clean
+.PHONY: all layouts schematics cosim checks check-dummies check-rings check-latchup check-wide-metal unit sizing signoff test studies datasheets clean
 
-all: layouts checks sizing signoff
+all: layouts cosim checks sizing signoff
 
 # ----------------------------------------------------------------------
 # Layouts
@@ -90,13 +95,38 @@ $(MAG)/%.gds: $(MAG)/%.mag cells/write.tcl
 
 # The committed schematic is typed out by its script; a unit test holds
 # the two equal.
-schematics: blocks/clamped_mirror/clamped_mirror.spice cells/unit_array.spice
+schematics: blocks/clamped_mirror/clamped_mirror.spice cells/unit_array.spice blocks/weight_column/weight_column.spice
 
 cells/unit_array.spice: cells/unit_array_netlist.tcl cells/unit_array.tcl
 	tclsh cells/unit_array_netlist.tcl > $@.new && mv $@.new $@
 
 blocks/clamped_mirror/clamped_mirror.spice: blocks/clamped_mirror/netlist.tcl cells/mirror_pair.spice
 	tclsh blocks/clamped_mirror/netlist.tcl > $@.new && mv $@.new $@
+
+blocks/weight_column/weight_column.spice: blocks/weight_column/netlist.tcl blocks/clamped_mirror/clamped_mirror.spice
+	tclsh blocks/weight_column/netlist.tcl > $@.new && mv $@.new $@
+
+# ----------------------------------------------------------------------
+# Co-simulation
+# ----------------------------------------------------------------------
+
+# The sequencer built by Verilator into a library for ngspice's d_cosim.
+# The bench lists the ports in the order of the headers that vlnggen
+# writes, which are held here to that order so that a change of
+# Verilator's order stops the build.
+SEQUENCER_INPUTS  := clk,0,0 rst_n,0,0 mac,0,0 weights,15,0 vector,15,0
+SEQUENCER_OUTPUTS := wd,0,0 done,0,0 wwl,15,0 rwl,15,0
+
+cosim: $(COSIM)/sequencer.so
+
+$(COSIM)/sequencer.so: blocks/weight_column/sequencer.v
+	@rm -rf $(COSIM) && mkdir -p $(COSIM)
+	cd $(COSIM) && ngspice -b vlnggen $(CURDIR)/$< >vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	@test "$$(sed -n 's/^VL_DATA([0-9]*,\(.*\))$$/\1/p' $(COSIM)/sequencer_obj_dir/inputs.h | tr '\n' ' ')" = "$(SEQUENCER_INPUTS) " \
+	    || { echo "cosim: sequencer inputs are not in the bench's order"; exit 1; }
+	@test "$$(sed -n 's/^VL_DATA([0-9]*,\(.*\))$$/\1/p' $(COSIM)/sequencer_obj_dir/outputs.h | tr '\n' ' ')" = "$(SEQUENCER_OUTPUTS) " \
+	    || { echo "cosim: sequencer outputs are not in the bench's order"; exit 1; }
+	@test -s $@
 
 # ----------------------------------------------------------------------
 # Own layout checks
@@ -155,7 +185,7 @@ sizing:
 	@mkdir -p build/sizing
 	tclsh sizing/run.tcl | tee build/sizing/report.txt; exit $${PIPESTATUS[0]}
 
-signoff: layouts
+signoff: layouts cosim
 	@status=0; \
 	for config in $(CONFIGS); do \
 	    signoff run signoff/$$config.toml | tee build/signoff-$$config.txt; \

@@ -703,3 +703,163 @@ state.
        that step.
      - Open. The top step is judged by the step testbench on the
        extracted layout (*Clamped mirror*, Section 7).
+
+9 Findings of the review of the weight column plan
+--------------------------------------------------
+
+One reviewer read the column's specification, the clamped mirror's
+measured figures and the column plan (Section 5 of the architecture as
+it then stood), and reported five serious faults, each answered by the
+rewritten Section 5 (*Design review of the architecture*, section
+"Review of the weight column plan"). The following table gives each
+finding, the test or run that answers it in this project, and its state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - No.
+     - Finding
+     - Test or run
+     - State
+   * - W1
+     - A small standing current cannot make the first read after an
+       idle settle in 1000 ns.
+     - The column feeds one unit into IN at all times and a matched unit
+       into OUT (*Changes to the plan*, Section 4.3). The own row
+       idle_settle and the fault that removes the standing current come
+       with the MAC testbench of the column's part 2.
+     - Open. The standing current is in the schematic; idle_settle and
+       its fault are not built.
+   * - W2
+     - 16 units on a voltage-biased VBP reach the mirror's 10 uA limit at
+       a fast corner.
+     - VBP comes from a replica fed by IREF (*Changes to the plan*,
+       Section 4.2). The pattern testbench prints the mean OUT of the
+       ones in units of IREF at every corner (*Weight column*, Section
+       6). The peak bitline current is printed by the MAC testbench of
+       part 2.
+     - Open for the peak current, which finding R1 below shows to exceed
+       10 uA for about 200 ns when all cells switch together.
+   * - W3
+     - After power-up the first reads fall inside the mirror's start-up.
+     - The sequencer waits 160 cycles (20 us at 8 MHz) after reset; the
+       power-up testbench (benches/weight_column/power_up.sp) runs the
+       whole pattern test from a supply ramp and prints the settling of
+       SRC (*Weight column*, Section 7).
+     - Closed where that testbench reads every bit right at the five
+       corners (*Weight column*, Section 7).
+   * - W4
+     - The MAC test compared OUT with an absolute sum and never computed
+       the INL row.
+     - The MAC testbench of part 2.
+     - Open.
+   * - W5
+     - The column benches were not budgeted in CI time.
+     - One corner of the pattern testbench was timed on the schematic,
+       and the column's faults are judged at the typical corner alone
+       (*Weight column*, Section 9).
+     - Answered for part 1 by the CI time of its closing run.
+
+10 Findings of the review of the column details
+-----------------------------------------------
+
+The details of the column (*Changes to the plan*, Section 4, with a
+1 MHz clock, READ = 2 and STARTUP = 20 as they then stood) were read by
+one reviewer who saw only the specification, the plan of Sections 4 and
+5 of the architecture, that section, the column's schematic and the
+sequencer's source, and who worked out the findings from small decks of
+the kit's models and a co-simulation of the sequencer alone. The
+following table gives the findings, what was done, and their state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 30
+
+   * - No.
+     - Finding and failing case
+     - Severity
+     - Fix
+     - State
+   * - R1
+     - A cell that is not read holds its unit drain at VDD. When all
+       read wordlines switch together, the 16 drains fall by about 0.95 V
+       and pull VBP down by 48 mV to 60 mV through their gate-drain
+       capacitance, so the bitline carries 12.4 uA to 13.1 uA for 200 ns
+       to 256 ns at every corner, and OUT first swings to -0.58 uA to
+       -0.74 uA. A single read moves OUT by -55 nA to -74 nA.
+     - serious
+     - Keep every unit conducting into a dump line held near VCLAMP
+       while its cell is not read, or buffer VBP; a capacitor on VBP
+       alone (5 pF) held the peak to 9.21 uA but slowed the settling
+       past 1100 ns at ss 125 C.
+     - Open. It bears on the MAC testbench of part 2; the pattern test
+       reads one cell at a time.
+   * - R2
+     - The fall from a sum of 16 to 0 takes 1098 ns at ss 125 C against
+       the stretch row mac_settle.
+     - minor
+     - Two standing units (888 ns in the reviewer's deck) once R1 is
+       mended and IREF is bounded.
+     - Open, for part 2.
+   * - R3
+     - Nothing bounds IREF; an IREF 10 % high gives 9.4 uA at a full sum.
+     - minor
+     - IREF at most 528 nA for 17 units under 9 uA.
+     - Fixed in *Weight column*, Section 2.
+   * - R4
+     - The build takes READ = 1, whose strobe at 0.5 us leaves 13 nA of
+       margin at ss 125 C at 1 MHz.
+     - minor
+     - Bound the read time, not the count.
+     - Fixed: the clock is 8 MHz and READ is 8, so the strobe comes
+       937.5 ns after the read wordline rises; the datasheet gives the
+       least read time (*Weight column*, Section 5).
+   * - R5
+     - The slowest start-up is at ss 125 C (5.8 us to 6.8 us), not at
+       ss -40 C, and the wait counts from reset, which the plan does not
+       tie to the supply.
+     - minor
+     - Release reset after VDD and IREF stand; give the wait in time.
+     - Fixed in *Changes to the plan*, Section 4.6, and *Weight column*,
+       Section 5.
+   * - R6
+     - One access device alone does not overwrite the latch; with both
+       write bitlines high the bit is lost at ff.
+     - minor
+     - State that WBL and WBLB are complementary whenever a write
+       wordline is high.
+     - Fixed in *Changes to the plan*, Section 4.1. The column drives
+       them from one pin through two inverters, so they are
+       complementary by construction.
+   * - R7
+     - The standing current cancels at OUT only at unity gain: VG2 - VG1
+       = 10 mV leaves 43 nA at OUT at a zero sum.
+     - minor
+     - Require VG2 = VG1.
+     - Fixed in *Weight column*, Section 2.
+   * - R8
+     - No pin table, levels or clock are given to a user.
+     - minor
+     - A pin table with levels and ranges.
+     - Fixed in *Weight column*, Section 2.
+   * - R9
+     - The d_cosim library orders the sequencer's ports as wd, done,
+       wwl, rwl, not as the RTL lists them.
+     - minor
+     - Give the order and hold the bench to it.
+     - Fixed: *Changes to the plan*, Section 4.8, and `make cosim` stops
+       when the headers that vlnggen writes differ from the bench's
+       order.
+   * - R10
+     - The plan sizes I_S by idle_settle, a row of the project's own and
+       not of the locked specification, without a number.
+     - minor
+     - Define the row and its testbench.
+     - Open; the row stands in signoff/weight_column.toml with its limit
+       (1000 ns) and comes with part 2.
+   * - R11
+     - The MAC mode's timing is not stated.
+     - minor
+     - State the sampling edges.
+     - Fixed in *Changes to the plan*, Section 4.5.

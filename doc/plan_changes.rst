@@ -284,18 +284,140 @@ layout keeps that and adds the following.
 4 Weight column
 ---------------
 
-The unit current is the current of one cell, 500 nA nominal, so that 16
-cells carry 8 uA. After a sum of zero, M1 carries only leakage, and only
-the first selected cell can recharge C_A when SRC must fall. The column
-will feed a standing current into IN and subtract its copy at OUT, so
-that the mirror never idles. An own row, idle_settle, holds the settling
-of a single-cell read after 100 us at a sum of zero within 1000 ns. The
-standing current is sized by that row at ss 125 C with wcs capacitors,
-and 16 units plus the standing current must stay within the 10 uA of the
-mirror rows. At the first-order estimate ln(3) C_A U_T / (2 I_u) of the
-low-current response, one standing unit of 500 nA settles in about 0.12 us
-at ss 125 C (C_A = 3.3 pF, the sized 3.0 pF at wcs), and 17 units draw
-8.5 uA.
+This section gives the details of the column that the plan (Section 5 of
+the architecture) leaves open. The column's schematic is
+blocks/weight_column/weight_column.spice, typed out by
+blocks/weight_column/netlist.tcl, and its datasheet is *Weight column*.
+
+4.1 Cell
+~~~~~~~~
+
+Each cell stores its bit in a latch of two cross-coupled HV inverters
+(NMOS 1/0.45, PMOS 0.3/1) with the nodes Q and QB. Two NMOS access
+devices (1/0.45) join Q to WBL and QB to WBLB while the cell's write
+wordline is high. The pull-ups are long and narrow, so that the access
+devices overwrite the latch. A write needs WBL and WBLB complementary
+while the wordline is high, because one access device alone does not
+flip the latch (with both bitlines high the bit is lost at ff); the
+column drives both from the pin WD through two inverters. The read branch is one unit of the
+unit_array primitive (two PMOS fingers of 2/4, source at VDD, gate at
+VBP) in series with two PMOS switches of 1/0.45 into the bitline BL. The
+upper switch has its gate on QB and conducts while the cell holds one;
+the lower has its gate on the cell's read wordline, which is active low
+inside the block (RWLB). Every device of the cell is an sg13_hv device
+inside the model's valid range.
+
+4.2 Unit current and VBP
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The unit current is set by the reference current that the user draws
+out of the pin IREF, 500 nA nominal. IREF is the drain of a replica read
+branch whose two switches are held on (gates at VSS) and whose gate is
+tied to that drain, so that the replica is diode-connected through its
+own switches and its node is VBP. Every cell's unit source, both
+standing sources and the replica are the same branch, so that a unit
+carries IREF whatever the PMOS corner. The remaining error is the
+difference of drain voltage between the replica (at its own V_SG, 0.67 V
+to 0.93 V over the corners) and a unit whose switches feed BL at VCLAMP
+(1.09 V across the unit source). With the long 2/4 fingers, a unit
+carries IREF within 0.2 % at every corner. The nominal load of the
+mirror is 16 units and the standing current, 17 x 500 nA = 8.5 uA, under
+the 9 uA of finding W2 and inside the mirror's 1 nA to 10 uA.
+
+4.3 Standing current
+~~~~~~~~~~~~~~~~~~~~
+
+One more read branch with both switches held on feeds one unit into BL
+at all times (I_S), and a matched branch feeds one unit into OUT, so
+that OUT carries the cells' sum alone. I_S is one unit. The own row
+idle_settle and its fault judge the size, with the MAC bench of the
+column's part 2.
+
+4.4 Drivers
+~~~~~~~~~~~
+
+Every digital pin takes 0/3.3 V logic. Each write wordline pin WWLk
+drives two HV inverters in series, whose output is the cell's write
+wordline. Each read wordline pin RWLk drives one HV inverter, whose
+output is the cell's active-low RWLB. The write data pin WD drives an
+inverter that gives WBLB, and WBLB drives a second inverter that gives
+WBL. Every inverter is an NMOS of 1/0.45 and a PMOS of 2/0.45.
+
+4.5 Sequencer
+~~~~~~~~~~~~~
+
+The sequencer (blocks/weight_column/sequencer.v) is synchronous to the
+rising edge of its clock, and every output is a register, cleared at
+once by the active-low asynchronous reset. Its parameters are counts of
+clock cycles: STARTUP (160), WRITE (3), GAP (1) and READ (8), for a clock
+of 8 MHz, and a build with STARTUP, GAP or READ under 1, or WRITE under
+3, stops. At edge STARTUP after reset it samples the inputs mac and
+weights.
+
+* Pattern mode (mac low): 20 passes with the words 0x0000, 0xffff,
+  0xaaaa, 0x5555 and 1 << j for j = 0 to 15, cell k holding bit k. Each
+  pass writes the cells 0 to 15, waits GAP cycles, and reads the cells 0
+  to 15 one at a time. A write takes WRITE cycles: the data is set in the
+  first, the write wordline is high in the middle ones, and the data is
+  held in the last. A read takes READ + 1 cycles: every wordline is low
+  in the first, and the cell's read wordline is high in the others. After
+  the last pass the output done stays high.
+* MAC mode (mac high): one write pass of the word sampled at edge
+  STARTUP, the gap, and then the read wordlines take the input vector
+  sampled at every edge from edge STARTUP + 16 WRITE + GAP + 1 on, one
+  edge after it is applied. done stays low.
+
+At most one write wordline is high at any time, a write and a read
+wordline are never high together, and in pattern mode at most one read
+wordline is high. A pattern test takes 160 + 20 x 193 cycles, 503 us at
+8 MHz. The clock was 1 MHz with READ = 2 in the first draft; it was
+raised so that the writes, which need nanoseconds, no longer take three
+microseconds each of the co-simulated transient, while a read keeps its
+1 us.
+
+4.6 Start-up wait
+~~~~~~~~~~~~~~~~~
+
+After a 10 us supply ramp with every wordline low, SRC settles to
+within 1 mV of its final level in a few microseconds, slowest at
+ss 125 C (5.8 us in the first scratch deck, 6.8 us in the reviewer's with
+the biases ramped; finding R5). The wait counts from the release of
+reset, which must come after VDD, IREF and the mirror's biases stand.
+STARTUP is 160 cycles, 20 us at 8 MHz, about three times the slowest
+settling, so the wait alone covers it before the first write; the first
+read of a one comes another 244 cycles (30.5 us) later. The power-up
+testbench of the column releases reset 1.5 us after a 10 us ramp, prints
+the settling of SRC and reads the whole pattern.
+
+4.7 Read decision
+~~~~~~~~~~~~~~~~~
+
+The pattern bench records the OUT current. The decision
+(benches/weight_column/decide.tcl) strobes each read half a period before
+the cell's read wordline falls, 937.5 ns after it rises at 8 MHz, and
+reads a one where OUT exceeds half of the reference current. The expected bit comes from the pass's word, and the
+strobe times from the sequencer's counts and the bench's clock, never
+from the wordlines that the sequencer drives. The margins are given in
+units of the reference current: that of the weakest one above the
+threshold and that of the strongest zero below it.
+
+4.8 Co-simulation
+~~~~~~~~~~~~~~~~~
+
+The benches run the sequencer's own source, built by Verilator through
+ngspice's vlnggen into a library for the d_cosim model (`make cosim`).
+XSPICE's digital models would need the RTL translated into gates by
+another script, which would then be the thing simulated. The library
+takes its inputs in the order clk, rst_n, mac, weights[15:0],
+vector[15:0] and gives its outputs as wd, done, wwl[15:0], rwl[15:0],
+each bus from its most significant bit, which is not the order of the
+RTL's port list; `make cosim` stops when the headers that vlnggen
+writes give another order. The bench clock is an XSPICE d_osc, whose
+edges are events of the digital simulation and add no breakpoint to the
+transient while no wordline switches. The transient's step is held to
+50 ns: with steps up to 1 us between wordline edges the solver failed to
+converge a few nanoseconds into a read wordline edge at ff -40 C, on the
+schematic driven by plain voltage sources too.
 
 5 Sizing
 --------

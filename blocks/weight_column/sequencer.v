@@ -6,10 +6,10 @@
 `timescale 1ns / 1ps
 
 module sequencer #(
-    parameter STARTUP = 1200,
-    parameter WRITE   = 4,
-    parameter GAP     = 4,
-    parameter READ    = 20
+    parameter [15:0] STARTUP = 16'd160,
+    parameter [15:0] WRITE   = 16'd3,
+    parameter [15:0] GAP     = 16'd1,
+    parameter [15:0] READ    = 16'd8
 ) (
     input  wire        clk,
     input  wire        rst_n,
@@ -21,6 +21,18 @@ module sequencer #(
     output reg         wd,
     output reg         done
 );
+
+    // ------------------------------------------------------------------
+    // Parameter range
+    // ------------------------------------------------------------------
+
+    // A write needs a cycle each for data, wordline and hold; a count of
+    // zero would never end its phase. The missing module stops the build.
+    generate
+        if (STARTUP < 16'd1 || WRITE < 16'd3 || GAP < 16'd1 || READ < 16'd1) begin : out_of_range
+            sequencer_parameter_out_of_range stop ();
+        end
+    endgenerate
 
     // ------------------------------------------------------------------
     // States and passes
@@ -81,7 +93,7 @@ module sequencer #(
 
                 // start-up wait
                 WAIT: begin
-                    if (count == STARTUP - 1) begin
+                    if (count == STARTUP - 16'd1) begin
                         count <= 16'd0;
                         macs  <= mac;
                         data  <= mac ? weights : word(5'd0);
@@ -95,9 +107,9 @@ module sequencer #(
                 // and held one cycle after it falls.
                 WRITING: begin
                     wd <= data[index];
-                    if (count != 0 && count != WRITE - 1)
+                    if (count != 16'd0 && count != WRITE - 16'd1)
                         wwl[index] <= 1'b1;
-                    if (count == WRITE - 1) begin
+                    if (count == WRITE - 16'd1) begin
                         count <= 16'd0;
                         index <= index + 4'd1;
                         if (index == 4'd15)
@@ -109,7 +121,7 @@ module sequencer #(
 
                 // gap between the last write and the first read
                 SPACING: begin
-                    if (count == GAP - 1) begin
+                    if (count == GAP - 16'd1) begin
                         count <= 16'd0;
                         state <= macs ? MACS : READING;
                     end else begin
@@ -120,7 +132,7 @@ module sequencer #(
                 // One idle cycle opens each read, so that two read
                 // wordlines never overlap on their edges.
                 READING: begin
-                    if (count != 0)
+                    if (count != 16'd0)
                         rwl[index] <= 1'b1;
                     if (count == READ) begin
                         count <= 16'd0;
