@@ -320,7 +320,8 @@ carries IREF whatever the PMOS corner. The remaining error is the
 difference of drain voltage between the replica (at its own V_SG, 0.67 V
 to 0.93 V over the corners) and a unit whose switches feed BL at VCLAMP
 (1.09 V across the unit source). With the long 2/4 fingers, a unit
-carries IREF within 0.2 % at every corner. The nominal load of the
+read at OUT carries IREF within 0.33 % at every corner (*Weight column*,
+Section 6). The nominal load of the
 mirror is 16 units and the standing current, 17 x 500 nA = 8.5 uA, under
 the 9 uA of finding W2 and inside the mirror's 1 nA to 10 uA.
 

@@ -86,3 +86,212 @@ Standing sources       pmos    two read branches both switches on, into IN and i
 Inverters              n/p     1/0.45, 2/0.45    two for each WWL, one for each RWL, two
                                                  for WD
 =====================  ======  ================  ==========================================
+
+4 Cell
+------
+
+A write sets the data on WD one clock cycle before the cell's write
+wordline rises and holds it one cycle after the wordline falls. WBL and
+WBLB are then complementary while the wordline is high, which the write
+needs: one access device alone does not flip the latch (*Design review*,
+Section 10, finding R6). The pull-ups (0.3/1) are far weaker than the
+access devices (1/0.45), so the access pair overwrites the latch from
+either state at every corner.
+
+A read lowers the cell's RWLB. While the cell holds one (QB low) both
+switches conduct and the unit source feeds one unit into the bitline.
+While it holds zero the bit switch is off and the read adds nothing but
+the charge of the node between the two switches.
+
+5 Sequencer
+-----------
+
+The sequencer (blocks/weight_column/sequencer.v) is synthesisable
+Verilog, synchronous to the rising edge of clk. Its ports are given in
+the following table.
+
+========  =========  =====  =========================================================
+Port      Direction  Width  Function
+========  =========  =====  =========================================================
+clk       input      1      clock, 8 MHz at the default counts
+rst_n     input      1      asynchronous reset, active low; clears every output at once
+mac       input      1      sampled at edge STARTUP: 0 runs the pattern test, 1 MAC mode
+weights   input      16     MAC mode: the word written into cells 0 to 15
+vector    input      16     MAC mode: the read wordlines, taken at every edge
+wwl       output     16     write wordlines, to WWL0 to WWL15
+rwl       output     16     read wordlines, to RWL0 to RWL15
+wd        output     1      write data, to WD
+done      output     1      high after the last pass of the pattern test
+========  =========  =====  =========================================================
+
+Its parameters are counts of clock cycles, given in the following
+table with their defaults. A build with a count under its least value
+stops, because the missing module sequencer_parameter_out_of_range is
+instantiated.
+
+==========  =======  =====  ================================================
+Parameter   Default  Least  Meaning
+==========  =======  =====  ================================================
+STARTUP     160      1      wait after reset, 20 us at 8 MHz
+WRITE       3        3      cycles of one write: data, wordline, hold
+GAP         1        1      cycles between the last write and the first read
+READ        8        1      cycles that a read wordline is high, 1 us at 8 MHz
+==========  =======  =====  ================================================
+
+Number the rising edges after rst_n rises 1, 2 and so on. In pattern
+mode the sequencer runs 20 passes with the words 0x0000 (all zeros),
+0xffff (all ones), 0xaaaa (checkerboard, ones in the odd cells), 0x5555
+(its inverse) and 1 << j for j from 0 to 15 (walking one), cell k
+holding bit k. Pass p starts at edge STARTUP + 1 + 193 p. It writes
+cells 0 to 15, waits GAP cycles, and reads cells 0 to 15 one at a time;
+a read opens with one cycle in which every wordline is low. The
+following diagram gives the write and the read of one cell at the
+default counts, one column of characters a clock cycle; the decision's
+strobe (S) falls half a cycle before the read wordline falls.
+
+.. code-block:: text
+
+   cycle        c0   c1   c2 | c0   c1   c2   c3   c4   c5   c6   c7   c8
+                write of k   | read of k
+   wd       ====<  bit k     >===== 0 ================================
+   wwl[k]   ________/‾‾‾‾\________________________________________________
+   rwl[k]   ______________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\___
+   strobe                                                           S
+
+The whole pattern test takes 160 + 20 x 193 = 4020 cycles, 503 us at
+8 MHz, and done rises one edge after the last read. At most one write
+wordline is high, a write and a read wordline are never high together,
+and in pattern mode at most one read wordline is high. The first read of
+a one (cell 0 in the all-ones pass) comes 244 cycles after the start-up
+wait ends.
+
+In MAC mode the sequencer writes the word sampled at edge STARTUP as
+one pass of writes, waits GAP cycles, and then drives rwl with vector as
+sampled at every edge from edge STARTUP + 50 on, one edge after it is
+applied; done stays low.
+
+The wait and the read time are fixed in cycles, so another clock needs
+other counts. A read wordline must stay high for at least 0.9 us before
+the strobe, and reset must be released after VDD, IREF and the mirror's
+biases stand (*Design review*, Section 10, findings R4 and R5).
+
+The test tests/sequencer.test builds the sequencer with Icarus Verilog
+and runs the testbench tests/cases/sequencer_tb.v, which computes the
+expected wordlines, data and done of every cycle from the pattern words
+and the counts, and checks the four rules above on the outputs. It runs
+the whole pattern, resets in a write and in a read, and MAC mode, at the
+default counts and at two sets of small counts, and four planted cases
+that force two wordlines high together, which must fail. A build with a
+count one under its least value must stop.
+
+6 Unit current and standing current
+-----------------------------------
+
+A unit carries the reference current drawn from IREF, whatever the PMOS
+corner: the replica sets VBP to the gate voltage at which one read
+branch carries IREF, and every unit is the same branch. The following
+table gives, at each corner, the OUT current of one cell read as one
+minus that of no cell, the OUT current with no cell read (the residue of
+the standing current and its copy), both in units of IREF, the voltage
+of the IREF pin, and the bitline's offset from VCLAMP. It comes from
+`signoff sim signoff/weight_column.toml unit` on commit 13b8c5a
+(benches/weight_column/unit.sp, two operating points, cell 0 held at
+one).
+
+=========  ==========  =======================  ==========  ==============
+Corner     Unit        Residue at OUT           IREF pin    BL - VCLAMP
+=========  ==========  =======================  ==========  ==============
+tt         1.0010      5.8e-06                  2.475 V     -0.39 mV
+ss -40 C   1.0006      3.0e-06                  2.369 V     -0.28 mV
+ss 125 C   1.0012      4.4e-04                  2.519 V     -0.58 mV
+ff -40 C   1.0010      3.6e-06                  2.478 V     -0.30 mV
+ff 125 C   1.0033      1.9e-03                  2.625 V     -0.67 mV
+=========  ==========  =======================  ==========  ==============
+
+The unit at OUT lies within 0.33 % of IREF at every corner. The residue
+rises at 125 C with the leakage of the column into the bitline and OUT.
+The standing current is one unit, so that 16 cells and the standing
+current draw 17 x 500 nA = 8.5 uA from the bitline at the nominal IREF.
+
+7 Pattern test
+--------------
+
+The pattern testbench (benches/weight_column/pattern.sp) runs the
+sequencer's library from `make cosim` inside ngspice through d_cosim,
+with an XSPICE clock of 8 MHz, and drives the column's pins through DAC
+bridges with 10 ns edges; OUT is held at VCLAMP. It releases reset at
+0.9375 us and runs the start-up wait and as many passes as its parameter
+passes gives. The decision (benches/weight_column/decide.tcl, run by
+signoff after each run) reads OUT at the strobe of each read from the
+run's waveform, calls a one above half of IREF, and compares it with the
+bit of the pass's word. It prints the bits read wrong (errors), the
+least margin of a read against the threshold (margin_lsb), the weakest
+one and the strongest zero, and the mean one and mean zero, all in units
+of IREF, and writes every read to reads.csv in the run's folder. Its
+test, tests/decide.test, holds reads just past the threshold in both
+senses, the worst of unequal reads in both orders, the strobe time of
+one read against a hand calculation, and missing or garbled files,
+which must fail.
+
+The following table gives the results. The first four passes (zeros,
+ones and both checkerboards, 64 reads) are the row pattern_head_errors,
+judged in CI at the typical corner; the whole test (320 reads) is the
+row pattern_errors.
+
+RESULTS_TABLE
+
+At tt, ff -40 C and ff 125 C the whole test does not run to its end: the
+transient stops with "timestep too small" a few nanoseconds into the
+edge of a wordline pin, in the first passes at ff -40 C. The same stop
+appears with the sequencer replaced by fixed voltage sources, and it
+moves or vanishes with the step limit, the tolerance and the inverters'
+length, so it lies in the solver on this circuit and not in the
+co-simulation. With a step limit of 50 ns and reltol 1e-4 the slow
+corners run through; a step limit of 10 ns or reltol 1e-5 passed 100 us
+of the failing corner in scratch runs and would take several times
+longer. The rows therefore stand in signoff/pending with these figures.
+
+8 Power-up
+----------
+
+The power-up testbench (benches/weight_column/power_up.sp) ramps VDD,
+the biases, IREF and the load from zero over 10 us, holds reset until
+1.5 us after the ramp, and runs the whole pattern test, judged by the
+same decision. It also prints the time after the ramp at which SRC last
+lies more than 1 mV from its level at the end of the start-up wait
+(wake_us). The following table gives its results.
+
+POWER_TABLE
+
+9 Run time
+----------
+
+RUNTIME_TEXT
+
+10 Faults
+---------
+
+The column's faults are patches applied to a copy of the project, each
+with first lines that say it is a deliberate test bug. Both are judged by
+the row pattern_head_errors at tt in CI's sign-off run.
+
+==========================  ====================================================  =====================
+Fault                       Planted as                                            Caught by
+==========================  ====================================================  =====================
+sequencer_skips_wordline    the read wordline of cell 9 never rises               FAULTS_SEQ
+latch_unwritable            the latch pull-ups drawn 6/0.45 in the schematic and   FAULTS_LATCH
+                            its script, so that the access devices cannot write
+==========================  ====================================================  =====================
+
+11 Open items
+-------------
+
+* The whole pattern test does not run to its end at tt, ff -40 C and
+  ff 125 C (Section 7), and takes too long for CI at five corners; the
+  row pattern_errors stays pending.
+* The MAC testbench, the rows mac_inl, idle_settle and mac_settle, and
+  the standing current's fault come with the column's part 2. Finding R1
+  of the review (VBP pulled by the unit drains when many cells are read
+  together, a bitline peak of 12.4 uA to 13.1 uA) bears on them and is
+  not mended.
+* The column has no layout, LEF or area figure.

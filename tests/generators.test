@@ -441,4 +441,28 @@ test magic-case-garbled {a garbled table exits non-zero} -body {
     magic_case unit_array_half [file join $root tests cases unit_array_cases_garbled.tcl]
 } -result {1 0}
 
+
+# ----------------------------------------------------------------------
+# Weight column schematic
+# ----------------------------------------------------------------------
+
+proc column_text {} {
+    set status [catch {exec tclsh [file join $::root blocks weight_column netlist.tcl]} output]
+    return [list $status $output]
+}
+
+test column-netlist-committed {the committed weight column schematic is the script's output} -body {
+    set handle [open [file join $root blocks weight_column weight_column.spice]]
+    set committed [read $handle]
+    close $handle
+    lassign [column_text] code output
+    list $code [expr {$output eq [string trimright $committed \n]}]
+} -result {0 1}
+
+test column-netlist-cells {the column holds 16 cells, each with three wordline inverters, and no m=} -body {
+    lassign [column_text] code output
+    list $code [regexp -all -line {^xcell_\d+ BL WBL WBLB WWLI\d+ RWLB\d+ IREF VDD VSS weight_cell$} $output] \
+        [regexp -all -line {^xdrive_(wwlb|wwl|rwlb)_\d+ } $output] [regexp -all {\sm=} $output]
+} -result {0 16 48 0}
+
 cleanupTests

@@ -11,8 +11,12 @@ doc/primitives.rst, and the clamped mirror with its schematic, its Magic
 layout built from the primitives, its LEF abstract, its dc, step,
 power-up, leak, tune and output-compliance testbenches, its loop-gain
 measurement on the schematic and the extracted layout and its Pelgrom
-estimate of the gain mismatch, described in doc/clamped_mirror.rst. The weight column is not designed yet. Its open
-rows stand in signoff/pending.
+estimate of the gain mismatch, described in doc/clamped_mirror.rst. The
+weight column (16 one-bit cells on the clamped mirror's input, their
+wordline drivers and bias, and the wordline sequencer in Verilog) has its
+schematic, the sequencer's own test, and co-simulated pattern, unit and
+power-up testbenches, described in doc/weight_column.rst; its layout and
+MAC testbench are not built yet. The open rows stand in signoff/pending.
 
 ## Set-up
 
@@ -20,7 +24,7 @@ Two commands are used. Both run from the repository root.
 
 | Command | What it does |
 |---|---|
-| `make` | builds every layout, netlist and view from source, runs the own layout checks and the sizing script, then `signoff run` on every configuration |
+| `make` | builds every layout, netlist and view from source (the sequencer's library for ngspice by `make cosim`), runs the own layout checks and the sizing script, then `signoff run` on every configuration |
 | `make test` | runs the unit tests, the own layout checks, the sizing script, then the same sign-off (this is what CI runs) |
 
 Built files go to `build/`, which is never committed. The datasheet
@@ -48,7 +52,9 @@ The following tools are used, all of them on the machine.
 | Magic 8.3 | layout generators, GDS writing, extraction (through signoff) |
 | Netgen | LVS (through signoff) |
 | KLayout and its Python module | the kit's DRC, the own layout checks |
-| ngspice 45 with the kit's OSDI models | benches, sizing, operating-point tables |
+| ngspice 45 with the kit's OSDI models | benches, sizing, operating-point tables; the column's co-simulation through d_cosim |
+| Verilator 5 with g++ | the sequencer's library for d_cosim, built by ngspice's vlnggen |
+| Icarus Verilog 13 | the sequencer's own test |
 | Python 3 with matplotlib | datasheet plots |
 | tclsh 8.6 with tcltest | unit tests |
 | signoff | sign-off |
@@ -60,8 +66,8 @@ The IHP SG13G2 kit is read from `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`).
 | Path | Contents |
 |---|---|
 | cells/ | primitive generators, drawing helpers, default instances and their schematics |
-| blocks/ | block schematics and the scripts that type them out, layout scripts, loop-gain, operating-point and Pelgrom scripts |
-| benches/ | ngspice decks of the sign-off benches |
+| blocks/ | block schematics and the scripts that type them out, layout scripts, loop-gain, operating-point and Pelgrom scripts, the sequencer RTL |
+| benches/ | ngspice decks of the sign-off benches and the column's read decision |
 | checks/ | own layout checks (KLayout Python) |
 | sizing/ | the paper's equations, their comparison with ngspice, and the clamped mirror's sizing (doc/sizing.rst) |
 | signoff/ | configurations, locked limits, pending list |
