@@ -238,7 +238,25 @@ ones and both checkerboards, 64 reads) are the row pattern_head_errors,
 judged in CI at the typical corner; the whole test (320 reads) is the
 row pattern_errors.
 
-RESULTS_TABLE
+=========  ======  ===========  ======  ==========  ===========  ==============  =========  ==========
+Corner     Passes  Reads wrong  Reads   Margin      Weakest one  Strongest zero  Mean one   Mean zero
+=========  ======  ===========  ======  ==========  ===========  ==============  =========  ==========
+tt         4       0            64      0.410       0.922        0.090           0.962      0.042
+ss -40 C   20      0            320     0.385       0.885        0.099           0.925      0.010
+ss 125 C   20      0            320     0.306       0.806        0.152           0.871      0.018
+tt         20      no figure: timestep too small at 289 us
+ff -40 C   20      no figure: timestep too small at 46 us
+ff 125 C   20      no figure: timestep too small at 86 us
+=========  ======  ===========  ======  ==========  ===========  ==============  =========  ==========
+
+The row at tt with four passes comes from `signoff run
+signoff/weight_column.toml` on commit 13b8c5a, the rows with 20 passes
+from `signoff sim signoff/weight_column.toml pattern_full --corner C
+--at passes=20` on the same commit. Margins and currents are in units of
+IREF. The least margin is that of the weakest one at every corner: the
+mirror has not settled fully 0.94 us after the read wordline rises, most
+at ss 125 C, and the strongest zero is the tail of the one read before
+it.
 
 At tt, ff -40 C and ff 125 C the whole test does not run to its end: the
 transient stops with "timestep too small" a few nanoseconds into the
@@ -266,7 +284,26 @@ POWER_TABLE
 9 Run time
 ----------
 
-RUNTIME_TEXT
+One corner of the whole pattern test (503 us of transient) took 1009 s
+at ss 125 C and 1656 s at ss -40 C on one core of the machine that made
+these runs (`signoff sim signoff/weight_column.toml pattern_full --at
+passes=20` on commit 13b8c5a, five runs in parallel), and the power-up
+testbench 1035 s to 1077 s. A corner costs about 113 points of the
+transient a microsecond (56900 points at ss 125 C), with steps of at
+most 50 ns and many more at every wordline edge, at about 18 ms a point
+for the 397 transistors of the column and its mirror. Five corners of the
+whole test would take 1.5 to 2.5 hours of one core, 45 to 70 minutes on
+CI's two cores, where CI's limit is 60 minutes for everything and the
+rest of CI took 33 minutes before the column.
+
+The column's share of CI is therefore the first four passes at tt and
+its two faults, run by the same row. In `signoff run
+signoff/weight_column.toml` on commit 13b8c5a (three cores) the spec
+check took 248 s and the faults 260 s, the two fault runs in parallel,
+and the whole run 509 s; the Verilator build of the sequencer takes
+about 15 s and is made once for the project and once for each fault's
+copy. The total time of CI on two cores is given in the closing note of
+the column's part 1.
 
 10 Faults
 ---------
@@ -275,13 +312,18 @@ The column's faults are patches applied to a copy of the project, each
 with first lines that say it is a deliberate test bug. Both are judged by
 the row pattern_head_errors at tt in CI's sign-off run.
 
-==========================  ====================================================  =====================
-Fault                       Planted as                                            Caught by
-==========================  ====================================================  =====================
-sequencer_skips_wordline    the read wordline of cell 9 never rises               FAULTS_SEQ
-latch_unwritable            the latch pull-ups drawn 6/0.45 in the schematic and   FAULTS_LATCH
-                            its script, so that the access devices cannot write
-==========================  ====================================================  =====================
+==========================  =============================================  ==================================
+Fault                       Planted as                                     Caught by pattern_head_errors
+==========================  =============================================  ==================================
+sequencer_skips_wordline    the read wordline of cell 9 never rises        2 bits wrong (cell 9 in all ones
+                                                                           and in the checkerboard)
+latch_unwritable            the latch pull-ups drawn 6/0.45 in the         32 bits wrong (every one of the
+                            schematic and its script, so that the access   four passes)
+                            devices cannot write
+==========================  =============================================  ==================================
+
+The counts come from the faults check of `signoff run
+signoff/weight_column.toml` on commit 13b8c5a.
 
 11 Open items
 -------------

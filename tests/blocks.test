@@ -163,10 +163,14 @@ test fault-layout-only {the layout faults leave the schematic as it is and chang
     }
 } -result {{1 {pair_m1_m2 mirror_pair {w 2}}} {1 {pair_m1_m2 mirror_pair {ring 0}}} {1 {pair_m1_m2 mirror_pair {dummies 0}}}}
 
-test fault-first-lines {each fault patch says it is a deliberate test bug} -body {
-    lmap patch [lsort [glob -tails -directory [file join $root tests faults] *.patch]] {
-        string match "Deliberate test bug:*" [lindex [split [slurp [file join $root tests faults $patch]] \n] 0]
-    }
-} -result {1 1 1 1 1 1 1 1}
+test fault-first-lines {each of the ten fault patches says it is a deliberate test bug} -body {
+    set patches [lsort [glob -tails -directory [file join $root tests faults] *.patch]]
+    list [llength $patches] [lmap patch $patches {
+        if {[string match "Deliberate test bug:*" [lindex [split [slurp [file join $root tests faults $patch]] \n] 0]]} {
+            continue
+        }
+        set patch
+    }]
+} -result {10 {}}
 
 cleanupTests
