@@ -735,9 +735,9 @@ finding, the test or run that answers it in this project, and its state.
      - 16 units on a voltage-biased VBP reach the mirror's 10 uA limit at
        a fast corner.
      - VBP comes from a replica fed by IREF (*Changes to the plan*,
-       Section 4.2). The pattern testbench prints the mean OUT of the
-       ones in units of IREF at every corner (*Weight column*, Section
-       6). The peak bitline current is printed by the MAC testbench of
+       Section 4.2). The unit testbench prints the unit at OUT in units
+       of IREF at every corner, 1.0006 to 1.0033 (*Weight column*,
+       Section 6). The peak bitline current is printed by the MAC testbench of
        part 2.
      - Open for the peak current, which finding R1 below shows to exceed
        10 uA for about 200 ns when all cells switch together.
@@ -746,9 +746,12 @@ finding, the test or run that answers it in this project, and its state.
      - The sequencer waits 160 cycles (20 us at 8 MHz) after reset; the
        power-up testbench (benches/weight_column/power_up.sp) runs the
        whole pattern test from a supply ramp and prints the settling of
-       SRC (*Weight column*, Section 7).
-     - Closed where that testbench reads every bit right at the five
-       corners (*Weight column*, Section 7).
+       SRC (*Weight column*, Section 8).
+     - Closed at four corners: from the ramp, every bit of the pattern
+       test is read right at tt, ss -40 C, ss 125 C and ff 125 C, with
+       SRC settled 3.4 us to 5.8 us after the ramp against a wait of
+       20 us. At ff -40 C the transient stops at 58.9 us with "timestep
+       too small" and gives no figure (*Weight column*, Section 8).
    * - W4
      - The MAC test compared OUT with an absolute sum and never computed
        the INL row.
@@ -756,10 +759,12 @@ finding, the test or run that answers it in this project, and its state.
      - Open.
    * - W5
      - The column benches were not budgeted in CI time.
-     - One corner of the pattern testbench was timed on the schematic,
-       and the column's faults are judged at the typical corner alone
-       (*Weight column*, Section 9).
-     - Answered for part 1 by the CI time of its closing run.
+     - One corner of the whole pattern test takes 1009 s (ss 125 C) to
+       1656 s (ss -40 C) on the schematic, so five corners cannot run in
+       CI; CI judges its first four passes at tt and the two faults by
+       that row, 509 s in all (*Weight column*, Section 9).
+     - Answered for part 1: the row pattern_errors runs outside CI and
+       stays pending.
 
 10 Findings of the review of the column details
 -----------------------------------------------

@@ -420,6 +420,15 @@ transient while no wordline switches. The transient's step is held to
 converge a few nanoseconds into a read wordline edge at ff -40 C, on the
 schematic driven by plain voltage sources too.
 
+4.9 Run time
+~~~~~~~~~~~~
+
+One corner of the whole pattern test takes 17 to 28 minutes of one core
+on the schematic, so its row pattern_errors cannot run at five corners
+within CI's 60 minutes on two cores. CI judges the first four passes at
+tt, an own row that also catches the column's faults, and the whole test
+runs outside CI by signoff sim (*Weight column*, Sections 7 and 9).
+
 5 Sizing
 --------
 

@@ -35,7 +35,7 @@ blocks/weight_column/netlist.tcl, which copies the clamped mirror's
 schematic into it. The column has no layout yet, so every result below
 is of the schematic. The column's details and their reasons are given
 in *Changes to the plan* (Section 4), and the findings of its reviews in
-*Design review* (Sections 9 and 10).
+*Design review table* (Sections 9 and 10).
 
 2 Pins
 ------
@@ -72,20 +72,20 @@ current and its copy at OUT.
 The following table gives the devices of one cell, the drivers and the
 bias. Sizes are W/L in um of one finger.
 
-=====================  ======  ================  ==========================================
-Device                 Type    Size              Function
-=====================  ======  ================  ==========================================
-Latch pull-downs       nmos    1/0.45            cross-coupled with the pull-ups
-Latch pull-ups         pmos    0.3/1             long and narrow, so that a write wins
-Access devices         nmos    1/0.45            Q to WBL and QB to WBLB while WWL is high
-Unit source            pmos    2 fingers of 2/4  one unit of the unit_array primitive
-Bit switch             pmos    1/0.45            gate on QB, on while the cell holds one
-Wordline switch        pmos    1/0.45            gate on RWLB, on while the cell is read
-Replica                pmos    one read branch   both switches on, diode-connected at IREF
-Standing sources       pmos    two read branches both switches on, into IN and into OUT
-Inverters              n/p     1/0.45, 2/0.45    two for each WWL, one for each RWL, two
-                                                 for WD
-=====================  ======  ================  ==========================================
+=====================  ======  ==================  ==========================================
+Device                 Type    Size                Function
+=====================  ======  ==================  ==========================================
+Latch pull-downs       nmos    1/0.45              cross-coupled with the pull-ups
+Latch pull-ups         pmos    0.3/1               long and narrow, so that a write wins
+Access devices         nmos    1/0.45              Q to WBL and QB to WBLB while WWL is high
+Unit source            pmos    2 fingers of 2/4    one unit of the unit_array primitive
+Bit switch             pmos    1/0.45              gate on QB, on while the cell holds one
+Wordline switch        pmos    1/0.45              gate on RWLB, on while the cell is read
+Replica                pmos    one read branch     both switches on, diode-connected at IREF
+Standing sources       pmos    two read branches   both switches on, into IN and into OUT
+Inverters              n/p     1/0.45, 2/0.45      two for each WWL, one for each RWL, two
+                                                   for WD
+=====================  ======  ==================  ==========================================
 
 4 Cell
 ------
@@ -93,7 +93,7 @@ Inverters              n/p     1/0.45, 2/0.45    two for each WWL, one for each 
 A write sets the data on WD one clock cycle before the cell's write
 wordline rises and holds it one cycle after the wordline falls. WBL and
 WBLB are then complementary while the wordline is high, which the write
-needs: one access device alone does not flip the latch (*Design review*,
+needs: one access device alone does not flip the latch (*Design review table*,
 Section 10, finding R6). The pull-ups (0.3/1) are far weaker than the
 access devices (1/0.45), so the access pair overwrites the latch from
 either state at every corner.
@@ -173,7 +173,7 @@ applied; done stays low.
 The wait and the read time are fixed in cycles, so another clock needs
 other counts. A read wordline must stay high for at least 0.9 us before
 the strobe, and reset must be released after VDD, IREF and the mirror's
-biases stand (*Design review*, Section 10, findings R4 and R5).
+biases stand (*Design review table*, Section 10, findings R4 and R5).
 
 The test tests/sequencer.test builds the sequencer with Icarus Verilog
 and runs the testbench tests/cases/sequencer_tb.v, which computes the
@@ -244,30 +244,34 @@ Corner     Passes  Reads wrong  Reads   Margin      Weakest one  Strongest zero 
 tt         4       0            64      0.410       0.922        0.090           0.962      0.042
 ss -40 C   20      0            320     0.385       0.885        0.099           0.925      0.010
 ss 125 C   20      0            320     0.306       0.806        0.152           0.871      0.018
-tt         20      no figure: timestep too small at 289 us
-ff -40 C   20      no figure: timestep too small at 46 us
-ff 125 C   20      no figure: timestep too small at 86 us
+tt         20      none         --      --          --           --              --         --
+ff -40 C   20      none         --      --          --           --              --         --
+ff 125 C   20      none         --      --          --           --              --         --
 =========  ======  ===========  ======  ==========  ===========  ==============  =========  ==========
 
-The row at tt with four passes comes from `signoff run
+The runs marked none stop with "timestep too small" at 289 us (tt),
+46 us (ff -40 C) and 86 us (ff 125 C) and give no figure. The row at tt
+with four passes comes from `signoff run
 signoff/weight_column.toml` on commit 13b8c5a, the rows with 20 passes
 from `signoff sim signoff/weight_column.toml pattern_full --corner C
 --at passes=20` on the same commit. Margins and currents are in units of
-IREF. The least margin is that of the weakest one at every corner: the
-mirror has not settled fully 0.94 us after the read wordline rises, most
-at ss 125 C, and the strongest zero is the tail of the one read before
-it.
+IREF. At both ss corners the least margin is that of the weakest one,
+because the mirror has not settled fully 0.94 us after the read
+wordline rises, most at ss 125 C; at tt it is that of the strongest
+zero, the tail of the one read before it.
 
 At tt, ff -40 C and ff 125 C the whole test does not run to its end: the
 transient stops with "timestep too small" a few nanoseconds into the
-edge of a wordline pin, in the first passes at ff -40 C. The same stop
-appears with the sequencer replaced by fixed voltage sources, and it
-moves or vanishes with the step limit, the tolerance and the inverters'
-length, so it lies in the solver on this circuit and not in the
-co-simulation. With a step limit of 50 ns and reltol 1e-4 the slow
-corners run through; a step limit of 10 ns or reltol 1e-5 passed 100 us
-of the failing corner in scratch runs and would take several times
-longer. The rows therefore stand in signoff/pending with these figures.
+edge of a wordline pin, in the first passes at ff -40 C. In scratch
+decks of the schematic at ff -40 C (not committed) the same stop
+appeared with the sequencer replaced by fixed voltage sources, and it
+moved or vanished with the step limit, the tolerance and the length of
+the wordline inverters, so it lies in the solver on this circuit and
+not in the co-simulation. With a step limit of 50 ns and reltol 1e-4 the
+slow corners run through; a step limit of 10 ns or reltol 1e-5 passed
+the first 100 us of that corner in those decks and would take several
+times longer. The rows therefore stand in signoff/pending with these
+figures, and the power-up testbench (Section 8) adds tt and ff 125 C.
 
 8 Power-up
 ----------
@@ -279,7 +283,25 @@ same decision. It also prints the time after the ramp at which SRC last
 lies more than 1 mV from its level at the end of the start-up wait
 (wake_us). The following table gives its results.
 
-POWER_TABLE
+=========  =======  ===========  ======  ======  ===========  ==============
+Corner     Wake     Reads wrong  Reads   Margin  Weakest one  Strongest zero
+=========  =======  ===========  ======  ======  ===========  ==============
+tt         4.32 us  0            320     0.410   0.922        0.090
+ss -40 C   5.32 us  0            320     0.384   0.884        0.099
+ss 125 C   5.77 us  0            320     0.311   0.811        0.152
+ff -40 C   none     none         --      --      --           --
+ff 125 C   3.42 us  0            320     0.378   0.878        0.100
+=========  =======  ===========  ======  ======  ===========  ==============
+
+The run at ff -40 C stops with "timestep too small" at 58.9 us and
+gives no figure. The table comes from `signoff sim signoff/weight_column.toml power_up
+--corner C --at passes=20` on commit 13b8c5a. SRC settles within 6 us of
+the ramp's end at every corner that ran, against the wait of 20 us, and
+every read of the first pass of ones (edge 404, 30.5 us after the wait)
+is right. Started from the ramp, the whole test runs to its end at tt
+and ff 125 C, where the pattern testbench stops, so every bit of the
+pattern test is read right at four of the five corners, and at ff -40 C
+neither testbench gives a figure.
 
 9 Run time
 ----------
