@@ -324,8 +324,9 @@ signoff/weight_column.toml` on commit 13b8c5a (three cores) the spec
 check took 248 s and the faults 260 s, the two fault runs in parallel,
 and the whole run 509 s; the Verilator build of the sequencer takes
 about 15 s and is made once for the project and once for each fault's
-copy. The total time of CI on two cores is given in the closing note of
-the column's part 1.
+copy. In .ci/run on a clean clone of commit 19c5b09 pinned to two cores,
+the column's spec check took 184 s and its faults 183 s, and the whole
+of CI 44 min 23 s (make test 2656 s) against the limit of 60 minutes.
 
 10 Faults
 ---------
