@@ -41,7 +41,10 @@ in *Changes to the plan* (Section 4), and the findings of its reviews in
 ------
 
 The column has the following pins. Every digital pin takes 0/3.3 V
-logic; its inverter switches at about 1.5 V.
+logic; its inverter switches at 1.46 V to 1.54 V over the corners, and
+IREF must stay at or below 528 nA for 17 units to stay under 9 uA (both
+from the reviewer's decks, *Design review table*, Section 10, findings
+R8 and R3).
 
 =========  =========  ==================================================================
 Pin        Direction  Function
