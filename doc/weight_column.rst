@@ -224,7 +224,9 @@ sequencer's library from `make cosim` inside ngspice through d_cosim,
 with an XSPICE clock of 8 MHz, and drives the column's pins through DAC
 bridges with 10 ns edges; OUT is held at VCLAMP. It releases reset at
 0.9375 us and runs the start-up wait and as many passes as its parameter
-passes gives. The decision (benches/weight_column/decide.tcl, run by
+passes gives; the clock, the sequencer, the bridges and the column are
+in benches/weight_column/sequencer.inc, which the power-up testbench
+includes too. The decision (benches/weight_column/decide.tcl, run by
 signoff after each run) reads OUT at the strobe of each read from the
 run's waveform, calls a one above half of IREF, and compares it with the
 bit of the pass's word. It prints the bits read wrong (errors), the
