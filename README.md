@@ -68,7 +68,7 @@ The IHP SG13G2 kit is read from `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`).
 | cells/ | primitive generators, drawing helpers, default instances and their schematics |
 | blocks/ | block schematics and the scripts that type them out, layout scripts, loop-gain, operating-point and Pelgrom scripts, the sequencer RTL |
 | benches/ | ngspice decks of the sign-off benches and the column's read decision |
-| checks/ | own layout checks (KLayout Python) |
+| checks/ | own layout checks (KLayout Python) and the check that each subcircuit name has one body across the shipped schematics (Tcl) |
 | sizing/ | the paper's equations, their comparison with ngspice, and the clamped mirror's sizing (doc/sizing.rst) |
 | signoff/ | configurations, locked limits, pending list |
 | tests/ | unit tests, test inputs in tests/cases/ (among them the unit_array edge cases that signoff judges), fault patches in tests/faults/ |
