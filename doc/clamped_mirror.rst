@@ -17,8 +17,8 @@ must hold near VCLAMP. MS carries both mirror currents and I_floor, a
 standing current of 5 uA that a PMOS source feeds into SRC, so that the
 loop keeps a transconductance at SRC at the lowest input currents.
 
-The amplifier is a folded cascode with an NMOS input pair (the diff_pair
-primitive with sixteen fingers of 10/2 a side). PMOS cascodes fold the
+The amplifier is a folded cascode with an NMOS input pair (amp_input, the
+diff_pair primitive with sixteen fingers of 10/2 a side). PMOS cascodes fold the
 two drain currents down into a simple NMOS mirror, whose output is X. IN
 drives the pair side that feeds the diode side of the mirror, so X rises
 when IN rises above VCLAMP. The gate of the PMOS cascodes comes from a
@@ -43,7 +43,7 @@ clamped mirror*, with the changes given in *Changes to the plan*
 
 The schematic is blocks/clamped_mirror/clamped_mirror.spice, typed out
 by blocks/clamped_mirror/netlist.tcl. It holds the kit's sg13_hv_nmos,
-sg13_hv_pmos and cap_cmim and the project's mirror_pair and diff_pair,
+sg13_hv_pmos and cap_cmim and the project's mirror_pair and amp_input,
 and no ideal element. The layout is drawn by
 blocks/clamped_mirror/layout.tcl (Section 5). The results of Sections 6
 to 11 come from the extracted layout of the current design, and each
@@ -87,7 +87,7 @@ Device                    Type         Size                                     
 ========================  ===========  ================================================  ==================
 M1, M2 (mirror_pair)      nmos         3 strings of 3 units of 2.5/10 each               Iin each
 MS                        nmos         60/1 in 6 fingers                                 2 Iin + 5 uA
-Input pair (diff_pair)    nmos         16 fingers of 10/2 a side                         1.2 to 2.5 uA a side
+Input pair (amp_input)    nmos         16 fingers of 10/2 a side                         1.2 to 2.5 uA a side
 Tail                      nmos         2 units of 2/4                                    2 uA
 tail_x                    nmos         3.5/1, gate at X                                  0.07 of MS's current
 IBIAS reference           nmos         1 unit of 2/4, diode                              1 uA

@@ -868,3 +868,26 @@ following table gives the findings, what was done, and their state.
      - minor
      - State the sampling edges.
      - Fixed in *Changes to the plan*, Section 4.5.
+
+11 Findings on the shipped views
+--------------------------------
+
+The following table gives findings on the shipped netlists and datasheets
+of the signed-off blocks, what was done, and their state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 30
+
+   * - No.
+     - Finding and failing case
+     - Severity
+     - Fix
+     - State
+   * - V1
+     - The mirror's input pair reused the name diff_pair with other
+       fingers, so a netlist holding both kept one.
+     - minor
+     - Named amp_input, as its layout cell.
+     - Fixed; tests/netlists.test reads the shipped schematics as one
+       library.

@@ -189,7 +189,7 @@ namespace eval mirror {
             "vda da 0 3.0" \
             "vdb db 0 3.0" \
             "vs s 0 dc 1" \
-            "xpair da db ga gb s 0 diff_pair" \
+            "xpair da db ga gb s 0 amp_input" \
             ".control" \
             "dc vs 0 2.3 0.0005" \
             "let total = -(i(vda) + i(vdb))" \

@@ -56,15 +56,16 @@ test schematic-primitives {the mirror pair is copied unchanged} -body {
     expr {[instances $text mirror_pair] eq [instances [slurp [file join $root cells mirror_pair.spice]] mirror_pair]}
 } -result 1
 
-# The input pair is the diff_pair primitive with other fingers: the same
-# pins and instance lines, sixteen of 10/2 a device
+# The input pair amp_input is the diff_pair primitive with other
+# fingers: the same pins and instance lines, sixteen of 10/2 a device
 test schematic-input-pair {the input pair has the primitive's pins, 16 fingers of 10/2 a device and two dummies on S} -body {
     set text [slurp $schematic]
     set primitive [slurp [file join $root cells diff_pair.spice]]
-    set header {^\.subckt diff_pair .*$}
-    set same [expr {[regexp -line -inline $header $text] eq [regexp -line -inline $header $primitive]}]
+    set pins [regexp -line -inline {^\.subckt amp_input .*$} $text]
+    set wanted [regexp -line -inline {^\.subckt diff_pair .*$} $primitive]
+    set same [expr {[llength $pins] == 1 && [lrange [lindex $pins 0] 2 end] eq [lrange [lindex $wanted 0] 2 end]}]
     set shapes {}
-    foreach line [instances $text diff_pair] {
+    foreach line [instances $text amp_input] {
         regsub {^x([a-z]+)\d+ } $line {x\1 } shape
         dict incr shapes $shape
     }
@@ -73,7 +74,7 @@ test schematic-input-pair {the input pair has the primitive's pins, 16 fingers o
 
 test schematic-no-m {no instance of an own subcircuit carries m=} -body {
     set text [slurp $schematic]
-    lsearch -all -inline -regexp [split $text \n] {^x.*\s(mirror_pair|diff_pair|folded_cascode)(\s.*)?\sm\s*=}
+    lsearch -all -inline -regexp [split $text \n] {^x.*\s(mirror_pair|amp_input|folded_cascode)(\s.*)?\sm\s*=}
 } -result {}
 
 test schematic-ports {the block has the pins of the plan in order} -body {
@@ -90,7 +91,7 @@ test schematic-kit-only {every device is a kit device or an own subcircuit} -bod
         }
     }
     lsort -unique $models
-} -result {cap_cmim diff_pair folded_cascode mirror_pair sg13_hv_nmos sg13_hv_pmos}
+} -result {amp_input cap_cmim folded_cascode mirror_pair sg13_hv_nmos sg13_hv_pmos}
 
 test generator-missing-primitive {a missing primitive schematic is an error} -body {
     set tree [file join $work tree]

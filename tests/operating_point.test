@@ -30,13 +30,13 @@ xb12 b12 GB S   B sg13_hv_nmos
 + w=2.5u l=10u ng=1
 xda1 DA  B  DA  B sg13_hv_nmos w=2.5u l=10u ng=1
 .ends mirror_pair
-.subckt diff_pair DA DB GA GB S B
+.subckt amp_input DA DB GA GB S B
 xa1 DA GA S B sg13_hv_nmos w=10u l=5u ng=1
 xa2 DA GA S B sg13_hv_nmos w=10u l=5u ng=1
 xb1 DB GB S B sg13_hv_nmos w=10u l=5u ng=1
-.ends diff_pair
+.ends amp_input
 .subckt folded_cascode INA INB X IBIAS VBP VDD VSS
-xinput FA FB INA INB TAIL VSS diff_pair
+xinput FA FB INA INB TAIL VSS amp_input
 xref_n_1_1 IBIAS IBIAS VSS VSS sg13_hv_nmos w=2u l=4u ng=1
 xref_p_1_1 VBP VBP VDD VDD sg13_hv_pmos w=2u l=4u ng=1
 xfold_a_1_1 FA VBP VDD VDD sg13_hv_pmos w=2u l=4u ng=1

@@ -9,7 +9,8 @@
 # Sizes
 # ----------------------------------------------------------------------
 
-# Input pair: the diff_pair primitive drawn with sixteen fingers of 10/2
+# Input pair amp_input: the diff_pair primitive drawn with sixteen
+# fingers of 10/2
 set pair_fingers 16
 set pair_size    {10u 2u}
 
@@ -110,10 +111,12 @@ foreach primitive {mirror_pair} {
     puts $body
 }
 
-# The input pair, typed out as the diff_pair primitive draws it
+# The input pair, typed out as the diff_pair primitive draws it. It
+# takes its layout cell's name, because the primitive's default
+# instance holds the name diff_pair with other fingers.
 puts ""
-puts "* diff_pair, $pair_fingers fingers of [join $pair_size /] a device"
-puts ".subckt diff_pair DA DB GA GB S B"
+puts "* amp_input, $pair_fingers fingers of [join $pair_size /] a device"
+puts ".subckt amp_input DA DB GA GB S B"
 foreach {side drain gate} {a DA GA b DB GB} {
     puts ""
     puts "* device [string toupper $side]"
@@ -127,7 +130,7 @@ for {set k 1} {$k <= $pair_dummies} {incr k} {
     puts [format "xds%d S B S B sg13_hv_nmos w=%s l=%s ng=1" $k {*}$pair_size]
 }
 puts ""
-puts ".ends diff_pair"
+puts ".ends amp_input"
 
 proc unit {name u f type drain gate source width length} {
     return [format "x%s_%d_%d %s %s %s %s %s w=%s l=%s ng=1" \
@@ -139,7 +142,7 @@ puts ""
 puts ".subckt folded_cascode INA INB X IBIAS VBP VDD VSS"
 puts ""
 puts "* input pair"
-puts "xinput FA FB INA INB TAIL VSS diff_pair"
+puts "xinput FA FB INA INB TAIL VSS amp_input"
 foreach {name type drain gate source units width length} $groups {
     puts ""
     puts "* $name"

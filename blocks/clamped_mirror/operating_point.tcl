@@ -55,7 +55,7 @@ namespace eval operating_point {
         clamped_mirror {}
         mirror_pair    xpair.
         folded_cascode xamp.
-        diff_pair      xamp.xinput.
+        amp_input      xamp.xinput.
     }
 
     # How the block holds its subcircuits: subcircuit, instance, model,
@@ -63,7 +63,7 @@ namespace eval operating_point {
     variable hierarchy {
         clamped_mirror xpair  mirror_pair    {0 IN 1 OUT}
         clamped_mirror xamp   folded_cascode {0 IN}
-        folded_cascode xinput diff_pair      {2 INA}
+        folded_cascode xinput amp_input      {2 INA}
     }
 
     # Saturation margins: label, instance path
@@ -105,7 +105,7 @@ namespace eval operating_point {
     variable touching {
         IN   drain  mirror_pair 0 DA
         IN   source mirror_pair 2 DA
-        IN   gate   diff_pair   1 GA
+        IN   gate   amp_input   1 GA
         OUT  drain  mirror_pair 0 DB
         OUT  source mirror_pair 2 DB
     }
