@@ -68,6 +68,9 @@ VDD      supply     3.3 V
 VSS      supply     ground, and the substrate of every NMOS device
 =======  =========  ==========================================================
 
+VG1, VG2 and VCLAMP must be driven from low-impedance sources, because
+the gates of M1 and of the input pair couple the top step into them.
+Every row of Section 6 is measured with ideal sources on these pins.
 Every pin except VSS is a Metal4 line that ends at the left edge of the
 layout, where it is labelled. VSS is labelled on the Metal1 of the
 block's substrate ring. The LEF abstract (build/mag/clamped_mirror.lef,

@@ -873,7 +873,8 @@ following table gives the findings, what was done, and their state.
 --------------------------------
 
 The following table gives findings on the shipped netlists and datasheets
-of the signed-off blocks, what was done, and their state.
+of the clamped mirror and the weight column, what was done, and their
+state.
 
 .. list-table::
    :header-rows: 1
@@ -891,3 +892,9 @@ of the signed-off blocks, what was done, and their state.
      - Named amp_input, as its layout cell.
      - Fixed; tests/netlists.test reads the shipped schematics as one
        library.
+   * - V2
+     - The datasheets gave no drive for VG1, VG2 and VCLAMP; through a
+       high source resistance the top step overshoots past its limit.
+     - minor
+     - State low-impedance drive, as the testbenches use.
+     - Fixed in *Clamped mirror* and *Weight column*, Section 2.

@@ -54,9 +54,11 @@ OUT        output     the cells' sum, one reference current a cell read as one, 
 IREF       bias       reference current drawn out of the pin, 500 nA nominal and at most
                       528 nA, so that 16 units and the standing current stay under
                       9 uA; the pin sits at VDD - V_SG of a unit, 2.37 V to 2.63 V
-VG1, VG2   bias       gates of the mirror's M1 and M2, 2.54 V; VG2 must equal VG1,
+VG1, VG2   bias       gates of the mirror's M1 and M2, 2.54 V from low-impedance
+                      sources, as for the clamped mirror; VG2 must equal VG1,
                       because the standing current cancels at OUT only at unity gain
-VCLAMP     bias       clamp voltage of the bitline, 2.20 V
+VCLAMP     bias       clamp voltage of the bitline, 2.20 V from a low-impedance
+                      source, as for the clamped mirror
 IBIAS      bias       bias current of the mirror, 1 uA into the pin
 WD         input      write data; WBL follows WD and WBLB its inverse
 WWL0-15    input      write wordlines, active high, one at a time
